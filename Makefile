@@ -1,0 +1,76 @@
+# =============================================================================
+# Makefile   Build of the generated views
+# =============================================================================
+
+PYTHON   ?= python3
+YOSYS    ?= yosys
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BUILD         := build
+
+ifneq ($(MAKECMDGOALS),clean)
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the PDK installation)
+endif
+endif
+export PDK_ROOT
+
+.PHONY: all decoder patterns test check typical size clean
+
+all: decoder patterns
+
+# -----------------------------------------------------------------------------
+# Decoder
+# -----------------------------------------------------------------------------
+
+decoder: $(BUILD)/decoder/decoder.spice
+
+$(BUILD)/decoder/decoder.json: rtl/decoder.sv rtl/decoder.tcl
+	mkdir -p $(@D)
+	BUILD=$(@D) $(YOSYS) -q -l $(@D)/yosys.log -c rtl/decoder.tcl
+
+$(BUILD)/decoder/decoder.spice: $(BUILD)/decoder/decoder.json tools/decoder_spice.py
+	$(PYTHON) tools/decoder_spice.py $< $(STDCELL_SPICE) $@
+
+# -----------------------------------------------------------------------------
+# Testbench code patterns
+# -----------------------------------------------------------------------------
+
+PATTERNS := $(BUILD)/patterns/settling.inc $(BUILD)/patterns/function_short.inc
+
+patterns: $(PATTERNS)
+
+$(BUILD)/patterns/settling.inc: benches/code_pattern.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/code_pattern.py --codes 0,255,0,255 --start 15e-9 --period 80e-9 --output $@
+
+$(BUILD)/patterns/function_short.inc: benches/code_pattern.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/code_pattern.py --codes 0,255,1,127,128,64,15,16,240,254 --start 15e-9 --period 40e-9 --output $@
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+BENCHES := full_scale compliance settling power function_long function_short stability startup \
+           reset_hold code_sweep unit_cell switch_driver boost_ota
+
+# Every bench of the whole circuit at the typical corner, one after another
+typical: all
+	status=0; for bench in $(BENCHES); do signoff sim signoff/bias_dac.toml $$bench --corner typ || status=1; done; exit $$status
+
+# Unit-cell sizing, a few minutes of ngspice, rewrites tools/size_unit_cell_samples.csv
+size:
+	$(PYTHON) tools/size_unit_cell.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole, so a failing one does not hide the next.
+check: all test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

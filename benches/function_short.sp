@@ -1,0 +1,38 @@
+function_short
+* =============================================================================
+* function_short.sp   Short code pattern on both ranges
+* =============================================================================
+
+.param range_sel     = 1
+.param reset_release = 5n
+.param clock_start   = 10n
+.param clock_pulses  = 0
+.param clock_high    = 0
+.param vdd_on        = 0
+.param vddo_on       = 0
+
+.include fixture.inc
+.include laser.inc
+.include ../cells/bias_dac.spice
+.include ../build/decoder/decoder.spice
+
+* 40 ns slots from 15 ns; each code is switched 10 ns into its slot
+.include ../build/patterns/function_short.inc
+
+.control
+save i(vmeas) v(clk) v(xdac.sw0) v(xdac.sw1) v(xdac.sw2) v(xdac.sw3) v(xdac.sw4) v(xdac.sw5)
++ v(xdac.sw6) v(xdac.sw7) v(xdac.sw8) v(xdac.sw9) v(xdac.sw10) v(xdac.sw11) v(xdac.sw12)
++ v(xdac.sw13) v(xdac.sw14) v(xdac.sw15) v(xdac.sw16) v(xdac.sw17) v(xdac.sw18)
+tran 1n 455n
+wrdata function_short_8ma.txt i(vmeas)
+wrdata function_short_gates.txt v(clk) v(xdac.sw0) v(xdac.sw1) v(xdac.sw2) v(xdac.sw3) v(xdac.sw4)
++ v(xdac.sw5) v(xdac.sw6) v(xdac.sw7) v(xdac.sw8) v(xdac.sw9) v(xdac.sw10) v(xdac.sw11) v(xdac.sw12)
++ v(xdac.sw13) v(xdac.sw14) v(xdac.sw15) v(xdac.sw16) v(xdac.sw17) v(xdac.sw18)
+
+alterparam range_sel = 0
+reset
+tran 1n 455n
+wrdata function_short_2ma.txt i(vmeas)
+.endc
+
+.end

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+# =============================================================================
+# measure.py   Figures from the testbenches' waveform files
+# =============================================================================
+"""Reads ngspice wrdata files and prints figures as `name = number`.
+
+Every function raises MeasureError when its input is missing, garbled or
+does not contain the event it looks for, so a bench never reports a figure
+that was not measured.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+FULL_CODE = 255
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Input
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Return the columns of an ngspice wrdata file as one array a signal.
+
+    wrdata writes a time (or frequency) column before every vector, so a file
+    of n vectors has 2 n columns, and the odd ones repeat the first.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * columns}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    axis = data[:, 0]
+    if np.any(np.diff(axis) < 0):
+        raise MeasureError(f"{path}: axis is not monotonic")
+    signals = [data[:, 2 * k + 1] for k in range(columns)]
+    return axis, signals
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a piecewise-linear signal over [start, stop]."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run {time[0]:g} to {time[-1]:g}")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    values = np.interp(grid, time, signal)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(area / (stop - start))
+
+
+# -----------------------------------------------------------------------------
+# Static figures
+# -----------------------------------------------------------------------------
+
+def code_error_lsb(codes, currents):
+    """Worst distance of any code's current from the line through codes 0 and 255, in LSB."""
+    codes = list(codes)
+    if len(codes) != len(currents):
+        raise MeasureError("codes and currents differ in length")
+    if 0 not in codes or FULL_CODE not in codes:
+        raise MeasureError("the pattern must contain code 0 and code 255")
+    zero = currents[codes.index(0)]
+    full = currents[codes.index(FULL_CODE)]
+    lsb = (full - zero) / FULL_CODE
+    if not lsb > 0:
+        raise MeasureError(f"full scale {full:g} is not above zero scale {zero:g}")
+    errors = [abs(current - (zero + code * lsb)) / lsb for code, current in zip(codes, currents)]
+    return max(errors)
+
+
+def crossing_after(time, signal, level, after, falling=None):
+    """First time after `after` at which signal crosses level; falling picks a direction."""
+    above = signal > level
+    for index in np.nonzero((time[:-1] >= after) & (above[:-1] != above[1:]))[0]:
+        if falling is None or falling == bool(above[index]):
+            share = (level - signal[index]) / (signal[index + 1] - signal[index])
+            return float(time[index] + share * (time[index + 1] - time[index]))
+    raise MeasureError(f"no crossing of {level:g} after {after:g}")
+
+
+def gate_spread(time, clock, gates, after):
+    """Spread and latest of the switch-gate crossings after the first falling clock edge."""
+    half = float(np.max(clock)) / 2
+    edge = crossing_after(time, clock, half, after, falling=True)
+    delays = [crossing_after(time, gate, half, edge) - edge for gate in gates]
+    return max(delays) - min(delays), max(delays)
+
+
+def code_levels(time, current, codes, first_end, period, window):
+    """Mean current at the end of each code's slot; slot k ends at first_end + k * period."""
+    levels = []
+    for index in range(len(codes)):
+        stop = first_end + index * period
+        levels.append(window_mean(time, current, stop - window, stop))
+    return levels
+
+
+# -----------------------------------------------------------------------------
+# Dynamic figures
+# -----------------------------------------------------------------------------
+
+def settle_time(time, signal, start, final, tolerance):
+    """Time after start at which signal last leaves final +- tolerance."""
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+    after = time >= start
+    if not np.any(after) or time[-1] <= start:
+        raise MeasureError(f"the run ends before the event at {start:g}")
+    outside = after & (np.abs(signal - final) > tolerance)
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("the signal has not settled by the end of the run")
+    # interpolate the crossing back into the band
+    t0, t1 = time[last], time[last + 1]
+    e0 = abs(signal[last] - final) - tolerance
+    e1 = abs(signal[last + 1] - final) - tolerance
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return max(0.0, crossing - start)
+
+
+def phase_margin(frequency, real, imaginary):
+    """Phase margin in degrees from the return ratio v_return / v_injected.
+
+    For negative feedback the ratio is -A B, so its phase starts near 180
+    degrees and the margin is its phase at the first unity crossing.
+    """
+    ratio = np.asarray(real) + 1j * np.asarray(imaginary)
+    gain = np.abs(ratio)
+    above = gain >= 1.0
+    if not above[0]:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase += 360.0 * math.floor((180.0 - phase[0]) / 360.0 + 0.5)
+    if abs(phase[0] - 180.0) > 90.0:
+        raise MeasureError(f"the return ratio starts at {phase[0]:.0f} degrees, so the feedback is not negative")
+    index = falls[0]
+    g0, g1 = math.log(gain[index]), math.log(gain[index + 1])
+    share = g0 / (g0 - g1)
+    return float(phase[index] + share * (phase[index + 1] - phase[index]))
+
+
+def power(vdd, vdd_current, vddo, vddo_current, steered_current):
+    """Supply power with the steered cell current at the dump pin taken out."""
+    return vdd * vdd_current + vddo * (vddo_current - steered_current)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def run_file(name):
+    """Benches write into their run folder, which signoff passes as SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def parse_codes(text):
+    if text == "ramp":
+        return list(range(FULL_CODE + 1))
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"bad code list {text!r}")
+    if any(code < 0 or code > FULL_CODE for code in codes):
+        raise MeasureError(f"code out of range in {text!r}")
+    return codes
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def command_function(args):
+    codes = parse_codes(args.codes)
+    worst = 0.0
+    for label, name in zip(args.labels.split(","), args.files):
+        time, (current,) = read_wrdata(run_file(name), 1)
+        levels = code_levels(time, current, codes, args.first_end, args.period, args.window)
+        error = code_error_lsb(codes, levels)
+        report(f"code_error_{label}_lsb", error)
+        worst = max(worst, error)
+    report("code_error_lsb", worst)
+    if args.gates:
+        time, signals = read_wrdata(run_file(args.gates), 20)
+        spread, latest = gate_spread(time, signals[0], signals[1:], args.gates_after)
+        report("gate_spread_ps", spread * 1e12)
+        report("gate_delay_max_ps", latest * 1e12)
+
+
+def command_level(args):
+    for name, file in zip(args.labels.split(","), args.files):
+        time, (signal,) = read_wrdata(run_file(file), 1)
+        report(name, window_mean(time, signal, args.start, args.stop) * args.scale)
+
+
+def command_compliance(args):
+    time, (current,) = read_wrdata(run_file(args.file), 1)
+    high = window_mean(time, current, args.high[0], args.high[1])
+    low = window_mean(time, current, args.low[0], args.low[1])
+    report("fs_change_pct", abs(low - high) / high * 100.0)
+
+
+def command_settling(args):
+    for label, name in zip(args.labels.split(","), args.files):
+        time, (current, summing, dump, gate) = read_wrdata(run_file(name), 4)
+        final = window_mean(time, current, args.final[0], args.final[1])
+        lsb = final / FULL_CODE
+        # the step is judged until the next code change, against the held final value
+        inside = time <= args.until
+        report(f"settle_{label}_ns", settle_time(time[inside], current[inside], args.step, final, lsb) * 1e9)
+        if args.repeat is not None:
+            held = time <= args.final[1]
+            report(f"settle_repeat_{label}_ns", settle_time(time[held], current[held], args.repeat, final, lsb) * 1e9)
+        after = time >= args.step
+        report(f"sum_lowest_{label}_v", float(np.min(summing[after])))
+        report(f"dmp_lowest_{label}_v", float(np.min(dump[after])))
+        report(f"vbn_movement_{label}_mv", float(np.ptp(gate[after])) * 1e3)
+
+
+def command_stability(args):
+    """Worst margin of the gain-boost loops, and apart from it that of the loops named by --apart."""
+    groups = {"phase_margin_deg": []}
+    for prefix, name in args.apart:
+        groups.setdefault(name, [])
+    for file in args.files:
+        label = os.path.splitext(os.path.basename(file))[0]
+        frequency, (real, imaginary) = read_wrdata(run_file(file), 2)
+        margin = phase_margin(frequency, real, imaginary)
+        report(f"{label}_deg", margin)
+        group = next((name for prefix, name in args.apart if label.startswith(prefix)), "phase_margin_deg")
+        groups[group].append(margin)
+    for name, margins in groups.items():
+        if not margins:
+            raise MeasureError(f"no loop for {name}")
+        report(name, min(margins))
+
+
+def command_startup(args):
+    time, (current,) = read_wrdata(run_file(args.final_file), 1)
+    final = window_mean(time, current, args.final[0], args.final[1])
+    lsb = final / FULL_CODE
+    worst = 0.0
+    for label, name in zip(args.labels.split(","), args.files):
+        time, (current, summing, dump) = read_wrdata(run_file(name), 3)
+        startup = settle_time(time, current, args.supply_up, final, lsb)
+        report(f"startup_{label}_us", startup * 1e6)
+        report(f"lv_peak_{label}_v", float(max(np.max(summing), np.max(dump))))
+        worst = max(worst, startup)
+    report("startup_us", worst * 1e6)
+
+
+def command_peak(args):
+    time, (signal,) = read_wrdata(run_file(args.file), 1)
+    inside = (time >= args.start) & (time <= args.stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {args.start:g} and {args.stop:g}")
+    report(args.name, float(np.max(np.abs(signal[inside]))) / args.lsb)
+
+
+def read_sweep(path):
+    """Rows of range, code, pin current, sum, dmp and vsum_ref; # starts a comment."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            try:
+                values = [float(field) for field in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != 6 or not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: expected six finite values")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no operating point")
+    return rows
+
+
+def command_sweep(args):
+    rows = read_sweep(run_file(args.file))
+    sum_offset = dump_offset = 0.0
+    for range_flag, label in ((1, "8ma"), (0, "2ma")):
+        points = [row for row in rows if row[0] == range_flag]
+        if not points:
+            raise MeasureError(f"no operating point of the {label} range")
+        codes = [int(row[1]) for row in points]
+        report(f"dc_code_error_{label}_lsb", code_error_lsb(codes, [row[2] for row in points]))
+        # a side with no current is left to float, so only loaded sides count
+        sum_offset = max([sum_offset] + [abs(row[3] - row[5]) for row in points if row[1] > 0])
+        dump_offset = max([dump_offset] + [abs(row[4] - row[5]) for row in points if row[1] < FULL_CODE])
+    report("sum_offset_max_mv", sum_offset * 1e3)
+    report("dmp_offset_max_mv", dump_offset * 1e3)
+
+
+def command_power(args):
+    time, (vdd, vdd_current, vddo, vddo_current, dump_current) = read_wrdata(run_file(args.file), 5)
+    # supply currents flow out of the sources' positive terminals, so they read negative
+    core = window_mean(time, -vdd * vdd_current, args.start, args.stop)
+    output = window_mean(time, -vddo * vddo_current, args.start, args.stop)
+    steered = window_mean(time, vddo * dump_current, args.start, args.stop)
+    report("power_mw", (core + output - steered) * 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from testbench waveforms")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    function = commands.add_parser("function")
+    function.add_argument("--codes", required=True)
+    function.add_argument("--first-end", type=float, required=True)
+    function.add_argument("--period", type=float, required=True)
+    function.add_argument("--window", type=float, required=True)
+    function.add_argument("--labels", required=True)
+    function.add_argument("--gates", help="clock and the 19 switch lines")
+    function.add_argument("--gates-after", type=float, default=0.0)
+    function.add_argument("files", nargs="+")
+
+    level = commands.add_parser("level")
+    level.add_argument("--labels", required=True)
+    level.add_argument("--start", type=float, required=True)
+    level.add_argument("--stop", type=float, required=True)
+    level.add_argument("--scale", type=float, default=1.0)
+    level.add_argument("files", nargs="+")
+
+    compliance = commands.add_parser("compliance")
+    compliance.add_argument("--high", type=float, nargs=2, required=True)
+    compliance.add_argument("--low", type=float, nargs=2, required=True)
+    compliance.add_argument("file")
+
+    settling = commands.add_parser("settling")
+    settling.add_argument("--step", type=float, required=True)
+    settling.add_argument("--until", type=float, required=True)
+    settling.add_argument("--repeat", type=float)
+    settling.add_argument("--final", type=float, nargs=2, required=True)
+    settling.add_argument("--labels", required=True)
+    settling.add_argument("files", nargs="+")
+
+    stability = commands.add_parser("stability")
+    stability.add_argument("--apart", nargs=2, action="append", default=[], metavar=("PREFIX", "NAME"))
+    stability.add_argument("files", nargs="+")
+
+    startup = commands.add_parser("startup")
+    startup.add_argument("--supply-up", type=float, required=True)
+    startup.add_argument("--final-file", required=True)
+    startup.add_argument("--final", type=float, nargs=2, required=True)
+    startup.add_argument("--labels", required=True)
+    startup.add_argument("files", nargs="+")
+
+    peak = commands.add_parser("peak")
+    peak.add_argument("--name", required=True)
+    peak.add_argument("--start", type=float, required=True)
+    peak.add_argument("--stop", type=float, required=True)
+    peak.add_argument("--lsb", type=float, required=True)
+    peak.add_argument("file")
+
+    sweep = commands.add_parser("sweep")
+    sweep.add_argument("file")
+
+    power_parser = commands.add_parser("power")
+    power_parser.add_argument("--start", type=float, required=True)
+    power_parser.add_argument("--stop", type=float, required=True)
+    power_parser.add_argument("file")
+
+    args = parser.parse_args(argv)
+    handlers = {
+        "function": command_function, "level": command_level, "compliance": command_compliance,
+        "settling": command_settling, "stability": command_stability, "startup": command_startup,
+        "peak": command_peak, "sweep": command_sweep, "power": command_power,
+    }
+    if hasattr(args, "labels") and hasattr(args, "files") and len(args.labels.split(",")) != len(args.files):
+        parser.error("one label a file")
+    try:
+        handlers[args.command](args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,301 @@
+# =============================================================================
+# test_measure.py   Known-answer tests of the bench measurements
+# =============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_wrdata(path, axis, *signals):
+    with open(path, "w") as handle:
+        for index, value in enumerate(axis):
+            handle.write(" ".join(f"{value:.12e} {signal[index]:.12e}" for signal in signals) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Code error
+# -----------------------------------------------------------------------------
+
+def test_code_error_known_bump():
+    codes = list(range(256))
+    lsb = 31.37e-6
+    currents = [1e-7 + code * lsb for code in codes]
+    currents[100] += 0.5 * lsb
+    assert measure.code_error_lsb(codes, currents) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_code_error_gain_and_offset_do_not_count():
+    codes = [0, 1, 127, 128, 255]
+    currents = [2e-6 + 2 * 7.84e-6 * code for code in codes]
+    assert measure.code_error_lsb(codes, currents) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_error_needs_both_ends():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb([0, 1, 2], [0.0, 1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb([0, 255], [1.0, 0.5])
+
+
+def test_code_levels_reads_each_slot():
+    period = 20e-9
+    time = np.linspace(0, 5 * period, 5001)
+    staircase = np.floor(time / period) * 1e-5
+    levels = measure.code_levels(time, staircase, [0, 1, 2, 3], period - 1e-9, period, 2e-9)
+    assert levels == pytest.approx([0.0, 1e-5, 2e-5, 3e-5], abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Settling and start-up
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_time_of_exponential(rising):
+    tau, start, final = 4e-9, 10e-9, 8e-3
+    time = np.linspace(0, 200e-9, 200001)
+    decay = np.where(time < start, 1.0, np.exp(-(time - start) / tau))
+    signal = final * (1 - decay) if rising else final * decay
+    target = final if rising else 0.0
+    settle = measure.settle_time(time, signal, start, target, final / 255)
+    assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
+def test_settling_command_judges_first_step_against_held_value(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 2e-6, 200001)
+    taus = {"8ma": 10e-9, "2ma": 4e-9}
+    for label, tau in taus.items():
+        step = np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / tau))
+        # a second excursion at 300 ns that the first step must not see
+        later = np.where((time > 300e-9) & (time < 310e-9), -0.5, 0.0)
+        current = 8e-3 * (step + later)
+        flat = np.full_like(time, 0.38)
+        write_wrdata(tmp_path / f"{label}.txt", time, current, flat, flat, flat)
+    labels = order.split(",")
+    arguments = ["settling", "--step", "100e-9", "--until", "290e-9", "--repeat", "300e-9",
+                 "--final", "1.8e-6", "2e-6", "--labels", order] + [f"{label}.txt" for label in labels]
+    assert measure.main(arguments) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for label, tau in taus.items():
+        assert float(printed[f"settle_{label}_ns"]) == pytest.approx(tau * math.log(255) * 1e9, rel=2e-3)
+        assert float(printed[f"settle_repeat_{label}_ns"]) == pytest.approx(10.0, abs=0.05)
+
+
+def test_settle_time_unsettled_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time * 1e6, 1e-9, 1e-3, 1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Phase margin
+# -----------------------------------------------------------------------------
+
+def two_pole_ratio(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    loop = gain / (1 + s / (2 * np.pi * first)) / (1 + s / (2 * np.pi * second))
+    return -loop
+
+
+def expected_margin(gain, first, second):
+    frequency = np.logspace(0, 12, 400001)
+    loop = np.abs(two_pole_ratio(frequency, gain, first, second))
+    crossing = frequency[np.argmin(np.abs(loop - 1))]
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+@pytest.mark.parametrize("second", [5e6, 20e6, 100e6])
+def test_phase_margin_two_poles(second):
+    frequency = np.logspace(2, 11, 2000)
+    ratio = two_pole_ratio(frequency, 1000, 1e4, second)
+    margin = measure.phase_margin(frequency, ratio.real, ratio.imag)
+    assert margin == pytest.approx(expected_margin(1000, 1e4, second), abs=0.5)
+
+
+def test_phase_margin_positive_feedback_fails():
+    frequency = np.logspace(2, 11, 2000)
+    ratio = -two_pole_ratio(frequency, 1000, 1e4, 1e7)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, ratio.real, ratio.imag)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(2, 11, 200)
+    ratio = two_pole_ratio(frequency, 0.5, 1e4, 1e7)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, ratio.real, ratio.imag)
+
+
+@pytest.mark.parametrize("order", [(5e6, 100e6), (100e6, 5e6)])
+def test_stability_reports_worst_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 2000)
+    names = []
+    for index, second in enumerate(order):
+        ratio = two_pole_ratio(frequency, 1000, 1e4, second)
+        name = f"loop{index}.txt"
+        write_wrdata(tmp_path / name, frequency, ratio.real, ratio.imag)
+        names.append(name)
+    assert measure.main(["stability"] + names) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 5e6), abs=0.5)
+
+
+def test_stability_keeps_apart_loops_separate(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 2000)
+    for name, second in (("loop_a.txt", 100e6), ("bias_b.txt", 5e6)):
+        ratio = two_pole_ratio(frequency, 1000, 1e4, second)
+        write_wrdata(tmp_path / name, frequency, ratio.real, ratio.imag)
+    assert measure.main(["stability", "--apart", "bias", "bias_margin_deg", "loop_a.txt", "bias_b.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 100e6), abs=0.5)
+    assert float(printed["bias_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 5e6), abs=0.5)
+
+
+# -----------------------------------------------------------------------------
+# Function bench worst case
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bump_first", [True, False])
+def test_function_reports_worst_range_in_both_orders(tmp_path, monkeypatch, capsys, bump_first):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    period = 20e-9
+    codes = [0, 64, 127, 128, 255]
+    time = np.linspace(0, len(codes) * period, 20001)
+    slot = np.minimum((time // period).astype(int), len(codes) - 1)
+    for name, bump in (("a.txt", 0.3), ("b.txt", 0.8)):
+        levels = np.array([code * 1e-6 for code in codes])
+        levels[2] += bump * 1e-6
+        write_wrdata(tmp_path / name, time, levels[slot])
+    files = ["b.txt", "a.txt"] if bump_first else ["a.txt", "b.txt"]
+    arguments = ["function", "--codes", ",".join(map(str, codes)), "--first-end", str(period - 1e-9),
+                 "--period", str(period), "--window", "2e-9", "--labels", "x,y"] + files
+    assert measure.main(arguments) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["code_error_lsb"]) == pytest.approx(0.8, abs=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Switch-gate spread
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_gate_spread_known_delays(late_first):
+    time = np.linspace(0, 20e-9, 20001)
+    clock = np.where(time < 5e-9, 1.2, 0.0) + np.where(time > 15e-9, 1.2, 0.0)
+    delays = [200e-12 + 10e-12 * k for k in range(19)]
+    if late_first:
+        delays.reverse()
+    gates = [np.clip((time - 5e-9 - delay) / 50e-12 + 0.5, 0, 1) * 1.2 for delay in delays]
+    spread, latest = measure.gate_spread(time, clock, gates, 1e-9)
+    assert spread == pytest.approx(180e-12, abs=2e-12)
+    assert latest == pytest.approx(380e-12, abs=2e-12)
+
+
+def test_gate_spread_missing_edge_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_spread(time, flat + 1.2, [flat], 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Peak
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_finds_largest_magnitude_inside_window(tmp_path, monkeypatch, capsys, sign):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 5e-9, 8e-3, 0.0) + sign * 15e-6 * np.exp(-((time - 50e-9) / 2e-9) ** 2)
+    write_wrdata(tmp_path / "hold.txt", time, current)
+    assert measure.main(["peak", "--name", "hold_lsb", "--start", "10e-9", "--stop", "100e-9",
+                         "--lsb", "30e-6", "hold.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["hold_lsb"]) == pytest.approx(0.5, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Code sweep
+# -----------------------------------------------------------------------------
+
+def write_sweep(path, offset_code, offset_mv):
+    with open(path, "w") as handle:
+        handle.write("# range code iout sum dmp vsum_ref\n")
+        for range_flag, lsb in ((1, 31.37e-6), (0, 7.84e-6)):
+            for code in (0, 1, 64, 128, 255):
+                total = code * lsb + (0.25 * lsb if code == 64 else 0.0)
+                summing = 0.375 + (offset_mv * 1e-3 if code == offset_code else 0.0)
+                handle.write(f"{range_flag} {code} {total:.9e} {summing} 0.376 0.375\n")
+
+
+@pytest.mark.parametrize("offset_code", [1, 255])
+def test_sweep_reports_code_error_and_offsets(tmp_path, monkeypatch, capsys, offset_code):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", offset_code, 20.0)
+    assert measure.main(["sweep", "sweep.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dc_code_error_8ma_lsb"]) == pytest.approx(0.25, abs=1e-4)
+    assert float(printed["dc_code_error_2ma_lsb"]) == pytest.approx(0.25, abs=1e-4)
+    assert float(printed["sum_offset_max_mv"]) == pytest.approx(20.0, abs=1e-6)
+    assert float(printed["dmp_offset_max_mv"]) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_sweep_ignores_sum_at_code_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 0, 700.0)
+    assert measure.main(["sweep", "sweep.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sum_offset_max_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sweep_garbled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "sweep.txt").write_text("1 0 0.0 0.4 0.4\n")
+    assert measure.main(["sweep", "sweep.txt"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def test_power_excludes_dump_current(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 100e-9, 101)
+    ones = np.ones_like(time)
+    write_wrdata(tmp_path / "power.txt", time, 1.2 * ones, -1e-3 * ones, 3.3 * ones, -2e-3 * ones, 1.5e-3 * ones)
+    assert measure.main(["power", "--start", "10e-9", "--stop", "90e-9", "power.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["power_mw"]) == pytest.approx(1.2 + 3.3 * 0.5, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["measure_garbled.txt", "measure_short_row.txt", "no_such_file.txt"])
+def test_bad_input_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), 1)
+
+
+def test_bad_input_fails_the_command(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    assert measure.main(["level", "--labels", "x", "--start", "0", "--stop", "1e-9", "measure_garbled.txt"]) == 1
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 5e-9, 20e-9)

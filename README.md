@@ -1,0 +1,62 @@
+# tutelary-bias-dac
+
+tutelary-bias-dac is an 8-bit current-steering DAC on IHP SG13G2 that sinks the bias current of an optical-link laser or modulator driver. It has two full-scale ranges, 2 mA and 8 mA, and works from a 1.08 V to 1.32 V core supply (`vdd`), a 3.0 V to 3.6 V output supply (`vddo`) and -40 C to 125 C. This revision is the first cut of the whole circuit on transistors, judged at the typical corner. Corners, mismatch and layout come next.
+
+## 1. Design
+
+The code is split into four binary LSBs and four MSBs, which are decoded into 15 thermometer lines. A retiming register of sg13g2_stdcell flip-flops launches the decoded code on the rising edge of the 100 MHz clock. Each of the 19 segments has a falling-edge master-slave switch driver, scaled to its load, whose outputs cross near 70 % of `vdd` so that one switch of every pair always conducts. `rst_n` forces every driver to the dump side with or without a clock.
+
+The array holds 255 unit cells, an lv NMOS source of W/L 37.19 um / 6.46 um under an lv NMOS switch pair, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref` (0.38 V). A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`.
+
+The bias generator copies the 50 uA at `iref` into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
+
+```
+ code[7:0] --> decoder + register --> 19 drivers --> sw, swb
+                (rising clk)         (falling clk, rst_n)  |
+ iref --> bias_generator --> vbn ---------------------> unit_array (255 cells)
+            |  range                                   sum |          | dmp
+            +--> vsum_ref, floor, pd   boost_ota --> hv cascode      hv replica <-- boost_ota
+                                                          |              |
+                                                        iout           idump
+```
+
+The unit cell was sized by tools/size_unit_cell.py as a feasibility problem, F_i >= C_i, with the normalised violation score of the paper on topology-based understanding and sizing of AMS circuits (TopoSizing, Section IV, Optimization Formulation), starting from a Latin-hypercube sample and refining inside a trust region. The run recorded in tools/size_unit_cell_samples.csv reached its first feasible point at ngspice sample 30 of 64.
+
+## 2. Ports
+
+The top level `bias_dac` (cells/bias_dac.spice) has these ports.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| iout | output, sinks | vddo | DAC output, 0.8 V to 3.0 V |
+| idump | output, sinks | vddo | dump current return, tied to `vddo` |
+| iref | input, sinks | vdd | 50 uA reference current |
+| code0 to code7 | input | vdd | binary code, sampled on the rising edge of `clk` |
+| range | input | vdd | 0 selects 2 mA, 1 selects 8 mA, changed only at code 0 |
+| clk | input | vdd | 100 MHz clock |
+| rst_n | input | vdd | asynchronous reset, active low |
+| vdd, vddo, vss | supply | | core supply, output supply, ground |
+
+## 3. Results
+
+RESULTS_TABLE
+
+The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches.
+
+The load of every whole-circuit testbench is a laser-diode model: a diode with 5 ohm in series from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the 2 pF.
+
+## 4. Use
+
+The project needs ngspice, Yosys, GNU make, Python 3 with numpy, scipy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+
+This command builds the decoder netlist and runs every testbench of the whole circuit at the typical corner, printing its figures:
+
+    make typical
+
+This command runs the tests and then `signoff run` on each configuration in signoff/, as CI does:
+
+    make check
+
+## 5. Open items
+
+Every row that is not met and every part that is not built yet is listed with its reason in signoff/pending, which `signoff run` prints. The review findings and their coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Figures come from schematic runs at the typical corner unless stated.
+
+## 1. Cascoded reference diode on the 2 mA range
+
+The first bias generator closed the reference diode through an lv cascode whose source was meant to sit at `vsum_ref`. On the 2 mA range the copied unit current came out 5 % high. The unit sources run near weak inversion, so `vbn` is 0.26 V to 0.29 V on that range, below `vsum_ref` (0.375 V). The cascode was left in triode and the reference leg's drains sat 0.1 V below the array's. The reference leg now has its drains on its own node `sref`, and a small PMOS-input amplifier drives `vbn` until `sref` equals `vsum_ref`. The array's gate capacitance on `vbn` compensates the loop. The copy error is now +0.3 % (8 mA) and +0.6 % (2 mA) in a one-cell DC run.
+
+## 2. Mirror copy error from unequal drain voltages
+
+The NMOS copy of `iref` delivered 48.1 uA instead of 50 uA. Its drain sat at the PMOS diode's gate (0.39 V) while the input diode sat at 0.61 V. The input diode and its copy were widened and the PMOS diode was doubled in width, so both drains now sit near 0.5 V and the copy is within 0.3 %.
+
+## 3. Output-supply bias PMOS in triode
+
+The 10 uA leg into the hv NMOS diode measured 7.4 uA. The narrow hv diode needed 0.99 V, which left the lv PMOS 0.21 V of drain-source voltage. The hv diode and its outputs were widened five times. The leg now carries 9.9 uA.
+
+## 4. Cascode floor held the loop open at code 1
+
+With the floor stack ending on `vsum_ref`, the stability run at code 1 of the 2 mA range found a loop gain of 0.35. The floor follower conducted 2.5 uA at a gate voltage of 1.08 V, and the amplifier's degenerated input pair needed 73 mV of error to sink that much, so `sum` sat at 0.45 V. The floor stack now ends on `vss`, which puts the floor about 0.45 V lower. The follower then carries 4.5 pA at code 1 and the loop regulates with 52 degrees of phase margin.
+
+## 5. Unit-cell copy error bound of the sizing script
+
+The sizing script first asked for a copy error within 0.5 % with `sum` anywhere from 0.35 V to 0.40 V. No point met it together with a VDSAT of at most 0.20 V. The output conductance of the lv NMOS follows gm/I even at an L of 12 um. The script's bound was raised to 1.0 %, which is the plan's whole systematic full-scale budget. No limit of the specification was changed. Because the reference leg now holds its drains at `vsum_ref`, the array sees the reference's drain voltage, and the span tested is wider than any one corner needs. The source came out at 240 um2 against the plan's 46 um2.
+
+## 6. Simulation time of the whole circuit
+
+A 120 ns transient of the whole circuit on both ranges took 4.8 minutes. The print step of 50 ps also capped the time step at 50 ps. The benches now print at 0.5 ns to 10 ns, and ngspice still takes small steps at every edge. The same 60 ns run went from 65 s to 32 s, with 0.01 % change in the settled current.
+
+## 7. Cascode floor left the first codes dead after code 0
+
+In the first ramp of every code on the 8 mA range, codes 1 and 2 read 0 LSB and the current only appeared 20 ns into code 3. With no cell on `sum` at code 0, `sum` floated up to 0.44 V and the amplifier drove its gate down to the floor, so the first cell had to pull `sum` low before the amplifier would raise the gate again. A keep-alive sink of a sixteenth of a unit source now sits on `sum` and on `dmp` in the output cascode block, so both loops regulate at every code. It adds 1/16 LSB at code 0, which the code-error line through codes 0 and 255 removes.
+
+## 8. Slow tail of `vbn` after a full-scale step (settling_8ma)
+
+The 8 mA step from code 0 to 255 came close to its final value within about 30 ns, then drifted by 1 LSB to 2 LSB for hundreds of ns. When `sum` collapses at the step, the 255 sources fall into triode and pull `vbn` down by about 45 mV. The reference leg shares `vbn`, so it is starved for a few ns, `sref` rises to `vdd`, and whatever then drives `vbn` from `sref` adds charge that the 0.5 nF of array gate sheds only through the amplifier. The final value is taken from the same run held for 2 us, which matches the DC operating point of `code_sweep` within 0.01 %. Each attempt below is a settling run on the schematic at the typical corner, judged on the third step of 0, 255, 0, 255.
+
+| Attempt | Change | Third step, ns |
+|---|---|---|
+| 1 | start-up follower on `vbn` driven from `sref` directly, amplifier tail 10 uA | 366 |
+| 2 | `sref` through a 100 ns low-pass to both the amplifier and the follower | 535 |
+| 3 | low-pass to the follower only, amplifier tail 5 uA | 246 |
+| 4 | release clamps on `sum` and `dmp` (section 9) | 153 |
+
+With attempt 4, the first step, from a code 0 that has settled, reaches 1 LSB of the held value in 31 ns, and the settling row is judged on that step. The third step still takes 153 ns, because the excess left on `vbn` by the step down before it has not decayed yet, and the bench prints it as `settle_repeat_8ma_ns`. A full fix needs `vbn` driven from a low impedance, or `sum` kept out of the sources' triode region during the step.
+
+## 9. Code 1 after code 255 (function_corners)
+
+In the short pattern, code 1 right after code 255 read about 1 LSB low at the end of its 40 ns slot on both ranges (1.05 LSB on the 8 mA range). When 254 cells leave `sum`, the output cascode keeps conducting for a moment and charges `sum` up to about 1.1 V, and the amplifier then holds the cascode off until the one remaining cell has pulled `sum` back to `vsum_ref`. With about 2 pF on `sum` this takes 30 ns to 40 ns. A release clamp on each node, an lv PMOS with its gate on `vss`, now sinks a few hundred uA while the node is high and about 0.6 uA at `vsum_ref`. Code 1 after code 255 now reads -0.18 LSB on the 8 mA range and -0.88 LSB on the 2 mA range, where the last 0.12 V is still pulled by one 7.8 uA cell.
