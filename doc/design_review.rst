@@ -29,7 +29,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - ``rst_n`` low with ``clk`` held high leaves the driver latches in their power-up state.
      - Function, start-up
      - The reset acts on the slave's hold gates, so it clears the driver with the clock stopped high.
-     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB, at every corner.
+     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB. The row ``reset_hold`` holds it to 1 LSB at every corner.
    * - R3
      - Register and driver latches clocked on the same edge race at the fast corner.
      - Function at fast
@@ -39,12 +39,12 @@ The plan was reviewed before design work, and a second reading of the plan added
      - ``vsum_ref`` too high leaves the output cascode without headroom at 0.8 V.
      - Compliance margin
      - ``vsum_ref`` near 0.375 V from the overdrive difference of two lv NMOS.
-     - ``compliance`` prints the cascode's VDS less VDSAT at 0.8 V and ``vsum_ref``. At the typical corner the margin is only a few mV (section 2).
+     - ``compliance`` prints the cascode's VDS less VDSAT at 0.8 V and ``vsum_ref``. It runs at the slow corner in CI, where the margin is 0.16 V but ``vsum_ref`` is 0.29 V, below its planned range. At the typical corner the margin is only a few mV (section 2).
    * - R5
      - Switch gates at ``vdd`` have little overdrive at the slow corner.
      - Headroom
      - Switch sized at the slow corner for VDS at most 50 mV, ``vsum_ref`` capped near 0.40 V.
-     - ``unit_cell`` prints the switch VDS and the lowest common-node voltage at every corner, and the sizing script holds both as constraints.
+     - ``unit_cell`` prints the switch VDS and the lowest common-node voltage, and the row ``switch_headroom`` holds the VDS to 50 mV at every corner. The sizing script holds both as constraints.
    * - R6
      - ``vddo`` before ``vdd`` lets ``sum`` and ``dmp`` follow the cascode gates up and overstress the lv switches.
      - Overstress
@@ -54,7 +54,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - One driver size for segments of 1 to 16 cells skews the switch-gate times.
      - Glitches
      - Output stage scaled to the segment, predriver load equalised.
-     - ``switch_driver`` prints the delay spread over the five sizes at every corner, with the switch gate of W/L 2 um / 0.13 um first assumed. ``function_short`` prints the spread in the whole circuit, where the switches came out at W/L 3.56 um / 0.37 um and the array's wire loads are 65 fF to 123 fF a line. There the spread is 310 ps at the typical corner against the 50 ps budget. Still open: the output stages need scaling to the real loads.
+     - ``switch_driver`` prints the delay spread over the five sizes, with the switch gate of W/L 2 um / 0.13 um first assumed (4.5 ps, 7.7 ps and 3.2 ps at typical, slow and fast, run outside CI, which runs it in no row). ``function_short`` prints the spread in the whole circuit, where the switches came out at W/L 3.56 um / 0.37 um and the array's wire loads are 65 fF to 123 fF a line. There the spread is 310 ps at the typical corner against the 50 ps budget, and the row ``gate_skew`` stands open. The output stages need scaling to the real loads.
    * - R8
      - Matching budget leaves no room for systematic error.
      - DNL, INL, full scale
@@ -69,7 +69,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - A floor set for about half of full scale keeps the amplifier out of regulation below code 137.
      - INL
      - The floor stack ends on ``vss``, so the floor sits about 0.45 V below the gate voltage of one LSB on the 2 mA range.
-     - ``code_sweep`` solves the operating point at 16 codes of each range and prints the largest offset of ``sum`` and ``dmp`` from ``vsum_ref`` on the side that carries current, at every corner.
+     - ``code_sweep`` solves the operating point at 16 codes of each range, and the rows ``sum_regulation`` and ``dmp_regulation`` hold the largest offset of ``sum`` and ``dmp`` from ``vsum_ref`` on the side that carries current to 5 mV at every corner. They are met at the typical and slow corners (1.5 mV and 0.8 mV) and open at the fast corner, where the amplifier's clamp takes its gain at 8 mA.
    * - C2
      - The start-up bench at code 0 passes a circuit that never delivers current.
      - Start-up row

@@ -46,3 +46,19 @@ With attempt 4, the first step, from a code 0 that has settled, reaches 1 LSB of
 ## 9. Code 1 after code 255 (function_corners)
 
 In the short pattern, code 1 right after code 255 read about 1 LSB low at the end of its 40 ns slot on both ranges (1.05 LSB on the 8 mA range). When 254 cells leave `sum`, the output cascode keeps conducting for a moment and charges `sum` up to about 1.1 V, and the amplifier then holds the cascode off until the one remaining cell has pulled `sum` back to `vsum_ref`. With about 2 pF on `sum` this takes 30 ns to 40 ns. A release clamp on each node, an lv PMOS with its gate on `vss`, now sinks a few hundred uA while the node is high and about 0.6 uA at `vsum_ref`. Code 1 after code 255 now reads -0.18 LSB on the 8 mA range and -0.88 LSB on the 2 mA range, where the last 0.12 V is still pulled by one 7.8 uA cell.
+
+## 10. Full-scale current over corners (full_scale_2ma, full_scale_8ma)
+
+The first `signoff run` gave 1.913 mA and 7.641 mA at the slow corner and 2.205 mA at the fast corner, against 2.010 mA and 8.023 mA at the typical one. The copy of `iref` into the PMOS mirror and the PMOS mirror itself both work with drain voltages that differ between input and output, and the difference moves with `vdd` and temperature: at the fast corner the PMOS leg sees 0.94 V against 0.55 V at its diode. The typical corner was balanced by widening the diodes (section 2), which does not hold elsewhere. Cascoded or regulated mirrors are the fix, and both rows stay open.
+
+## 11. Gain-boost amplifier at the fast corner (sum_regulation, function_corners)
+
+At the fast corner `sum` sits up to 60 mV below `vsum_ref` at the high codes of the 8 mA range, and the short pattern shows a bow of 1.7 LSB. The amplifier limits its output with a shunt PMOS clamp, which at this corner conducts near the 8 mA gate voltage and takes away its gain. The amplifier's own testbench shows the same, 8 dB of gain at 8 mA. A limiter that draws no current below its threshold is needed, and the rows stay open.
+
+## 12. Switch drivers under the real array load (gate_skew)
+
+The drivers were sized for a switch gate of W/L 2 um / 0.13 um and 1.5 fF of wire a cell, and their own bench shows 4.5 ps of spread. The sized unit cell has switches of W/L 3.56 um / 0.37 um, and the generated array puts 65 fF to 123 fF of wire on each line, so the one-cell line carries about 80 fF and a unary line about 350 fF. In the whole circuit the switch-gate crossings spread over 310 ps at the typical corner and 520 ps at the slow one. The output stages need scaling to these loads, and the row stays open.
+
+## 13. vsum_ref at the slow corner
+
+The compliance run at the slow corner reports `vsum_ref` at 0.29 V, below the planned 0.35 V to 0.40 V. The difference of two lv NMOS overdrives does not follow the sources' VDSAT as closely as planned at -40 C. No row fails on it yet (the cascode keeps 0.16 V of VDS above VDSAT at 0.8 V there), but the switch and source headroom at this corner must be checked when the generator is revised.
