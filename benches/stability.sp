@@ -1,6 +1,6 @@
 stability
 * =============================================================================
-* stability.sp   Loop gain of both gain-boost loops
+* stability.sp   Loop gain of the gain-boost and vbn loops
 * =============================================================================
 
 .param range_sel = 0

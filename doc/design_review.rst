@@ -29,7 +29,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - ``rst_n`` low with ``clk`` held high leaves the driver latches in their power-up state.
      - Function, start-up
      - The reset acts on the slave's hold gates, so it clears the driver with the clock stopped high.
-     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB. The row ``reset_hold`` holds it to 1 LSB at every corner.
+     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB. The row ``reset_hold`` holds it to 1 LSB at every corner. Reset clears every driver within 1 ns, but the row is open (1.47 LSB typical, 4.02 LSB fast), because of the output's discharge from full scale and of a steady 40 uA at code 0 at the fast corner.
    * - R3
      - Register and driver latches clocked on the same edge race at the fast corner.
      - Function at fast

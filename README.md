@@ -39,7 +39,7 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/bias_dac.toml` of this revision, on the schematic (every block as transistors with estimated wire loads, nothing drawn or extracted yet). A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. The last column gives the worst corner where it differs from the typical one.
+The figures below come from the `signoff run signoff/bias_dac.toml` of this revision's CI run, on the schematic (every block as transistors with estimated wire loads, nothing drawn or extracted yet). A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. The last column gives the worst corner where it differs from the typical one.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -62,15 +62,15 @@ The project adds rows of its own for findings of the design review. They are jud
 | bias_loop_stability | at least 45 deg | 81.7 deg | 60.7 deg (fast) | met |
 | sum_regulation | at most 5 mV | 1.5 mV | 60 mV (fast) | open |
 | dmp_regulation | at most 5 mV | 1.6 mV | 46 mV (fast) | open |
-| reset_hold | at most 1 LSB | 0.13 LSB (`signoff sim`) | not run yet at slow and fast | new |
-| switch_headroom | at most 50 mV | 21.6 mV (`signoff sim`) | not run yet at slow and fast | new |
+| reset_hold | at most 1 LSB | 1.47 LSB | 4.02 LSB (fast) | open |
+| switch_headroom | at most 50 mV | 21.6 mV | 31.8 mV (slow) | met |
 | gate_skew | at most 50 ps | 310 ps | 520 ps (slow) | open |
 
 The code error of every code of the long pattern at the typical corner is plotted below, from the same run (doc/function_long_typ.png, made by tools/plot_function.py).
 
 ![Code error of the long pattern](doc/function_long_typ.png)
 
-Each bench was timed once with `signoff sim` at the typical corner, while other runs shared the machine: full_scale 101 s, compliance 55 s, settling 251 s, power 100 s, function_short 342 s, stability 78 s, startup 333 s, code_sweep 161 s and function_long about 42 minutes. The whole `signoff run` took 2499 s on 8 cores, set by function_long. The slow corner has not been timed on its own.
+Each bench was timed once with `signoff sim` at the typical corner, while other runs shared the machine: full_scale 101 s, compliance 55 s, settling 251 s, power 100 s, function_short 342 s, stability 78 s, startup 333 s, code_sweep 161 s and function_long about 42 minutes. The whole `signoff run` took 2392 s on 8 cores, set by function_long. The slow corner has not been timed on its own.
 
 The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches.
 

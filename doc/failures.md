@@ -62,3 +62,7 @@ The drivers were sized for a switch gate of W/L 2 um / 0.13 um and 1.5 fF of wir
 ## 13. vsum_ref at the slow corner
 
 The compliance run at the slow corner reports `vsum_ref` at 0.29 V, below the planned 0.35 V to 0.40 V. The difference of two lv NMOS overdrives does not follow the sources' VDSAT as closely as planned at -40 C. No row fails on it yet (the cascode keeps 0.16 V of VDS above VDSAT at 0.8 V there), but the switch and source headroom at this corner must be checked when the generator is revised.
+
+## 14. Output current with the clock stopped and reset held (reset_hold)
+
+The stopped-clock case presets every driver to one, holds `clk` high and `rst_n` low, and reads `iout` from 10 ns on. The CI run gave 1.47 LSB at the typical corner, 0.26 LSB at slow and 4.02 LSB at fast. Reset clears every switch line within 1 ns at every corner. What remains at 10 ns is the output discharging from the full-scale operating point that the preset forces, about 46 uA at the typical corner, and at the fast corner a steady 40 uA (1.25 LSB) that still flows at 200 ns. The steady current is leakage at code 0 whose path has not been traced yet. The row stays open.
