@@ -74,8 +74,8 @@ def window_mean(time, signal, start, stop):
 # Static figures
 # -----------------------------------------------------------------------------
 
-def code_error_lsb(codes, currents):
-    """Worst distance of any code's current from the line through codes 0 and 255, in LSB."""
+def code_errors(codes, currents):
+    """Signed distance of each code's current from the line through codes 0 and 255, in LSB."""
     codes = list(codes)
     if len(codes) != len(currents):
         raise MeasureError("codes and currents differ in length")
@@ -86,8 +86,12 @@ def code_error_lsb(codes, currents):
     lsb = (full - zero) / FULL_CODE
     if not lsb > 0:
         raise MeasureError(f"full scale {full:g} is not above zero scale {zero:g}")
-    errors = [abs(current - (zero + code * lsb)) / lsb for code, current in zip(codes, currents)]
-    return max(errors)
+    return [(current - (zero + code * lsb)) / lsb for code, current in zip(codes, currents)]
+
+
+def code_error_lsb(codes, currents):
+    """Worst distance of any code's current from the line through codes 0 and 255, in LSB."""
+    return max(abs(error) for error in code_errors(codes, currents))
 
 
 def crossing_after(time, signal, level, after, falling=None):

@@ -10,7 +10,6 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
@@ -20,9 +19,8 @@ CODES = list(range(measure.FULL_CODE + 1))
 
 def code_errors(path, first_end, period, window):
     time, (current,) = measure.read_wrdata(path, 1)
-    levels = np.array(measure.code_levels(time, current, CODES, first_end, period, window))
-    lsb = (levels[-1] - levels[0]) / measure.FULL_CODE
-    return (levels - levels[0]) / lsb - np.array(CODES)
+    levels = measure.code_levels(time, current, CODES, first_end, period, window)
+    return measure.code_errors(CODES, levels)
 
 
 def main(argv=None):
