@@ -140,8 +140,8 @@ def test_score_rejects_bad_input():
 
 
 RAW = {
-    "error_8ma_350_pct": -0.7, "error_8ma_400_pct": 0.3,
-    "error_2ma_350_pct": 0.2, "error_2ma_400_pct": -0.9,
+    "error_8ma_low_pct": -0.7, "error_8ma_high_pct": 0.3,
+    "error_2ma_low_pct": 0.2, "error_2ma_high_pct": -0.9,
     "source_vdsat_v": 0.15, "slow_source_vdsat_v": 0.19,
     "source_gm_over_id_2ma": 20.0, "slow_switch_vds_mv": 40.0, "slow_common_v": 0.36,
     "sum_capacitance_off_ff": 2.5,
@@ -151,8 +151,8 @@ SIZES = {"switch_w_um": 3.0, "switch_l_um": 0.2, "source_w_um": 23.0, "source_l_
 
 def test_worst_is_picked_in_both_orders():
     swapped = dict(RAW)
-    for first, second in (("error_8ma_350_pct", "error_8ma_400_pct"),
-                          ("error_2ma_350_pct", "error_2ma_400_pct"),
+    for first, second in (("error_8ma_low_pct", "error_8ma_high_pct"),
+                          ("error_2ma_low_pct", "error_2ma_high_pct"),
                           ("source_vdsat_v", "slow_source_vdsat_v")):
         swapped[first], swapped[second] = RAW[second], RAW[first]
     for raw in (RAW, swapped):

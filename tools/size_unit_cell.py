@@ -45,11 +45,31 @@ UNIT_CURRENT_2MA = 7.84e-6
 REFERENCE_CELLS_8MA = 4
 REFERENCE_CELLS_2MA = 16
 VSUM_REF = 0.375
-VSUM_LOW = 0.35
-VSUM_HIGH = 0.40
+VSUM_HIGH = 0.42             # top of the vsum_ref row, worst for the switch
 
 A_VT_MV_UM = 3.9
 A_BETA_PCT_UM = 0.5
+
+# Copy-error case
+# sum and the reference leg are both regulated to vsum_ref, so they differ by
+# the input offsets of the boost amplifier (hv PMOS pair) and of the vbn
+# amplifier (lv PMOS pair). VT coefficients from the kit's MOS mismatch
+# library, pair sizes from cells/boost_ota.spice and cells/bias_generator.spice.
+OFFSET_PAIRS = (
+    # (A_VT in mV um, W in um, L in um)
+    (4.5, 4.0, 1.0),    # boost amplifier input pair, sg13_hv_pmos
+    (2.2, 4.0, 1.0),    # vbn amplifier input pair, sg13_lv_pmos
+)
+
+
+def offset_span_v(pairs=OFFSET_PAIRS, sigmas=3.0):
+    """Three sigma of the difference between sum and the reference leg's drain."""
+    variance = sum(2.0 * (a_vt / math.sqrt(w * l)) ** 2 for a_vt, w, l in pairs)
+    return sigmas * math.sqrt(variance) * 1e-3
+
+
+VSUM_LOW_COPY = VSUM_REF - offset_span_v()
+VSUM_HIGH_COPY = VSUM_REF + offset_span_v()
 
 CORNERS = {
     "typ":  {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27,  "vdd": 1.20},
@@ -131,25 +151,24 @@ class Constraint:
 
 # Bounds and their reasons
 CONSTRAINTS = (
-    # A copy at 0.35 V or 0.40 V against a reference leg at 0.375 V is a worst case, because
-    # the reference leg follows vsum_ref over corners as sum does. The error is a gain error
-    # common to every cell, so it is held to the 1 % systematic full-scale budget. The halo
-    # implant keeps the output resistance low even at long L, which rules out 0.5 % at
-    # 2 mA together with VDSAT of 0.20 V in a single device.
-    Constraint("current_error_8ma_pct", 1.0,  "max",
-               "copy at sum 0.35 V and 0.40 V against the reference leg, 8 mA range"),
-    Constraint("current_error_2ma_pct", 1.0,  "max",
+    # The copy error is a gain error common to every cell. At three sigma of the two
+    # amplifiers' offsets it takes half of the 1 % systematic full-scale budget.
+    Constraint("current_error_8ma_pct", 0.5,  "max",
+               "copy with sum three sigma of amplifier offset from the reference leg, 8 mA range"),
+    Constraint("current_error_2ma_pct", 0.5,  "max",
                "as on the 8 mA range"),
     Constraint("source_vdsat_v",        0.20, "max",
                "headroom budget on the 8 mA range, worst of typical and slow"),
     Constraint("switch_vds_mv",         50.0, "max",
-               "switch in triode at the slow corner with sum at 0.40 V and gate at vdd"),
+               "switch in triode at the slow corner with sum at 0.42 V and gate at vdd"),
     Constraint("common_headroom_v",     0.10, "min",
                "common node above source VDSAT at the slow corner, 100 mV margin on a saturated device"),
     Constraint("sigma_2ma_pct",         1.15, "max",
                "random matching budget, 6 sigma DNL and 8 sigma INL"),
     Constraint("sum_capacitance_ff",    3.0,  "max",
                "255 cells on sum stay below 0.8 pF before wiring"),
+    Constraint("source_area_um2",       60.0, "max",
+               "gate charge on vbn and sum, planned near 46 um2"),
 )
 
 
@@ -187,13 +206,14 @@ def derive_figures(raw, sizes):
     sigma_vt = raw["source_gm_over_id_2ma"] * A_VT_MV_UM * 1e-3 * 100.0
     sigma = math.hypot(sigma_vt, A_BETA_PCT_UM) / math.sqrt(sizes["source_w_um"] * sizes["source_l_um"])
     return {
-        "current_error_8ma_pct": worst_magnitude(raw["error_8ma_350_pct"], raw["error_8ma_400_pct"]),
-        "current_error_2ma_pct": worst_magnitude(raw["error_2ma_350_pct"], raw["error_2ma_400_pct"]),
+        "current_error_8ma_pct": worst_magnitude(raw["error_8ma_low_pct"], raw["error_8ma_high_pct"]),
+        "current_error_2ma_pct": worst_magnitude(raw["error_2ma_low_pct"], raw["error_2ma_high_pct"]),
         "source_vdsat_v":        max(raw["source_vdsat_v"], raw["slow_source_vdsat_v"]),
         "switch_vds_mv":         raw["slow_switch_vds_mv"],
         "common_headroom_v":     raw["slow_common_v"] - raw["slow_source_vdsat_v"],
         "sigma_2ma_pct":         sigma,
         "sum_capacitance_ff":    raw["sum_capacitance_off_ff"],
+        "source_area_um2":       sizes["source_w_um"] * sizes["source_l_um"],
     }
 
 
@@ -202,7 +222,7 @@ def derive_figures(raw, sizes):
 # =============================================================================
 
 TYPICAL_FIGURES = (
-    "error_8ma_350_pct", "error_8ma_400_pct", "error_2ma_350_pct", "error_2ma_400_pct",
+    "error_8ma_low_pct", "error_8ma_high_pct", "error_2ma_low_pct", "error_2ma_high_pct",
     "source_vdsat_v", "source_gm_over_id_2ma", "vbn_8ma_v", "vbn_2ma_v",
     "sum_capacitance_off_ff", "sum_capacitance_on_ff",
 )
@@ -269,8 +289,8 @@ def typical_deck(devices):
     body += reference_leg("8ma", REFERENCE_CELLS_8MA, UNIT_CURRENT_8MA)
     body += reference_leg("2ma", REFERENCE_CELLS_2MA, UNIT_CURRENT_2MA)
     for label in ("8ma", "2ma"):
-        body += copy_cell(f"copy_{label}_350", label, VSUM_LOW)
-        body += copy_cell(f"copy_{label}_400", label, VSUM_HIGH)
+        body += copy_cell(f"copy_{label}_low", label, VSUM_LOW_COPY)
+        body += copy_cell(f"copy_{label}_high", label, VSUM_HIGH_COPY)
     body += [
         f"vac_off sum_off 0 dc {VSUM_HIGH} ac 1",
         f"vdmp_off dmp_off 0 {VSUM_HIGH}",
@@ -283,11 +303,11 @@ def typical_deck(devices):
         "op",
     ]
     for label, unit in (("8ma", UNIT_CURRENT_8MA), ("2ma", UNIT_CURRENT_2MA)):
-        for tag in ("350", "400"):
+        for tag in ("low", "high"):
             body.append(f"let error_{label}_{tag}_pct = 100*(-i(vsum_copy_{label}_{tag})/{unit:.6e} - 1)")
         body.append(f"let vbn_{label}_v = v(vbn_{label})")
-    source = "n.xcopy_8ma_400.xsource.nsg13_lv_nmos"
-    source_2ma = "n.xcopy_2ma_400.xsource.nsg13_lv_nmos"
+    source = "n.xcopy_8ma_high.xsource.nsg13_lv_nmos"
+    source_2ma = "n.xcopy_2ma_high.xsource.nsg13_lv_nmos"
     body += [
         f"let source_vdsat_v = @{source}[vdss]",
         f"let source_gm_over_id_2ma = @{source_2ma}[gm]/@{source_2ma}[ids]",

@@ -17,12 +17,12 @@ UNARY_CELLS = 16
 QUADRANT = CORE // 2
 
 # Wire load estimate
-# The source is 8 fingers of 4.65 um by 6.46 um, about 480 um2 with contacts and
-# guard, so a near-square cell with its switch pair is taken as 24 um on a side.
+# The source is 4 fingers of 4.29 um by 3.42 um, about 110 um2 with contacts, so
+# a cell with its switch pair and substrate ties is taken as 16 um on a side.
 # A Metal2 line 0.4 um wide between two neighbours at minimum space, from the
 # PDK's extraction rules: 0.4 um x 18.2 aF/um2 + 2 x 34.8 aF/um fringe
 # + 2 x 41.0 aF/um coupling = 0.159 fF/um.
-PITCH_UM = 24.0
+PITCH_UM = 16.0
 WIRE_FF_PER_UM = 0.16
 
 
