@@ -10,7 +10,7 @@
 * -----------------------------------------------------------------------------
 
 xdecoder clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss decoder
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 up down vdd vss decoder
 
 * -----------------------------------------------------------------------------
 * Switch drivers

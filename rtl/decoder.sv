@@ -6,10 +6,13 @@ module decoder (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [7:0]  code,
-    output logic [18:0] q
+    output logic [18:0] q,
+    output logic        up,
+    output logic        down
 );
 
     logic [18:0] lines;
+    logic [7:0]  applied;
 
     // binary LSB segments
     assign lines[3:0] = code[3:0];
@@ -21,11 +24,20 @@ module decoder (
     end
 
     // retiming register, cleared to the dump side
+    // up and down give the direction of the step that the drivers take at the
+    // next falling edge, half a period ahead, for the cascode gates.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            q <= '0;
-        else
-            q <= lines;
+        if (!rst_n) begin
+            q       <= '0;
+            applied <= '0;
+            up      <= 1'b0;
+            down    <= 1'b0;
+        end else begin
+            q       <= lines;
+            applied <= code;
+            up      <= (code > applied);
+            down    <= (code < applied);
+        end
     end
 
 endmodule
