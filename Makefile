@@ -15,9 +15,9 @@ endif
 endif
 export PDK_ROOT
 
-.PHONY: all decoder patterns test check typical size clean
+.PHONY: all decoder patterns layout test check typical size clean
 
-all: decoder patterns
+all: decoder patterns layout
 
 # -----------------------------------------------------------------------------
 # Decoder
@@ -31,6 +31,22 @@ $(BUILD)/decoder/decoder.json: rtl/decoder.sv rtl/decoder.tcl
 
 $(BUILD)/decoder/decoder.spice: $(BUILD)/decoder/decoder.json tools/decoder_spice.py
 	$(PYTHON) tools/decoder_spice.py $< $(STDCELL_SPICE) $@
+
+# -----------------------------------------------------------------------------
+# Unit array layout
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/unit_array.gds
+
+# Magic reads any .mag left in its folder, so every drawing starts from an empty one.
+$(BUILD)/layout/unit_array.gds: layout/unit_array.tcl tools/unit_array.py cells/unit_cell.spice
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && OUTPUT=$(abspath $@) PYTHON=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/unit_array.tcl) > magic.log 2>&1
+	test -s $@
 
 # -----------------------------------------------------------------------------
 # Testbench code patterns

@@ -28,8 +28,8 @@ xmh_floor_dump vddo vfl gate_dump vss sg13_hv_nmos w=20u l=0.45u ng=2
 * no cell is steered there, so sum and dmp never float up and the first LSB
 * does not wait for the amplifier to slew off its floor. It adds 1/16 LSB at
 * code 0, which the line through codes 0 and 255 removes.
-xmn_alive_sum sum vbn vss vss sg13_lv_nmos w=1.07u l=3.42u        ; unit source width / 16
-xmn_alive_dmp dmp vbn vss vss sg13_lv_nmos w=1.07u l=3.42u
+xmn_alive_sum sum vbn vss vss sg13_lv_nmos w=1.02u l=3.26u        ; unit source width / 16
+xmn_alive_dmp dmp vbn vss vss sg13_lv_nmos w=1.02u l=3.26u
 
 * -----------------------------------------------------------------------------
 * Release clamps

@@ -91,7 +91,7 @@ def test_switch_pair_is_tied_in_either_order():
 
 
 def test_deck_netlist_matches_cell_file():
-    sizes = {"switch_w_um": 3.56, "switch_l_um": 0.37, "source_w_um": 37.19, "source_l_um": 6.46}
+    sizes = {"switch_w_um": 2.45, "switch_l_um": 0.26, "source_w_um": 16.26, "source_l_um": 3.26}
     generated = sizing.cell_netlist(sizing.device_sizes(sizes)).splitlines()[1:-1]
     committed = {}
     for line in (ROOT / "cells" / "unit_cell.spice").read_text().splitlines():

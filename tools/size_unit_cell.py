@@ -121,19 +121,16 @@ def sizes_from_unit(unit_point, groups):
     return {p.name: p.from_unit(float(u)) for p, u in zip(parameters, unit_point)}
 
 
-def source_fingers(width_um):
-    # Even finger count puts the common node on the inner diffusions.
-    return 2 * max(1, math.ceil(width_um / 12.0))
+# One finger a device keeps the drawn array at three transistors a cell, which
+# sets the simulation time of every bench on the extracted array.
+FINGERS = 1
 
 
 def device_sizes(sizes, device_groups=DEVICE_GROUPS):
     """Width, length and fingers of every device, taken from its group."""
     devices = {}
     for device, group in device_groups.items():
-        width = sizes[f"{group}_w_um"]
-        length = sizes[f"{group}_l_um"]
-        fingers = source_fingers(width) if group == "source" else 2
-        devices[device] = (width, length, fingers)
+        devices[device] = (sizes[f"{group}_w_um"], sizes[f"{group}_l_um"], FINGERS)
     return devices
 
 
@@ -559,7 +556,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--initial", type=int, default=16)
-    parser.add_argument("--budget", type=int, default=64)
+    parser.add_argument("--budget", type=int, default=96)
     parser.add_argument("--samples-csv", type=Path, default=SAMPLES_CSV)
     arguments = parser.parse_args(argv)
 
