@@ -33,8 +33,9 @@ set array_w [expr {$sites * $pitch_x}]
 set array_h [expr {$sites * $pitch_y}]
 
 # side straps and spines, left for vss, vbn and sw, mirrored on the right for swb
-set vss_strap   {1.0 3.0}
+set vss_strap   3.0             ;# width of each side's vss strap
 set vbn_strap   {3.5 5.5}
+set vss_taps    {2.0 15.4}      ;# via stacks from each site's rail to Metal5
 set spine_first 7.0
 set spine_pitch 0.6
 set spine_width 0.3
@@ -126,6 +127,17 @@ proc site_rails {} {
 
     # vbn line through both gate contacts, shared along the row
     rect metal1 0 [expr {$source_y - 0.15}] $pitch_x [expr {$source_y + 0.15}]
+
+    # rail up to the row's vss line in Metal5
+    global vss_taps
+    foreach x $vss_taps {
+        foreach layer {metal2 metal3 metal4} {
+            rect $layer [expr {$x - 0.25}] 0.1 [expr {$x + 0.25}] 0.5
+        }
+        foreach layer {via1 via2 via3 via4} {
+            via $layer $x 0.3
+        }
+    }
 }
 
 proc turned_source {name} {
@@ -219,23 +231,16 @@ for {set row 0} {$row < $sites} {incr row} {
         }
     }
 
-    # row rails out to the side straps
+    # vbn line out to the side straps
     set vbn_y [expr {$y0 + $source_y}]
     foreach side {left right} {
         if {$side eq "left"} {
-            lassign [list [expr {-[lindex $vss_strap 1]}] [expr {-[lindex $vss_strap 0]}]] vss_a vss_b
             set vbn_x [expr {-([lindex $vbn_strap 0] + [lindex $vbn_strap 1]) / 2.0}]
-            rect metal1 $vss_a [expr {$y0 + 0.1}] 0 [expr {$y0 + 0.5}]
             rect metal1 [expr {$vbn_x - 0.5}] [expr {$vbn_y - 0.15}] 0 [expr {$vbn_y + 0.15}]
         } else {
-            lassign [list [expr {$array_w + [lindex $vss_strap 0]}] [expr {$array_w + [lindex $vss_strap 1]}]] vss_a vss_b
             set vbn_x [expr {$array_w + ([lindex $vbn_strap 0] + [lindex $vbn_strap 1]) / 2.0}]
-            rect metal1 $array_w [expr {$y0 + 0.1}] $vss_b [expr {$y0 + 0.5}]
             rect metal1 $array_w [expr {$vbn_y - 0.15}] [expr {$vbn_x + 0.5}] [expr {$vbn_y + 0.15}]
         }
-        rect metal2 [expr {$vss_a + 0.2}] [expr {$y0 + 0.1}] [expr {$vss_b - 0.2}] [expr {$y0 + 0.5}]
-        rect via1 [expr {$vss_a + 0.25}] [expr {$y0 + 0.155}] [expr {($vss_a + $vss_b) / 2.0 - 0.05}] [expr {$y0 + 0.445}]
-        rect via2 [expr {($vss_a + $vss_b) / 2.0 + 0.05}] [expr {$y0 + 0.155}] [expr {$vss_b - 0.25}] [expr {$y0 + 0.445}]
         rect metal1 [expr {$vbn_x - 0.5}] [expr {$vbn_y - 0.15}] [expr {$vbn_x + 0.5}] [expr {$vbn_y + 0.15}]
         rect metal2 [expr {$vbn_x - 0.5}] [expr {$vbn_y - 0.15}] [expr {$vbn_x + 0.5}] [expr {$vbn_y + 0.15}]
         rect via1 [expr {$vbn_x - 0.45}] [expr {$vbn_y - 0.145}] [expr {$vbn_x - 0.05}] [expr {$vbn_y + 0.145}]
@@ -279,19 +284,28 @@ for {set segment 0} {$segment < 19} {incr segment} {
     }
 }
 
-# side straps
+# vbn straps
 foreach side {left right} {
-    foreach strap [list $vss_strap $vbn_strap] {
-        lassign $strap a b
-        if {$side eq "left"} {
-            rect metal3 [expr {-$b}] 0 [expr {-$a}] $array_h
-        } else {
-            rect metal3 [expr {$array_w + $a}] 0 [expr {$array_w + $b}] $array_h
-        }
+    lassign $vbn_strap a b
+    if {$side eq "left"} {
+        rect metal3 [expr {-$b}] 0 [expr {-$a}] $array_h
+    } else {
+        rect metal3 [expr {$array_w + $a}] 0 [expr {$array_w + $b}] $array_h
     }
 }
-port_label vss metal3 [expr {-[lindex $vss_strap 1]}] 0 [expr {-[lindex $vss_strap 0]}] 1
 port_label vbn metal3 [expr {-[lindex $vbn_strap 1]}] 0 [expr {-[lindex $vbn_strap 0]}] 1
+
+# vss in Metal5, a wide line over each row and a strap on each side where
+# the supply joins. Lines of 14 um stay below the 30 um that needs slits.
+for {set row 0} {$row < $sites} {incr row} {
+    set y0 [expr {$row * $pitch_y}]
+    rect metal5 0 $y0 $array_w [expr {$y0 + 14.0}]
+}
+rect metal5 [expr {-$vss_strap}] 0 0 $array_h
+rect metal5 $array_w 0 [expr {$array_w + $vss_strap}] $array_h
+port_label vss metal5 [expr {-$vss_strap}] 0 0 [expr {$array_h}]
+box [um $array_w] 0 [um [expr {$array_w + $vss_strap}]] [um $array_h]
+label vss c metal5
 
 # sum and dump columns, joined above and below the array in Metal4
 for {set column 1} {$column < $sites - 1} {incr column} {
