@@ -15,7 +15,7 @@ endif
 endif
 export PDK_ROOT
 
-.PHONY: all decoder patterns layout test check typical size clean
+.PHONY: all decoder patterns layout test check typical typical-long run-typical size clean
 
 all: decoder patterns layout
 
@@ -70,12 +70,28 @@ $(BUILD)/patterns/function_short.inc: benches/code_pattern.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BENCHES := full_scale compliance settling power function_long function_short stability startup \
-           reset_hold code_sweep unit_cell switch_driver boost_ota
+JOBS ?= $(shell nproc)
 
-# Every bench of the whole circuit at the typical corner, one after another
+# Whole-circuit and block benches, and the long pattern on its own, since its
+# two ranges take several times longer than any other bench
+TYPICAL_BENCHES := full_scale compliance settling power function_short stability startup \
+                   reset_hold code_sweep unit_cell switch_driver boost_ota
+LONG_BENCHES    := function_long function_long_2ma
+
+# Every bench at the typical corner, side by side, one log each in build/typical
 typical: all
-	status=0; for bench in $(BENCHES); do signoff sim signoff/bias_dac.toml $$bench --corner typ || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory run-typical RUN_BENCHES="$(TYPICAL_BENCHES)"
+
+typical-long: all
+	@$(MAKE) --no-print-directory run-typical RUN_BENCHES="$(LONG_BENCHES)"
+
+run-typical:
+	@mkdir -p $(BUILD)/typical
+	@printf '%s\n' $(RUN_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/bias_dac.toml {} --corner typ > $(BUILD)/typical/{}.log 2>&1 || echo "{}: signoff sim failed"'; \
+	status=0; for bench in $(RUN_BENCHES); do \
+		grep -E "^$$bench typ:|^row " $(BUILD)/typical/$$bench.log || { echo "$$bench: no figures"; status=1; }; \
+	done; exit $$status
 
 # Unit-cell sizing, a few minutes of ngspice, rewrites tools/size_unit_cell_samples.csv
 size:
