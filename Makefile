@@ -15,7 +15,7 @@ endif
 endif
 export PDK_ROOT
 
-.PHONY: all decoder patterns layout test check typical typical-long run-typical size clean
+.PHONY: all decoder patterns layout test check typical typical-long run-typical crossings size clean
 
 all: decoder patterns layout
 
@@ -92,6 +92,21 @@ run-typical:
 	status=0; for bench in $(RUN_BENCHES); do \
 		grep -E "^$$bench typ:|^row " $(BUILD)/typical/$$bench.log || { echo "$$bench: no figures"; status=1; }; \
 	done; exit $$status
+
+# Range crossings of the block benches, run once outside CI and recorded in
+# doc/crossings.md. A bench's corners run in turn, since signoff sim empties
+# the bench's run folder at every call.
+CROSSING_CORNERS := ff_low_hot ss_high_hot ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := unit_cell switch_driver boost_ota code_sweep stability
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+		'for corner in $(CROSSING_CORNERS); do \
+			signoff sim benches/crossings.toml {} --corner $$corner > $(BUILD)/crossings/{}.$$corner.log 2>&1 \
+				|| echo "{} at $$corner: signoff sim failed"; \
+		done'
+	@grep -hE "^[a-z_]+ [a-z_]+:" $(BUILD)/crossings/*.log
 
 # Unit-cell sizing, a few minutes of ngspice, rewrites tools/size_unit_cell_samples.csv
 size:
