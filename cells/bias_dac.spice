@@ -52,6 +52,7 @@ xarray sum dmp vbn
 xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump iref range vdd vddo vss bias_generator
 xota_main gate_main vsum_ref sum ibias_main vddo vss boost_ota
 xota_dump gate_dump vsum_ref dmp ibias_dump vddo vss boost_ota
-xcascode  iout idump sum dmp gate_main gate_dump vfl pd vbn vddo vss output_cascode
+xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn up down clk vdd vddo vss
++ output_cascode
 
 .ends bias_dac

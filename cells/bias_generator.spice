@@ -94,14 +94,6 @@ xmhp_diode pfloor pfloor vddo vddo sg13_hv_pmos w=10u l=2u ng=10  ; 5 uA
 xmhp_floor vfl   pfloor vddo vddo sg13_hv_pmos w=1u  l=2u         ; 0.5 uA down the floor stack
 
 * -----------------------------------------------------------------------------
-* Cascode gate floor
-* -----------------------------------------------------------------------------
-
-xmh_clamp_rep vfl       vfl       floor_mid vss sg13_hv_nmos w=0.5u l=0.45u     ; clamp at 20 uA, 1/40 width
-xmh_cas_rep   floor_mid floor_mid vss       vss sg13_hv_nmos w=25u l=0.45u ng=4 ; cascode replica, source on vss
-xw_vfl        vfl       vss       cparasitic c=20f
-
-* -----------------------------------------------------------------------------
 * Bias-good flag and power-down line
 * -----------------------------------------------------------------------------
 

@@ -2,7 +2,8 @@
 * output_cascode.spice   Output and dump cascodes with floors
 * =============================================================================
 
-.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl pd vbn vddo vss
+.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn
++ up down clk vdd vddo vss
 
 * -----------------------------------------------------------------------------
 * Cascodes
@@ -15,32 +16,60 @@ xmh_dump  idump gate_dump dmp vss sg13_hv_nmos w=200u l=0.45u ng=20 ; same devic
 * Gate floors
 * -----------------------------------------------------------------------------
 
-* The followers only conduct once an amplifier pulls its gate below about the
-* 4 uA gate voltage, so the loop regulates from the first LSB of the 2 mA range.
-xmh_floor_main vddo vfl gate_main vss sg13_hv_nmos w=20u l=0.45u ng=2 ; 40 x replica, 20 uA at the floor
-xmh_floor_dump vddo vfl gate_dump vss sg13_hv_nmos w=20u l=0.45u ng=2
+* The 0.5 uA on vfl runs through a follower replica and a cascode replica
+* whose source sits on vsum_ref, so vfl tracks the idle gate voltage of the
+* 2 mA range plus one follower VGS. A follower then sources about 0.4 uA at
+* the idle gate and 1.5 uA some 50 mV below it, which stops an amplifier
+* that drives its gate down without taking the loop's gain at any code.
+xmh_floor_rep  vfl       vfl       floor_mid vss sg13_hv_nmos w=40u  l=0.45u ng=4  ; follower replica
+xmh_cas_rep    floor_mid floor_mid vsum_ref  vss sg13_hv_nmos w=20u  l=0.45u ng=2  ; 10 x idle density
+xmh_floor_main vddo      vfl       gate_main vss sg13_hv_nmos w=0.5u l=0.45u       ; 1/80 of the replica
+xmh_floor_dump vddo      vfl       gate_dump vss sg13_hv_nmos w=0.5u l=0.45u
+xw_vfl         vfl       vss       cparasitic c=20f
 
 * -----------------------------------------------------------------------------
 * Keep-alive sinks
 * -----------------------------------------------------------------------------
 
 * A sixteenth of a unit source on each side keeps both loops regulating when
-* no cell is steered there, so sum and dmp never float up and the first LSB
-* does not wait for the amplifier to slew off its floor. It adds 1/16 LSB at
-* code 0, which the line through codes 0 and 255 removes.
+* no cell is steered there. It adds 1/16 LSB at code 0, which the line
+* through codes 0 and 255 removes.
 xmn_alive_sum sum vbn vss vss sg13_lv_nmos w=1.07u l=3.42u        ; unit source width / 16
 xmn_alive_dmp dmp vbn vss vss sg13_lv_nmos w=1.07u l=3.42u
 
 * -----------------------------------------------------------------------------
-* Release clamps
+* Release sinks
 * -----------------------------------------------------------------------------
 
-* When most cells leave a side, its cascode keeps conducting for a moment and
-* charges the node towards 1.1 V, and the few cells left would need tens of ns
-* to pull it back. A PMOS with its gate on vss sinks a few hundred uA above
-* 0.8 V and about 0.6 uA at vsum_ref, a code-independent offset.
-xmp_release_sum vss vss sum sum sg13_lv_pmos w=2u l=0.13u
-xmp_release_dmp vss vss dmp dmp sg13_lv_pmos w=2u l=0.13u
+* The side that loses cells is lifted by its cascode for a moment, and the
+* few cells left would need tens of ns to pull it back. For the 5 ns after
+* the drivers switch (clk low while up or down is held) an hv diode pulls the
+* node down to about one hv threshold. At rest the enable is low, so nothing
+* but the cascode and the array conducts from sum or dmp.
+
+* enables, clk low and the step's direction held
+xmp_clk_n      clk_n         clk           vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_clk_n      clk_n         clk           vss      vss sg13_lv_nmos w=0.3u l=0.13u
+
+xmp_sum_down   release_sum_n down          vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_sum_clk    release_sum_n clk_n         vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_sum_down   release_sum_n down          nand_sum vss sg13_lv_nmos w=0.6u l=0.13u
+xmn_sum_clk    nand_sum      clk_n         vss      vss sg13_lv_nmos w=0.6u l=0.13u
+xmp_sum_en     release_sum   release_sum_n vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+xmn_sum_en     release_sum   release_sum_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
+
+xmp_dmp_up     release_dmp_n up            vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_dmp_clk    release_dmp_n clk_n         vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_dmp_up     release_dmp_n up            nand_dmp vss sg13_lv_nmos w=0.6u l=0.13u
+xmn_dmp_clk    nand_dmp      clk_n         vss      vss sg13_lv_nmos w=0.6u l=0.13u
+xmp_dmp_en     release_dmp   release_dmp_n vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+xmn_dmp_en     release_dmp   release_dmp_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sinks
+xmh_release_sum  sum   sum         sink_sum vss sg13_hv_nmos w=20u l=0.45u ng=2 ; hv threshold, weak at vsum_ref
+xmn_switch_sum   sink_sum release_sum vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmh_release_dmp  dmp   dmp         sink_dmp vss sg13_hv_nmos w=20u l=0.45u ng=2
+xmn_switch_dmp   sink_dmp release_dmp vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * -----------------------------------------------------------------------------
 * Power-up pull-downs
@@ -50,7 +79,10 @@ xmh_pd_main gate_main pd vss vss sg13_hv_nmos w=2u l=0.45u       ; beats the amp
 xmh_pd_dump gate_dump pd vss vss sg13_hv_nmos w=2u l=0.45u
 xmh_pd_vfl  vfl       pd vss vss sg13_hv_nmos w=1u l=0.45u
 
+* -----------------------------------------------------------------------------
 * Wire loads
+* -----------------------------------------------------------------------------
+
 xw_sum   sum       vss cparasitic c=150f
 xw_dmp   dmp       vss cparasitic c=150f
 xw_gm    gate_main vss cparasitic c=20f
