@@ -17,6 +17,8 @@ import sys
 import numpy as np
 
 FULL_CODE = 255
+HOLD_MIN = 1e-6          # s, shortest hold a settled value is taken from
+FINAL_WINDOW = 50e-9     # s, end of a hold that gives its settled value
 
 
 class MeasureError(Exception):
@@ -233,21 +235,50 @@ def command_compliance(args):
     report("fs_change_pct", abs(low - high) / high * 100.0)
 
 
+def held_final(time, current, step, hold_end):
+    """Mean current over the last 50 ns of a hold, which must last 1 us or more."""
+    if hold_end - step < HOLD_MIN:
+        raise MeasureError(f"the hold from {step:g} to {hold_end:g} is shorter than {HOLD_MIN:g} s")
+    return window_mean(time, current, hold_end - FINAL_WINDOW, hold_end)
+
+
+def overshoot_pct(time, current, step, hold_end, final):
+    """Peak above the held value during the hold, in percent of the step."""
+    before = window_mean(time, current, step - 10e-9, step)
+    size = final - before
+    if not size > 0:
+        raise MeasureError(f"the step at {step:g} does not rise")
+    inside = (time >= step) & (time <= hold_end)
+    return max(0.0, float(np.max(current[inside])) - final) / size * 100.0
+
+
+def judge_step(time, current, step, hold_end):
+    """Settling time and overshoot of one step up, judged over its whole hold."""
+    final = held_final(time, current, step, hold_end)
+    inside = time <= hold_end
+    settle = settle_time(time[inside], current[inside], step, final, final / FULL_CODE)
+    return settle, overshoot_pct(time, current, step, hold_end, final)
+
+
 def command_settling(args):
+    drain_peak = 0.0
     for label, name in zip(args.labels.split(","), args.files):
         time, (current, summing, dump, gate) = read_wrdata(run_file(name), 4)
-        final = window_mean(time, current, args.final[0], args.final[1])
-        lsb = final / FULL_CODE
-        # the step is judged until the next code change, against the held final value
-        inside = time <= args.until
-        report(f"settle_{label}_ns", settle_time(time[inside], current[inside], args.step, final, lsb) * 1e9)
-        if args.repeat is not None:
-            held = time <= args.final[1]
-            report(f"settle_repeat_{label}_ns", settle_time(time[held], current[held], args.repeat, final, lsb) * 1e9)
+        settle, overshoot = judge_step(time, current, args.step, args.hold_end)
+        report(f"settle_{label}_ns", settle * 1e9)
+        report(f"overshoot_{label}_pct", overshoot)
+        settle, overshoot = judge_step(time, current, args.repeat, args.end)
+        report(f"settle_repeat_{label}_ns", settle * 1e9)
+        report(f"overshoot_repeat_{label}_pct", overshoot)
         after = time >= args.step
         report(f"sum_lowest_{label}_v", float(np.min(summing[after])))
         report(f"dmp_lowest_{label}_v", float(np.min(dump[after])))
         report(f"vbn_movement_{label}_mv", float(np.ptp(gate[after])) * 1e3)
+        # sum and dmp are the drains of every lv switch
+        peak = float(max(np.max(summing), np.max(dump)))
+        report(f"switch_drain_peak_{label}_v", peak)
+        drain_peak = max(drain_peak, peak)
+    report("switch_drain_peak_v", drain_peak)
 
 
 def command_stability(args):
@@ -363,10 +394,10 @@ def main(argv=None):
     compliance.add_argument("file")
 
     settling = commands.add_parser("settling")
-    settling.add_argument("--step", type=float, required=True)
-    settling.add_argument("--until", type=float, required=True)
-    settling.add_argument("--repeat", type=float)
-    settling.add_argument("--final", type=float, nargs=2, required=True)
+    settling.add_argument("--step", type=float, required=True, help="single step from a settled code 0")
+    settling.add_argument("--hold-end", type=float, required=True)
+    settling.add_argument("--repeat", type=float, required=True, help="step that follows another by 80 ns")
+    settling.add_argument("--end", type=float, required=True)
     settling.add_argument("--labels", required=True)
     settling.add_argument("files", nargs="+")
 

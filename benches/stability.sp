@@ -15,7 +15,30 @@ stability
 .control
 save v(sum) v(sum_sense) v(dmp) v(dmp_sense) v(vbn) v(vbn_leg)
 
-* sum loop at code 1, 128 and 255 of the 2 mA range and 128 and 255 of 8 mA
+* sum loop at codes 0, 1, 128 and 255 of the 2 mA range and 0, 128 and 255 of 8 mA
+* Code 0 is the idle loop, whose cascode carries only the keep-alive current.
+alterparam range_sel = 0
+alterparam code = 0
+alterparam ac_main = 1
+alterparam ac_dump = 0
+reset
+ac dec 20 1k 10g
+let ratio = v(sum) / v(sum_sense)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata loop_sum_2ma_0lsb.txt ratio_re ratio_im
+
+alterparam range_sel = 1
+alterparam code = 0
+alterparam ac_main = 1
+alterparam ac_dump = 0
+reset
+ac dec 20 1k 10g
+let ratio = v(sum) / v(sum_sense)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata loop_sum_8ma_0lsb.txt ratio_re ratio_im
+
 alterparam range_sel = 0
 alterparam code = 1
 alterparam ac_main = 1
@@ -72,6 +95,28 @@ let ratio_im = imag(ratio)
 wrdata loop_sum_8ma_255lsb.txt ratio_re ratio_im
 
 * dump loop at the complementary codes, with the same current in the dump
+alterparam range_sel = 0
+alterparam code = 255
+alterparam ac_main = 0
+alterparam ac_dump = 1
+reset
+ac dec 20 1k 10g
+let ratio = v(dmp) / v(dmp_sense)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata loop_dump_2ma_0lsb.txt ratio_re ratio_im
+
+alterparam range_sel = 1
+alterparam code = 255
+alterparam ac_main = 0
+alterparam ac_dump = 1
+reset
+ac dec 20 1k 10g
+let ratio = v(dmp) / v(dmp_sense)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata loop_dump_8ma_0lsb.txt ratio_re ratio_im
+
 alterparam range_sel = 0
 alterparam code = 254
 alterparam ac_main = 0

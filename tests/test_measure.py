@@ -69,26 +69,101 @@ def test_settle_time_of_exponential(rising):
     assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
 
 
-@pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
-def test_settling_command_judges_first_step_against_held_value(tmp_path, monkeypatch, capsys, order):
+STEP, HOLD_END, REPEAT, END = 105e-9, 1.2e-6, 1.285e-6, 2.4e-6
+
+
+def step_response(elapsed, tau, zeta):
+    """First-order response, or second order with damping zeta and natural time tau."""
+    if zeta is None:
+        return 1 - np.exp(-elapsed / tau)
+    damped = math.sqrt(1 - zeta ** 2) / tau
+    decay = np.exp(-zeta * elapsed / tau)
+    return 1 - decay * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+
+
+def settling_waveform(time, tau, zeta=None, drift=0.0):
+    """Steps up at STEP and REPEAT, to zero 5 ns after HOLD_END, and a late drift."""
+    current = np.zeros_like(time)
+    for start, stop in ((STEP, HOLD_END + 5e-9), (REPEAT, time[-1] + 1)):
+        inside = (time >= start) & (time < stop)
+        current[inside] = 8e-3 * step_response(time[inside] - start, tau, zeta)
+    # a drift that the held value sees and a short judging window would not
+    late = (time > STEP + 500e-9) & (time < HOLD_END + 5e-9)
+    current[late] += drift
+    return current
+
+
+def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time = np.linspace(0, 2e-6, 200001)
-    taus = {"8ma": 10e-9, "2ma": 4e-9}
-    for label, tau in taus.items():
-        step = np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / tau))
-        # a second excursion at 300 ns that the first step must not see
-        later = np.where((time > 300e-9) & (time < 310e-9), -0.5, 0.0)
-        current = 8e-3 * (step + later)
-        flat = np.full_like(time, 0.38)
-        write_wrdata(tmp_path / f"{label}.txt", time, current, flat, flat, flat)
+    for label, (time, current, summing, dump) in waveforms.items():
+        write_wrdata(tmp_path / f"{label}.txt", time, current, summing, dump, np.full_like(time, 0.5))
     labels = order.split(",")
-    arguments = ["settling", "--step", "100e-9", "--until", "290e-9", "--repeat", "300e-9",
-                 "--final", "1.8e-6", "2e-6", "--labels", order] + [f"{label}.txt" for label in labels]
-    assert measure.main(arguments) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    for label, tau in taus.items():
-        assert float(printed[f"settle_{label}_ns"]) == pytest.approx(tau * math.log(255) * 1e9, rel=2e-3)
-        assert float(printed[f"settle_repeat_{label}_ns"]) == pytest.approx(10.0, abs=0.05)
+    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
+                 "--end", str(end), "--labels", order] + [f"{label}.txt" for label in labels]
+    status = measure.main(arguments)
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
+def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
+    time = np.linspace(0, END, 480001)
+    flat = np.full_like(time, 0.38)
+    waveforms = {
+        "8ma": (time, settling_waveform(time, 10e-9), flat, flat + 0.2),
+        "2ma": (time, settling_waveform(time, 4e-9), flat + 0.1, flat),
+    }
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, order, waveforms)
+    assert status == 0
+    assert printed["settle_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["settle_2ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["overshoot_8ma_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["switch_drain_peak_8ma_v"] == pytest.approx(0.58)
+    assert printed["switch_drain_peak_2ma_v"] == pytest.approx(0.48)
+    assert printed["switch_drain_peak_v"] == pytest.approx(0.58)
+    assert printed["sum_lowest_2ma_v"] == pytest.approx(0.48)
+
+
+def test_settling_command_late_drift_counts(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, END, 480001)
+    flat = np.full_like(time, 0.38)
+    # 2 LSB that arrive 500 ns after the step, so the step settles only then
+    drift = 2 * 8e-3 / 255
+    waveforms = {"8ma": (time, settling_waveform(time, 4e-9, drift=drift), flat, flat)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    assert status == 0
+    assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+
+
+def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, END, 480001)
+    flat = np.full_like(time, 0.38)
+    waveforms = {"8ma": (time, settling_waveform(time, 5e-9, zeta=0.5), flat, flat)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    assert status == 0
+    # second order, zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert printed["overshoot_8ma_pct"] == pytest.approx(expected, rel=1e-3)
+    assert printed["overshoot_repeat_8ma_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1.9e-6, 190001)
+    flat = np.full_like(time, 0.38)
+    waveforms = {"8ma": (time, settling_waveform(time, 4e-9), flat, flat)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms, end=1.9e-6)
+    assert status != 0
+    assert "settle_repeat_8ma_ns" not in printed
+
+
+def test_settling_command_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
+                 "--end", str(END), "--labels", "8ma", "absent.txt"]
+    assert measure.main(arguments) != 0
 
 
 def test_settle_time_unsettled_run_fails():
