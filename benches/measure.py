@@ -261,21 +261,32 @@ def judge_step(time, current, step, hold_end):
 
 
 def command_settling(args):
+    """Single steps from settled code 0 in args.files, repeated steps in args.repeat_files."""
+    if len(args.repeat_files) != len(args.files):
+        raise MeasureError("one repeated-step file a label")
     drain_peak = 0.0
-    for label, name in zip(args.labels.split(","), args.files):
-        time, (current, summing, dump, gate) = read_wrdata(run_file(name), 4)
+    for label, single, repeated in zip(args.labels.split(","), args.files, args.repeat_files):
+        runs = [read_wrdata(run_file(name), 4) for name in (single, repeated)]
+        (time, (current, *_)), (repeat_time, (repeat_current, *_)) = runs
         settle, overshoot = judge_step(time, current, args.step, args.hold_end)
         report(f"settle_{label}_ns", settle * 1e9)
         report(f"overshoot_{label}_pct", overshoot)
-        settle, overshoot = judge_step(time, current, args.repeat, args.end)
+        settle, overshoot = judge_step(repeat_time, repeat_current, args.repeat, args.end)
         report(f"settle_repeat_{label}_ns", settle * 1e9)
         report(f"overshoot_repeat_{label}_pct", overshoot)
-        after = time >= args.step
-        report(f"sum_lowest_{label}_v", float(np.min(summing[after])))
-        report(f"dmp_lowest_{label}_v", float(np.min(dump[after])))
-        report(f"vbn_movement_{label}_mv", float(np.ptp(gate[after])) * 1e3)
-        # sum and dmp are the drains of every lv switch
-        peak = float(max(np.max(summing), np.max(dump)))
+
+        lowest_sum = lowest_dump = math.inf
+        movement = peak = 0.0
+        for (run_time, (_, summing, dump, gate)), first in zip(runs, (args.step, args.repeat - 160e-9)):
+            after = run_time >= first
+            lowest_sum = min(lowest_sum, float(np.min(summing[after])))
+            lowest_dump = min(lowest_dump, float(np.min(dump[after])))
+            movement = max(movement, float(np.ptp(gate[after])))
+            # sum and dmp are the drains of every lv switch
+            peak = max(peak, float(np.max(summing)), float(np.max(dump)))
+        report(f"sum_lowest_{label}_v", lowest_sum)
+        report(f"dmp_lowest_{label}_v", lowest_dump)
+        report(f"vbn_movement_{label}_mv", movement * 1e3)
         report(f"switch_drain_peak_{label}_v", peak)
         drain_peak = max(drain_peak, peak)
     report("switch_drain_peak_v", drain_peak)
@@ -398,6 +409,7 @@ def main(argv=None):
     settling.add_argument("--hold-end", type=float, required=True)
     settling.add_argument("--repeat", type=float, required=True, help="step that follows another by 80 ns")
     settling.add_argument("--end", type=float, required=True)
+    settling.add_argument("--repeat-files", nargs="+", required=True)
     settling.add_argument("--labels", required=True)
     settling.add_argument("files", nargs="+")
 

@@ -69,7 +69,7 @@ def test_settle_time_of_exponential(rising):
     assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
 
 
-STEP, HOLD_END, REPEAT, END = 105e-9, 1.2e-6, 1.285e-6, 2.4e-6
+STEP, HOLD_END, REPEAT, END = 105e-9, 1.2e-6, 265e-9, 1.385e-6
 
 
 def step_response(elapsed, tau, zeta):
@@ -81,25 +81,35 @@ def step_response(elapsed, tau, zeta):
     return 1 - decay * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
 
 
-def settling_waveform(time, tau, zeta=None, drift=0.0):
-    """Steps up at STEP and REPEAT, to zero 5 ns after HOLD_END, and a late drift."""
+def settling_waveform(time, tau, zeta=None, drift=0.0, repeat=False):
+    """A step up at STEP held to HOLD_END, or steps at 105 ns, 185 ns (down) and REPEAT."""
     current = np.zeros_like(time)
-    for start, stop in ((STEP, HOLD_END + 5e-9), (REPEAT, time[-1] + 1)):
+    steps = ((105e-9, 185e-9), (REPEAT, time[-1] + 1)) if repeat else ((STEP, time[-1] + 1),)
+    for start, stop in steps:
         inside = (time >= start) & (time < stop)
         current[inside] = 8e-3 * step_response(time[inside] - start, tau, zeta)
     # a drift that the held value sees and a short judging window would not
-    late = (time > STEP + 500e-9) & (time < HOLD_END + 5e-9)
-    current[late] += drift
+    current[time > steps[-1][0] + 500e-9] += drift
     return current
 
 
+def settling_runs(tau, zeta=None, drift=0.0, end=END):
+    single = np.linspace(0, HOLD_END + 5e-9, 240001)
+    repeated = np.linspace(0, end, 240001)
+    return (single, settling_waveform(single, tau, zeta, drift)), (repeated, settling_waveform(repeated, tau, zeta, drift, True))
+
+
 def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
+    """waveforms: label to ((time, current), (time, current)) of the single and repeated runs, sum and dmp."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for label, (time, current, summing, dump) in waveforms.items():
-        write_wrdata(tmp_path / f"{label}.txt", time, current, summing, dump, np.full_like(time, 0.5))
+    for label, (runs, summing, dump) in waveforms.items():
+        for kind, (time, current) in zip(("single", "repeat"), runs):
+            write_wrdata(tmp_path / f"{kind}_{label}.txt", time, current, np.full_like(time, summing),
+                         np.full_like(time, dump), np.full_like(time, 0.5))
     labels = order.split(",")
     arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
-                 "--end", str(end), "--labels", order] + [f"{label}.txt" for label in labels]
+                 "--end", str(end), "--labels", order, "--repeat-files"] + [f"repeat_{label}.txt" for label in labels]
+    arguments += ["--"] + [f"single_{label}.txt" for label in labels]
     status = measure.main(arguments)
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
@@ -108,12 +118,7 @@ def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
 
 @pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
 def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
-    time = np.linspace(0, END, 480001)
-    flat = np.full_like(time, 0.38)
-    waveforms = {
-        "8ma": (time, settling_waveform(time, 10e-9), flat, flat + 0.2),
-        "2ma": (time, settling_waveform(time, 4e-9), flat + 0.1, flat),
-    }
+    waveforms = {"8ma": (settling_runs(10e-9), 0.38, 0.58), "2ma": (settling_runs(4e-9), 0.48, 0.38)}
     status, printed = run_settling(tmp_path, monkeypatch, capsys, order, waveforms)
     assert status == 0
     assert printed["settle_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
@@ -126,22 +131,18 @@ def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
     assert printed["sum_lowest_2ma_v"] == pytest.approx(0.48)
 
 
-def test_settling_command_late_drift_counts(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, END, 480001)
-    flat = np.full_like(time, 0.38)
-    # 2 LSB that arrive 500 ns after the step, so the step settles only then
+def test_settling_command_late_drift(tmp_path, monkeypatch, capsys):
+    # 2 LSB that arrive 500 ns after each step, so a step settles only then
     drift = 2 * 8e-3 / 255
-    waveforms = {"8ma": (time, settling_waveform(time, 4e-9, drift=drift), flat, flat)}
+    waveforms = {"8ma": (settling_runs(4e-9, drift=drift), 0.38, 0.38)}
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
     assert status == 0
     assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
-    assert printed["settle_repeat_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(500, abs=0.1)
 
 
 def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, END, 480001)
-    flat = np.full_like(time, 0.38)
-    waveforms = {"8ma": (time, settling_waveform(time, 5e-9, zeta=0.5), flat, flat)}
+    waveforms = {"8ma": (settling_runs(5e-9, zeta=0.5), 0.38, 0.38)}
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
     assert status == 0
     # second order, zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
@@ -151,10 +152,8 @@ def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
 
 
 def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 1.9e-6, 190001)
-    flat = np.full_like(time, 0.38)
-    waveforms = {"8ma": (time, settling_waveform(time, 4e-9), flat, flat)}
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms, end=1.9e-6)
+    waveforms = {"8ma": (settling_runs(4e-9, end=1.2e-6), 0.38, 0.38)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms, end=1.2e-6)
     assert status != 0
     assert "settle_repeat_8ma_ns" not in printed
 
@@ -162,7 +161,7 @@ def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
 def test_settling_command_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
-                 "--end", str(END), "--labels", "8ma", "absent.txt"]
+                 "--end", str(END), "--labels", "8ma", "--repeat-files", "absent.txt", "--", "absent.txt"]
     assert measure.main(arguments) != 0
 
 
