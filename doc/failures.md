@@ -66,3 +66,19 @@ The compliance run at the slow corner reports `vsum_ref` at 0.29 V, below the pl
 ## 14. Output current with the clock stopped and reset held (reset_hold)
 
 The stopped-clock case presets every driver to one, holds `clk` high and `rst_n` low, and reads `iout` from 10 ns on. The CI run gave 1.47 LSB at the typical corner, 0.26 LSB at slow and 4.02 LSB at fast. Reset clears every switch line within 1 ns at every corner. What remains at 10 ns is the output discharging from the full-scale operating point that the preset forces, about 46 uA at the typical corner, and at the fast corner a steady 40 uA (1.25 LSB) that still flows at 200 ns. The steady current is leakage at code 0 whose path has not been traced yet. The row stays open.
+
+## 15. Always-on release clamps on sum and dmp (zero-code current)
+
+The release clamps of section 9 were lv PMOS devices with their gates on `vss`, and with a VSG equal to `vsum_ref` each sank 38 uA at the fast corner at every code. That current flows through the cascode into `iout`, 4.8 LSB of the 2 mA range at code 0, and it was the steady leakage seen in section 14. The clamps are removed. Each node now has an hv diode-connected sink in series with an lv switch, enabled only while `clk` is low and the register's `down` (for `sum`) or `up` (for `dmp`) is held, which is the 5 ns after the drivers switch a step that empties that node. At rest the switch is off, so only the cascodes and the array conduct from `sum` and `dmp`. At the typical corner `iout` at code 0 is now 0.39 uA on the 2 mA range and 1.69 uA on the 8 mA range in a DC operating point.
+
+## 16. Shunt clamp at the amplifier output (sum_regulation, function_corners)
+
+The shunt PMOS limit of section 11 is removed, and the amplifier output now swings to 3.17 V at the typical corner. No replacement limit was needed for the regulation figures, and the amplifier's own testbench gives 53 dB of DC gain at one LSB of the 2 mA range and 58 dB at 8 mA.
+
+## 17. Replica floor that held the idle gate
+
+The first replica floor ran its cascode replica at ten times the idle density and its followers at 1/12.5 of the follower replica. The hv NMOS is close to an ideal subthreshold slope (about 29 mV for a factor e), so each follower sourced 1.1 uA at the idle gate voltage, which the amplifier (about 30 uS) could not override. At the typical corner `sum` sat 34 mV above `vsum_ref` at code 0 and 6 mV above at code 1 of the 2 mA range, and the idle loop had 1 dB of DC gain. The followers are now 1/80 of the replica, which leaves 0.49 uA at code 0 (`sum` 16 mV high on the idle side, which no row judges) and 30 nA at code 1.
+
+## 18. Idle loop phase margin (boost_stability)
+
+With no cell on a side, its cascode carries only the keep-alive current and its pole at `sum` falls near the loop's crossover (25 degrees at the slow corner in the first cut). A 55 kohm rhigh resistor in series with the compensation capacitor puts a zero near that pole, so the margin comes from the compensation and the keep-alive stays at 1/16 of a unit source. The stability bench now includes code 0 and code 255 of both ranges for both loops. The worst margin is 63 degrees at the typical corner, 70 at slow and 52 at fast, each on the `sum` loop at code 0 of the 8 mA range.
