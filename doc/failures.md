@@ -69,7 +69,7 @@ The stopped-clock case presets every driver to one, holds `clk` high and `rst_n`
 
 ## 15. Always-on release clamps on sum and dmp (zero-code current)
 
-The release clamps of section 9 were lv PMOS devices with their gates on `vss`, and with a VSG equal to `vsum_ref` each sank 38 uA at the fast corner at every code. That current flows through the cascode into `iout`, 4.8 LSB of the 2 mA range at code 0, and it was the steady leakage seen in section 14. The clamps are removed. Each node now has an hv diode-connected sink in series with an lv switch, enabled only while `clk` is low and the register's `down` (for `sum`) or `up` (for `dmp`) is held, which is the 5 ns after the drivers switch a step that empties that node. At rest the switch is off, so only the cascodes and the array conduct from `sum` and `dmp`. At the typical corner `iout` at code 0 is now 0.39 uA on the 2 mA range and 1.69 uA on the 8 mA range in a DC operating point.
+The release clamps of section 9 were lv PMOS devices with their gates on `vss`, and with a VSG equal to `vsum_ref` each sank 38 uA at the fast corner at every code. That current flows through the cascode into `iout`, 4.8 LSB of the 2 mA range at code 0, and is the likely source of the steady 40 uA in section 14 (reset_hold has not been rerun). The clamps are removed. Each node now has an hv diode-connected sink in series with an lv switch, enabled only while `clk` is low and the register's `down` (for `sum`) or `up` (for `dmp`) is held, which is the 5 ns after the drivers switch a step that empties that node. At rest the switch is off, so only the cascodes and the array conduct from `sum` and `dmp`. At the typical corner `iout` at code 0 is now 0.39 uA on the 2 mA range and 1.69 uA on the 8 mA range in a DC operating point.
 
 ## 16. Shunt clamp at the amplifier output (sum_regulation, function_corners)
 
