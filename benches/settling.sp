@@ -1,6 +1,6 @@
 settling
 * =============================================================================
-* settling.sp   Code 0 to 255 step on each range
+* settling.sp   Code 0 to 255 steps on each range
 * =============================================================================
 
 .param range_sel     = 1
@@ -16,21 +16,50 @@ settling
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-* 0, 255, 0, 255 in 80 ns slots from 15 ns, so the drivers switch at
-* 105 ns, 185 ns and 265 ns. The clock then stops, and the last code is
-* held until vbn has settled, which gives the final value. The first step
-* starts from a settled code 0 and is the one judged; the third is printed.
-.include ../build/patterns/settling.inc
+* -----------------------------------------------------------------------------
+* Code pattern
+* -----------------------------------------------------------------------------
+
+* Codes change 10 ns before the drivers switch them on a falling clock edge,
+* and the clock stops after 28 pulses. The single step leaves a code 0 held
+* since the operating point at 105 ns. The repeated run switches code 0 at
+* 185 ns and code 255 again at 265 ns, 80 ns after the step before. Each run
+* then holds its last code for 1.1 us, which gives the settled value.
+.param step_down = 10u
+.param level     = {vdd}
+vcode0 code_src0 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode1 code_src1 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode2 code_src2 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode3 code_src3 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode4 code_src4 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode5 code_src5 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode6 code_src6 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+vcode7 code_src7 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
+
+* -----------------------------------------------------------------------------
+* Runs
+* -----------------------------------------------------------------------------
 
 .control
 save i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
-tran 0.5n 2.3u 0 5n
-wrdata settling_8ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
 
+* single steps
+tran 0.5n 1.205u 0 5n
+wrdata single_8ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
 alterparam range_sel = 0
 reset
-tran 0.5n 2.3u 0 5n
-wrdata settling_2ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
+tran 0.5n 1.205u 0 5n
+wrdata single_2ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
+
+* repeated steps
+alterparam step_down = 175n
+reset
+tran 0.5n 1.385u 0 5n
+wrdata repeat_2ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
+alterparam range_sel = 1
+reset
+tran 0.5n 1.385u 0 5n
+wrdata repeat_8ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
 .endc
 
 .end

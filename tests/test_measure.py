@@ -69,26 +69,100 @@ def test_settle_time_of_exponential(rising):
     assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
 
 
-@pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
-def test_settling_command_judges_first_step_against_held_value(tmp_path, monkeypatch, capsys, order):
+STEP, HOLD_END, REPEAT, END = 105e-9, 1.2e-6, 265e-9, 1.385e-6
+
+
+def step_response(elapsed, tau, zeta):
+    """First-order response, or second order with damping zeta and natural time tau."""
+    if zeta is None:
+        return 1 - np.exp(-elapsed / tau)
+    damped = math.sqrt(1 - zeta ** 2) / tau
+    decay = np.exp(-zeta * elapsed / tau)
+    return 1 - decay * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+
+
+def settling_waveform(time, tau, zeta=None, drift=0.0, repeat=False):
+    """A step up at STEP held to HOLD_END, or steps at 105 ns, 185 ns (down) and REPEAT."""
+    current = np.zeros_like(time)
+    steps = ((105e-9, 185e-9), (REPEAT, time[-1] + 1)) if repeat else ((STEP, time[-1] + 1),)
+    for start, stop in steps:
+        inside = (time >= start) & (time < stop)
+        current[inside] = 8e-3 * step_response(time[inside] - start, tau, zeta)
+    # a drift that the held value sees and a short judging window would not
+    current[time > steps[-1][0] + 500e-9] += drift
+    return current
+
+
+def settling_runs(tau, zeta=None, drift=0.0, end=END):
+    single = np.linspace(0, HOLD_END + 5e-9, 240001)
+    repeated = np.linspace(0, end, 240001)
+    return (single, settling_waveform(single, tau, zeta, drift)), (repeated, settling_waveform(repeated, tau, zeta, drift, True))
+
+
+def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
+    """waveforms: label to ((time, current), (time, current)) of the single and repeated runs, sum and dmp."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time = np.linspace(0, 2e-6, 200001)
-    taus = {"8ma": 10e-9, "2ma": 4e-9}
-    for label, tau in taus.items():
-        step = np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / tau))
-        # a second excursion at 300 ns that the first step must not see
-        later = np.where((time > 300e-9) & (time < 310e-9), -0.5, 0.0)
-        current = 8e-3 * (step + later)
-        flat = np.full_like(time, 0.38)
-        write_wrdata(tmp_path / f"{label}.txt", time, current, flat, flat, flat)
+    for label, (runs, summing, dump) in waveforms.items():
+        for kind, (time, current) in zip(("single", "repeat"), runs):
+            write_wrdata(tmp_path / f"{kind}_{label}.txt", time, current, np.full_like(time, summing),
+                         np.full_like(time, dump), np.full_like(time, 0.5))
     labels = order.split(",")
-    arguments = ["settling", "--step", "100e-9", "--until", "290e-9", "--repeat", "300e-9",
-                 "--final", "1.8e-6", "2e-6", "--labels", order] + [f"{label}.txt" for label in labels]
-    assert measure.main(arguments) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    for label, tau in taus.items():
-        assert float(printed[f"settle_{label}_ns"]) == pytest.approx(tau * math.log(255) * 1e9, rel=2e-3)
-        assert float(printed[f"settle_repeat_{label}_ns"]) == pytest.approx(10.0, abs=0.05)
+    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
+                 "--end", str(end), "--labels", order, "--repeat-files"] + [f"repeat_{label}.txt" for label in labels]
+    arguments += ["--"] + [f"single_{label}.txt" for label in labels]
+    status = measure.main(arguments)
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
+def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
+    waveforms = {"8ma": (settling_runs(10e-9), 0.38, 0.58), "2ma": (settling_runs(4e-9), 0.48, 0.38)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, order, waveforms)
+    assert status == 0
+    assert printed["settle_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["settle_2ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["overshoot_8ma_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["switch_drain_peak_8ma_v"] == pytest.approx(0.58)
+    assert printed["switch_drain_peak_2ma_v"] == pytest.approx(0.48)
+    assert printed["switch_drain_peak_v"] == pytest.approx(0.58)
+    assert printed["sum_lowest_2ma_v"] == pytest.approx(0.48)
+
+
+def test_settling_command_late_drift(tmp_path, monkeypatch, capsys):
+    # 2 LSB that arrive 500 ns after each step, so a step settles only then
+    drift = 2 * 8e-3 / 255
+    waveforms = {"8ma": (settling_runs(4e-9, drift=drift), 0.38, 0.38)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    assert status == 0
+    assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(500, abs=0.1)
+
+
+def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
+    waveforms = {"8ma": (settling_runs(5e-9, zeta=0.5), 0.38, 0.38)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    assert status == 0
+    # second order, zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert printed["overshoot_8ma_pct"] == pytest.approx(expected, rel=1e-3)
+    assert printed["overshoot_repeat_8ma_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
+    waveforms = {"8ma": (settling_runs(4e-9, end=1.2e-6), 0.38, 0.38)}
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms, end=1.2e-6)
+    assert status != 0
+    assert "settle_repeat_8ma_ns" not in printed
+
+
+def test_settling_command_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
+                 "--end", str(END), "--labels", "8ma", "--repeat-files", "absent.txt", "--", "absent.txt"]
+    assert measure.main(arguments) != 0
 
 
 def test_settle_time_unsettled_run_fails():
