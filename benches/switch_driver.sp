@@ -18,9 +18,9 @@ rrst    rst_source   rst_n  100
 vd      d_source     0  pwl(0 0 15.3n 0 15.38n {vdd} 35.3n {vdd} 35.38n 0)
 rd      d_source     d      100
 
-* switch sources and drains, reset copies' clock held high
-vsource switch_source 0  0.33
-vdrain  switch_drain  0  0.4
+* switch sources and drains near their operating point, reset copies' clock held high
+vsource switch_source 0  0.38
+vdrain  switch_drain  0  0.42
 vclkh   clk_high_source 0 {vdd}
 rclkh   clk_high_source clk_high 100
 vdh     d_high       0  {vdd}
@@ -31,73 +31,76 @@ vddr    vdd_reset    0  {vdd}
 * Drivers and loads, one supply per size
 * -----------------------------------------------------------------------------
 
+* One switch device holds the gates of all cells on a line (one 3.37u/0.24u
+* ng=2 switch a cell), and the wire is that of unit_array.spice.
+
 * 1 cell
 vdd1    vdd1 0 {vdd}
 x1      d clk rst_n sw1 swb1 vdd1 0 switch_driver_1
-xsw1    switch_drain sw1  switch_source 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xswb1   switch_drain swb1 switch_source 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xcw1    sw1  0 cparasitic c=1.5f
-xcwb1   swb1 0 cparasitic c=1.5f
+xsw1    switch_drain sw1  switch_source 0 sg13_lv_nmos w=3.37u l=0.24u ng=2
+xswb1   switch_drain swb1 switch_source 0 sg13_lv_nmos w=3.37u l=0.24u ng=2
+xcw1    sw1  0 cparasitic c=43.52f
+xcwb1   swb1 0 cparasitic c=43.52f
 
 * 2 cells
 vdd2    vdd2 0 {vdd}
 x2      d clk rst_n sw2 swb2 vdd2 0 switch_driver_2
-xsw2    switch_drain sw2  switch_source 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xswb2   switch_drain swb2 switch_source 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xcw2    sw2  0 cparasitic c=3f
-xcwb2   swb2 0 cparasitic c=3f
+xsw2    switch_drain sw2  switch_source 0 sg13_lv_nmos w=6.74u l=0.24u ng=4
+xswb2   switch_drain swb2 switch_source 0 sg13_lv_nmos w=6.74u l=0.24u ng=4
+xcw2    sw2  0 cparasitic c=46.08f
+xcwb2   swb2 0 cparasitic c=46.08f
 
 * 4 cells
 vdd4    vdd4 0 {vdd}
 x4      d clk rst_n sw4 swb4 vdd4 0 switch_driver_4
-xsw4    switch_drain sw4  switch_source 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xswb4   switch_drain swb4 switch_source 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xcw4    sw4  0 cparasitic c=6f
-xcwb4   swb4 0 cparasitic c=6f
+xsw4    switch_drain sw4  switch_source 0 sg13_lv_nmos w=13.48u l=0.24u ng=8
+xswb4   switch_drain swb4 switch_source 0 sg13_lv_nmos w=13.48u l=0.24u ng=8
+xcw4    sw4  0 cparasitic c=51.2f
+xcwb4   swb4 0 cparasitic c=51.2f
 
 * 8 cells
 vdd8    vdd8 0 {vdd}
 x8      d clk rst_n sw8 swb8 vdd8 0 switch_driver_8
-xsw8    switch_drain sw8  switch_source 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xswb8   switch_drain swb8 switch_source 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xcw8    sw8  0 cparasitic c=12f
-xcwb8   swb8 0 cparasitic c=12f
+xsw8    switch_drain sw8  switch_source 0 sg13_lv_nmos w=26.96u l=0.24u ng=16
+xswb8   switch_drain swb8 switch_source 0 sg13_lv_nmos w=26.96u l=0.24u ng=16
+xcw8    sw8  0 cparasitic c=61.44f
+xcwb8   swb8 0 cparasitic c=61.44f
 
 * 16 cells
 vdd16   vdd16 0 {vdd}
 x16     d clk rst_n sw16 swb16 vdd16 0 switch_driver_16
-xsw16   switch_drain sw16  switch_source 0 sg13_lv_nmos w=32u l=0.13u ng=16
-xswb16  switch_drain swb16 switch_source 0 sg13_lv_nmos w=32u l=0.13u ng=16
-xcw16   sw16  0 cparasitic c=24f
-xcwb16  swb16 0 cparasitic c=24f
+xsw16   switch_drain sw16  switch_source 0 sg13_lv_nmos w=53.92u l=0.24u ng=32
+xswb16  switch_drain swb16 switch_source 0 sg13_lv_nmos w=53.92u l=0.24u ng=32
+xcw16   sw16  0 cparasitic c=81.92f
+xcwb16  swb16 0 cparasitic c=81.92f
 
 * -----------------------------------------------------------------------------
 * Reset copies, clock high and every state node preset to one
 * -----------------------------------------------------------------------------
 
 xr1     d_high clk_high rst_low rsw1 rswb1 vdd_reset 0 switch_driver_1
-xrsw1   switch_drain rsw1  switch_source 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xrswb1  switch_drain rswb1 switch_source 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xrsw1   switch_drain rsw1  switch_source 0 sg13_lv_nmos w=3.37u l=0.24u ng=2
+xrswb1  switch_drain rswb1 switch_source 0 sg13_lv_nmos w=3.37u l=0.24u ng=2
 .ic v(xr1.xcore.master)={vdd} v(xr1.xcore.master_b)=0 v(xr1.xcore.slave)={vdd} v(xr1.xcore.slave_b)=0
 
 xr2     d_high clk_high rst_low rsw2 rswb2 vdd_reset 0 switch_driver_2
-xrsw2   switch_drain rsw2  switch_source 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xrswb2  switch_drain rswb2 switch_source 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xrsw2   switch_drain rsw2  switch_source 0 sg13_lv_nmos w=6.74u l=0.24u ng=4
+xrswb2  switch_drain rswb2 switch_source 0 sg13_lv_nmos w=6.74u l=0.24u ng=4
 .ic v(xr2.xcore.master)={vdd} v(xr2.xcore.master_b)=0 v(xr2.xcore.slave)={vdd} v(xr2.xcore.slave_b)=0
 
 xr4     d_high clk_high rst_low rsw4 rswb4 vdd_reset 0 switch_driver_4
-xrsw4   switch_drain rsw4  switch_source 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xrswb4  switch_drain rswb4 switch_source 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xrsw4   switch_drain rsw4  switch_source 0 sg13_lv_nmos w=13.48u l=0.24u ng=8
+xrswb4  switch_drain rswb4 switch_source 0 sg13_lv_nmos w=13.48u l=0.24u ng=8
 .ic v(xr4.xcore.master)={vdd} v(xr4.xcore.master_b)=0 v(xr4.xcore.slave)={vdd} v(xr4.xcore.slave_b)=0
 
 xr8     d_high clk_high rst_low rsw8 rswb8 vdd_reset 0 switch_driver_8
-xrsw8   switch_drain rsw8  switch_source 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xrswb8  switch_drain rswb8 switch_source 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xrsw8   switch_drain rsw8  switch_source 0 sg13_lv_nmos w=26.96u l=0.24u ng=16
+xrswb8  switch_drain rswb8 switch_source 0 sg13_lv_nmos w=26.96u l=0.24u ng=16
 .ic v(xr8.xcore.master)={vdd} v(xr8.xcore.master_b)=0 v(xr8.xcore.slave)={vdd} v(xr8.xcore.slave_b)=0
 
 xr16    d_high clk_high rst_low rsw16 rswb16 vdd_reset 0 switch_driver_16
-xrsw16  switch_drain rsw16  switch_source 0 sg13_lv_nmos w=32u l=0.13u ng=16
-xrswb16 switch_drain rswb16 switch_source 0 sg13_lv_nmos w=32u l=0.13u ng=16
+xrsw16  switch_drain rsw16  switch_source 0 sg13_lv_nmos w=53.92u l=0.24u ng=32
+xrswb16 switch_drain rswb16 switch_source 0 sg13_lv_nmos w=53.92u l=0.24u ng=32
 .ic v(xr16.xcore.master)={vdd} v(xr16.xcore.master_b)=0 v(xr16.xcore.slave)={vdd} v(xr16.xcore.slave_b)=0
 
 * -----------------------------------------------------------------------------

@@ -8,8 +8,8 @@
 
 * Outputs pre_sw and pre_swb are the inverted switch lines. Both slave nodes
 * are written at the same instant from the two static master nodes, so the sw
-* and swb paths stay symmetric. Each predriver sees the load of the 16-cell
-* output stage in every size, which keeps the delays matched.
+* and swb paths stay symmetric. Each predriver sees the gate load of the
+* 16-cell output stage in every size, which keeps the delays matched.
 .subckt switch_driver_core d clk rst_n pre_sw pre_swb vdd vss
 
 * local clock phases
@@ -61,73 +61,80 @@ xk4n  s12     slave    s13   vss sg13_lv_nmos w=0.3u  l=0.13u
 xk5n  s13     rst_n    vss   vss sg13_lv_nmos w=0.3u  l=0.13u
 
 * predrivers, strong pull-down for a fast rising switch line
-xp1p  pre_sw  slave    vdd   vdd sg13_lv_pmos w=1.4u  l=0.13u    $ slow rise, late falling line
-xp1n  pre_sw  slave    vss   vss sg13_lv_nmos w=2.0u  l=0.13u    $ fast fall, early rising line
-xp2p  pre_swb slave_b  vdd   vdd sg13_lv_pmos w=1.4u  l=0.13u
-xp2n  pre_swb slave_b  vss   vss sg13_lv_nmos w=2.0u  l=0.13u
+xp1p  pre_sw  slave    vdd   vdd sg13_lv_pmos w=3.4u  l=0.13u ng=2   $ slow rise, late falling line
+xp1n  pre_sw  slave    vss   vss sg13_lv_nmos w=6.0u  l=0.13u ng=3   $ fast fall, early rising line
+xp2p  pre_swb slave_b  vdd   vdd sg13_lv_pmos w=3.4u  l=0.13u ng=2
+xp2n  pre_swb slave_b  vss   vss sg13_lv_nmos w=6.0u  l=0.13u ng=3
 .ends switch_driver_core
 
 * -----------------------------------------------------------------------------
-* Output stages, 0.6 um PMOS and 0.25 um NMOS per unit cell
+* Output stages, scaled to the load of each switch line
 * -----------------------------------------------------------------------------
 
-* The 2.4:1 width ratio gives a fast rising and a slow falling line, which
-* places the sw/swb crossing at about 70 % of vdd. Smaller sizes carry MOS
-* capacitors (gate on the predriver node) that bring the predriver load to
-* 80 % of the missing output stage, the share that equalised the delays.
+* A line carries one switch gate (6 fF, 3.37u/0.24u ng=2) per cell and the
+* wire of unit_array.spice. Loads: 49.5 fF (1 cell), 58 fF (2), 75 fF (4),
+* 109 fF (8) and 177 fF (16). The PMOS is 0.158 um per fF of load. The NMOS
+* is 0.06 um per fF, raised by up to 20 % on the larger sizes because their
+* switch gates hold the inversion charge early in the fall. The 2.3:1 ratio
+* gives a fast rising and a slow falling line, which places the sw/swb
+* crossing at 72 % to 88 % of vdd over the corners.
+*
+* Smaller sizes carry MOS capacitors (gate on the predriver node) that make up
+* 95 % of the gate width missing from the 16-cell stage, the share that
+* equalised the delays.
 
 .subckt switch_driver_1 d clk rst_n sw swb vdd vss
 xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u          $ 1 cell
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=0.25u l=0.13u
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=0.25u l=0.13u
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=7.2u  l=0.13u ng=4     $ load trim, 12 cells
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=3.0u  l=0.13u ng=2
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=7.2u  l=0.13u ng=4
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=3.0u  l=0.13u ng=2
+xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=7.8u   l=0.13u ng=4     $ 49.5 fF line
+xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=3.0u   l=0.13u ng=2
+xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=7.8u   l=0.13u ng=4
+xo2n  swb  pre_swb vss vss sg13_lv_nmos w=3.0u   l=0.13u ng=2
+xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=19.19u l=0.13u ng=10    $ load trim
+xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=9.21u  l=0.13u ng=5
+xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=19.19u l=0.13u ng=10
+xd2n  vss  pre_swb vss vss sg13_lv_nmos w=9.21u  l=0.13u ng=5
 .ends switch_driver_1
 
 .subckt switch_driver_2 d clk rst_n sw swb vdd vss
 xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=1.2u  l=0.13u          $ 2 cells
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=0.5u  l=0.13u
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=1.2u  l=0.13u
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=0.5u  l=0.13u
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=6.72u l=0.13u ng=4     $ load trim, 11.2 cells
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=6.72u l=0.13u ng=4
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2
+xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=9.2u   l=0.13u ng=5     $ 58 fF line
+xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=3.6u   l=0.13u ng=2
+xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=9.2u   l=0.13u ng=5
+xo2n  swb  pre_swb vss vss sg13_lv_nmos w=3.6u   l=0.13u ng=2
+xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=17.86u l=0.13u ng=9     $ load trim
+xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=8.64u  l=0.13u ng=4
+xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=17.86u l=0.13u ng=9
+xd2n  vss  pre_swb vss vss sg13_lv_nmos w=8.64u  l=0.13u ng=4
 .ends switch_driver_2
 
 .subckt switch_driver_4 d clk rst_n sw swb vdd vss
 xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2     $ 4 cells
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=1.0u  l=0.13u
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=1.0u  l=0.13u
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=5.76u l=0.13u ng=4     $ load trim, 9.6 cells
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=2
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=5.76u l=0.13u ng=4
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=2.4u  l=0.13u ng=2
+xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=11.8u  l=0.13u ng=6     $ 75 fF line
+xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=4.7u   l=0.13u ng=2
+xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=11.8u  l=0.13u ng=6
+xo2n  swb  pre_swb vss vss sg13_lv_nmos w=4.7u   l=0.13u ng=2
+xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=15.39u l=0.13u ng=8     $ load trim
+xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=7.6u   l=0.13u ng=4
+xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=15.39u l=0.13u ng=8
+xd2n  vss  pre_swb vss vss sg13_lv_nmos w=7.6u   l=0.13u ng=4
 .ends switch_driver_4
 
 .subckt switch_driver_8 d clk rst_n sw swb vdd vss
 xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=4.8u  l=0.13u ng=4     $ 8 cells
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=2.0u  l=0.13u
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=4.8u  l=0.13u ng=4
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=2.0u  l=0.13u
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=3.84u l=0.13u ng=2     $ load trim, 6.4 cells
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=1.6u  l=0.13u
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=3.84u l=0.13u ng=2
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=1.6u  l=0.13u
+xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=17.2u  l=0.13u ng=9     $ 109 fF line
+xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=7.2u   l=0.13u ng=4
+xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=17.2u  l=0.13u ng=9
+xo2n  swb  pre_swb vss vss sg13_lv_nmos w=7.2u   l=0.13u ng=4
+xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=10.26u l=0.13u ng=5     $ load trim
+xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=5.22u  l=0.13u ng=3
+xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=10.26u l=0.13u ng=5
+xd2n  vss  pre_swb vss vss sg13_lv_nmos w=5.22u  l=0.13u ng=3
 .ends switch_driver_8
 
 .subckt switch_driver_16 d clk rst_n sw swb vdd vss
 xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=9.6u  l=0.13u ng=8     $ 16 cells
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=4.0u  l=0.13u ng=2
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=9.6u  l=0.13u ng=8
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=4.0u  l=0.13u ng=2
+xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=28.0u  l=0.13u ng=14    $ 177 fF line
+xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=12.7u  l=0.13u ng=6
+xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=28.0u  l=0.13u ng=14
+xo2n  swb  pre_swb vss vss sg13_lv_nmos w=12.7u  l=0.13u ng=6
 .ends switch_driver_16
