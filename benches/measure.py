@@ -17,6 +17,7 @@ import sys
 import numpy as np
 
 FULL_CODE = 255
+SEGMENT_WEIGHTS = [1, 2, 4, 8] + [16] * 15
 
 
 class MeasureError(Exception):
@@ -94,6 +95,43 @@ def code_error_lsb(codes, currents):
     return max(abs(error) for error in code_errors(codes, currents))
 
 
+def segment_lines(code):
+    """Segments that code turns on: four binary ones, then a thermometer of the upper nibble."""
+    return [bool(code >> bit & 1) for bit in range(4)] + [code >> 4 > index for index in range(15)]
+
+
+def segment_currents(steps):
+    """Currents of the segments from the sweep: all on, each segment off in turn, all off."""
+    if len(steps) != len(SEGMENT_WEIGHTS) + 2:
+        raise MeasureError(f"{len(steps)} sweep points, expected {len(SEGMENT_WEIGHTS) + 2}")
+    full = steps[0]
+    return [full - step for step in steps[1:-1]], steps[-1], full
+
+
+def code_currents(zero, segments):
+    """Current of every code, built by summing the segment currents it turns on."""
+    return [zero + sum(current for current, on in zip(segments, segment_lines(code)) if on)
+            for code in range(FULL_CODE + 1)]
+
+
+def linearity(currents):
+    """DNL and INL of every code in LSB, against the line through codes 0 and 255."""
+    if len(currents) != FULL_CODE + 1:
+        raise MeasureError(f"{len(currents)} codes, expected {FULL_CODE + 1}")
+    currents = np.asarray(currents, dtype=float)
+    lsb = (currents[-1] - currents[0]) / FULL_CODE
+    if not lsb > 0:
+        raise MeasureError(f"full scale {currents[-1]:g} is not above zero scale {currents[0]:g}")
+    inl = (currents - currents[0]) / lsb - np.arange(FULL_CODE + 1)
+    dnl = np.diff(currents) / lsb - 1
+    return dnl, inl, lsb
+
+
+def segment_errors(segments, lsb):
+    """Distance of each segment's current from its weight, in LSB."""
+    return [current / lsb - weight for current, weight in zip(segments, SEGMENT_WEIGHTS)]
+
+
 def crossing_after(time, signal, level, after, falling=None):
     """First time after `after` at which signal crosses level; falling picks a direction."""
     above = signal > level
@@ -104,12 +142,42 @@ def crossing_after(time, signal, level, after, falling=None):
     raise MeasureError(f"no crossing of {level:g} after {after:g}")
 
 
-def gate_spread(time, clock, gates, after):
-    """Spread and latest of the switch-gate crossings after the first falling clock edge."""
+def pair_crossing(time, line, complement, start, stop):
+    """First time in (start, stop) at which line and its complement cross, or None."""
+    difference = line - complement
+    above = difference > 0
+    inside = (time[:-1] >= start) & (time[1:] <= stop) & (above[:-1] != above[1:])
+    for index in np.nonzero(inside)[0]:
+        share = difference[index] / (difference[index] - difference[index + 1])
+        return float(time[index] + share * (time[index + 1] - time[index]))
+    return None
+
+
+def gate_spread(time, clock, pairs, after, period, count):
+    """Worst spread and latest of the switch-pair crossings over `count` falling clock edges.
+
+    Edge k is the first falling clock edge after `after` + k `period`. A pair
+    takes part when it holds the other state at the next rising clock edge.
+    """
     half = float(np.max(clock)) / 2
-    edge = crossing_after(time, clock, half, after, falling=True)
-    delays = [crossing_after(time, gate, half, edge) - edge for gate in gates]
-    return max(delays) - min(delays), max(delays)
+    worst = latest = 0.0
+    for step in range(count):
+        edge = crossing_after(time, clock, half, after + step * period, falling=True)
+        rise = crossing_after(time, clock, half, edge, falling=False)
+        delays = []
+        for line, complement in pairs:
+            old = np.interp(edge, time, line) > np.interp(edge, time, complement)
+            new = np.interp(rise, time, line) > np.interp(rise, time, complement)
+            if old != new:
+                crossing = pair_crossing(time, line, complement, edge, rise)
+                if crossing is None:
+                    raise MeasureError(f"a switch pair changed at {edge:g} without a crossing")
+                delays.append(crossing - edge)
+        if not delays:
+            raise MeasureError(f"no switch pair changed at the clock edge at {edge:g}")
+        worst = max(worst, max(delays) - min(delays))
+        latest = max(latest, max(delays))
+    return worst, latest
 
 
 def code_levels(time, current, codes, first_end, period, window):
@@ -214,8 +282,9 @@ def command_function(args):
         worst = max(worst, error)
     report("code_error_lsb", worst)
     if args.gates:
-        time, signals = read_wrdata(run_file(args.gates), 20)
-        spread, latest = gate_spread(time, signals[0], signals[1:], args.gates_after)
+        time, signals = read_wrdata(run_file(args.gates), 39)
+        pairs = list(zip(signals[1::2], signals[2::2]))
+        spread, latest = gate_spread(time, signals[0], pairs, args.gates_after, args.period, len(codes) - 1)
         report("gate_spread_ps", spread * 1e12)
         report("gate_delay_max_ps", latest * 1e12)
 
@@ -336,6 +405,44 @@ def command_power(args):
     report("power_mw", (core + output - steered) * 1e3)
 
 
+def command_mismatch(args):
+    try:
+        nominals = [float(field) for field in args.full_scale.split(",")]
+    except ValueError:
+        raise MeasureError(f"bad full-scale list {args.full_scale!r}")
+    if len(nominals) != len(args.files):
+        raise MeasureError("one full scale a file")
+    worst = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "segment_error_lsb": 0.0, "fs_error_pct": 0.0}
+    table = []
+    for label, name, nominal in zip(args.labels.split(","), args.files, nominals):
+        axis, (current,) = read_wrdata(run_file(name), 1)
+        if not np.array_equal(axis, np.arange(len(axis))):
+            raise MeasureError(f"{name}: sweep points are not 0, 1, 2 and so on")
+        segments, zero, full = segment_currents(current)
+        dnl, inl, lsb = linearity(code_currents(zero, segments))
+        errors = segment_errors(segments, lsb)
+        figures = {
+            "dnl_lsb": float(np.max(np.abs(dnl))),
+            "inl_lsb": float(np.max(np.abs(inl))),
+            "segment_error_lsb": max(abs(error) for error in errors),
+            "fs_error_pct": abs(full / nominal - 1) * 100.0,
+        }
+        for key, value in figures.items():
+            stem, unit = key.rsplit("_", 1)
+            report(f"{stem}_{label}_{unit}", value)
+            worst[key] = max(worst[key], value)
+        report(f"zero_{label}_ua", zero * 1e6)
+        for index, segment in enumerate(segments):
+            report(f"segment_{index}_{label}_ua", segment * 1e6)
+        table.append((label, segments))
+    for key, value in worst.items():
+        report(key, value)
+    with open(run_file(args.segments), "w") as handle:
+        handle.write("# segment weight " + " ".join(f"current_{label}_a" for label, _ in table) + "\n")
+        for index, weight in enumerate(SEGMENT_WEIGHTS):
+            handle.write(f"{index} {weight} " + " ".join(f"{segments[index]:.9e}" for _, segments in table) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from testbench waveforms")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -346,7 +453,7 @@ def main(argv=None):
     function.add_argument("--period", type=float, required=True)
     function.add_argument("--window", type=float, required=True)
     function.add_argument("--labels", required=True)
-    function.add_argument("--gates", help="clock and the 19 switch lines")
+    function.add_argument("--gates", help="clock and the 19 pairs sw, swb")
     function.add_argument("--gates-after", type=float, default=0.0)
     function.add_argument("files", nargs="+")
 
@@ -391,6 +498,12 @@ def main(argv=None):
     sweep = commands.add_parser("sweep")
     sweep.add_argument("file")
 
+    mismatch = commands.add_parser("mismatch")
+    mismatch.add_argument("--labels", required=True)
+    mismatch.add_argument("--full-scale", required=True, help="nominal full scale of each file in A")
+    mismatch.add_argument("--segments", default="mismatch_segments.txt")
+    mismatch.add_argument("files", nargs="+")
+
     power_parser = commands.add_parser("power")
     power_parser.add_argument("--start", type=float, required=True)
     power_parser.add_argument("--stop", type=float, required=True)
@@ -401,6 +514,7 @@ def main(argv=None):
         "function": command_function, "level": command_level, "compliance": command_compliance,
         "settling": command_settling, "stability": command_stability, "startup": command_startup,
         "peak": command_peak, "sweep": command_sweep, "power": command_power,
+        "mismatch": command_mismatch,
     }
     if hasattr(args, "labels") and hasattr(args, "files") and len(args.labels.split(",")) != len(args.files):
         parser.error("one label a file")

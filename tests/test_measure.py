@@ -190,24 +190,101 @@ def test_function_reports_worst_range_in_both_orders(tmp_path, monkeypatch, caps
 # Switch-gate spread
 # -----------------------------------------------------------------------------
 
+def clock_wave(time):
+    """Falling edges at 5 ns and 25 ns, rising edges at 15 ns and 35 ns."""
+    phase = np.mod(time, 20e-9)
+    return np.where((phase < 5e-9) | (phase >= 15e-9), 1.2, 0.0)
+
+
+def switch_pair(time, edges):
+    """sw and swb of one driver; each entry of edges is (time, rising) with a 50 ps ramp."""
+    level = np.zeros_like(time)
+    for moment, rising in edges:
+        ramp = np.clip((time - moment) / 50e-12 + 0.5, 0, 1)
+        level = level + ramp if rising else level - ramp
+    sw = 1.2 * level
+    # swb lags a little, so the crossing is 10 ps after the sw midpoint
+    return sw, 1.2 - np.interp(time - 20e-12, time, sw)
+
+
 @pytest.mark.parametrize("late_first", [True, False])
 def test_gate_spread_known_delays(late_first):
-    time = np.linspace(0, 20e-9, 20001)
-    clock = np.where(time < 5e-9, 1.2, 0.0) + np.where(time > 15e-9, 1.2, 0.0)
+    time = np.linspace(0, 40e-9, 40001)
     delays = [200e-12 + 10e-12 * k for k in range(19)]
     if late_first:
         delays.reverse()
-    gates = [np.clip((time - 5e-9 - delay) / 50e-12 + 0.5, 0, 1) * 1.2 for delay in delays]
-    spread, latest = measure.gate_spread(time, clock, gates, 1e-9)
+    pairs = [switch_pair(time, [(5e-9 + delay, True)]) for delay in delays]
+    spread, latest = measure.gate_spread(time, clock_wave(time), pairs, 1e-9, 20e-9, 1)
     assert spread == pytest.approx(180e-12, abs=2e-12)
-    assert latest == pytest.approx(380e-12, abs=2e-12)
+    assert latest == pytest.approx(390e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_gate_spread_worst_edge(wide_first):
+    time = np.linspace(0, 40e-9, 40001)
+    wide, narrow = (300e-12, 240e-12), (250e-12, 260e-12)
+    first, second = (wide, narrow) if wide_first else (narrow, wide)
+    pairs = [switch_pair(time, [(5e-9 + a, True), (25e-9 + b, False)]) for a, b in zip(first, second)]
+    spread, latest = measure.gate_spread(time, clock_wave(time), pairs, 1e-9, 20e-9, 2)
+    assert spread == pytest.approx(60e-12, abs=2e-12)
+    assert latest == pytest.approx(310e-12, abs=2e-12)
+
+
+def test_gate_spread_ignores_steady_pairs():
+    time = np.linspace(0, 40e-9, 40001)
+    moving = switch_pair(time, [(5e-9 + 200e-12, True)])
+    steady = switch_pair(time, [])
+    spread, latest = measure.gate_spread(time, clock_wave(time), [moving, steady], 1e-9, 20e-9, 1)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+    assert latest == pytest.approx(210e-12, abs=2e-12)
+
+
+def test_gate_spread_rising_and_falling_lines():
+    time = np.linspace(0, 40e-9, 40001)
+    rising = switch_pair(time, [(5e-9 + 200e-12, True)])
+    falling = switch_pair(time, [(-1e-9, True), (5e-9 + 300e-12, False)])
+    spread, latest = measure.gate_spread(time, clock_wave(time), [rising, falling], 1e-9, 20e-9, 1)
+    assert spread == pytest.approx(100e-12, abs=2e-12)
 
 
 def test_gate_spread_missing_edge_fails():
     time = np.linspace(0, 20e-9, 2001)
     flat = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
-        measure.gate_spread(time, flat + 1.2, [flat], 1e-9)
+        measure.gate_spread(time, flat + 1.2, [(flat, flat + 1.2)], 1e-9, 20e-9, 1)
+
+
+def test_gate_spread_no_switching_fails():
+    time = np.linspace(0, 40e-9, 40001)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_spread(time, clock_wave(time), [switch_pair(time, [])], 1e-9, 20e-9, 1)
+
+
+def run_function_gates(tmp_path, monkeypatch, signals):
+    time = np.linspace(0, 40e-9, 40001)
+    write_wrdata(tmp_path / "gates.txt", time, *signals)
+    write_wrdata(tmp_path / "current.txt", time, np.where(time < 10e-9, 0.0, 8e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return measure.main(["function", "--codes", "0,255", "--first-end", "10e-9", "--period", "20e-9",
+                         "--window", "1e-9", "--labels", "8ma", "--gates", "gates.txt",
+                         "--gates-after", "1e-9", "current.txt"])
+
+
+def test_function_gates_known_spread(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 40e-9, 40001)
+    signals = [clock_wave(time)]
+    for k in range(19):
+        signals.extend(switch_pair(time, [(5e-9 + 200e-12 + 5e-12 * k, True)]))
+    assert run_function_gates(tmp_path, monkeypatch, signals) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gate_spread_ps"]) == pytest.approx(90, abs=2)
+    assert float(printed["gate_delay_max_ps"]) == pytest.approx(300, abs=2)
+
+
+def test_function_gates_file_short_of_columns_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 40e-9, 40001)
+    signals = [clock_wave(time)] + [np.zeros_like(time)] * 19
+    assert run_function_gates(tmp_path, monkeypatch, signals) != 0
 
 
 # -----------------------------------------------------------------------------
@@ -299,3 +376,120 @@ def test_window_outside_run_fails():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, time, 5e-9, 20e-9)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch: segment error, DNL and INL from segment currents
+# -----------------------------------------------------------------------------
+
+UNIT = 31.37e-6
+
+
+def sweep_steps(segments, zero=2e-6):
+    """Sweep points as the mismatch deck writes them: all on, each segment off, all off."""
+    full = zero + sum(segments)
+    return [full] + [full - segment for segment in segments] + [zero]
+
+
+def ideal_segments():
+    return [weight * UNIT for weight in measure.SEGMENT_WEIGHTS]
+
+
+def test_segment_lines_follow_the_decoder():
+    assert measure.segment_lines(0) == [False] * 19
+    assert measure.segment_lines(255) == [True] * 19
+    assert measure.segment_lines(0x25) == [True, False, True, False, True, True] + [False] * 13
+
+
+def test_ideal_array_is_linear():
+    segments, zero, full = measure.segment_currents(sweep_steps(ideal_segments()))
+    dnl, inl, lsb = measure.linearity(measure.code_currents(zero, segments))
+    assert lsb == pytest.approx(UNIT, rel=1e-12)
+    assert np.max(np.abs(dnl)) == pytest.approx(0.0, abs=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(0.0, abs=1e-9)
+    assert max(abs(e) for e in measure.segment_errors(segments, lsb)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_single_segment_error_gives_exact_dnl_and_inl(sign):
+    # segment 4 (codes 16 and up) carries 16 + 0.5 sign units
+    segments = ideal_segments()
+    segments[4] += sign * 0.5 * UNIT
+    parts, zero, full = measure.segment_currents(sweep_steps(segments))
+    dnl, inl, lsb = measure.linearity(measure.code_currents(zero, parts))
+    total = 255 + sign * 0.5
+    assert lsb == pytest.approx(UNIT * total / 255, rel=1e-12)
+    # the step into code 16 is 1.5 or 0.5 units
+    assert dnl[15] == pytest.approx((1 + sign * 0.5) * 255 / total - 1, abs=1e-9)
+    assert np.max(np.abs(dnl)) == pytest.approx(abs(dnl[15]), abs=1e-12)
+    # INL peaks at code 16 with the sign of the error
+    assert inl[16] == pytest.approx(sign * 0.5 * 239 / total, abs=1e-9)
+    assert np.argmax(np.abs(inl)) == 16
+    errors = measure.segment_errors(parts, lsb)
+    assert errors[4] == pytest.approx(sign * 0.5 * 239 / total, abs=1e-9)
+
+
+def test_linearity_needs_a_rising_full_scale():
+    with pytest.raises(measure.MeasureError):
+        measure.linearity([1e-3] * 256)
+
+
+def test_segment_currents_need_21_points():
+    with pytest.raises(measure.MeasureError):
+        measure.segment_currents(sweep_steps(ideal_segments())[:-1])
+
+
+def write_steps(path, steps):
+    write_wrdata(path, np.arange(len(steps), dtype=float), np.array(steps))
+
+
+def run_mismatch(tmp_path, monkeypatch, files):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return measure.main(["mismatch", "--labels", "8ma,2ma", "--full-scale", "8e-3,2e-3"] + files)
+
+
+@pytest.mark.parametrize("bad_range_first", [True, False])
+def test_mismatch_worst_of_both_ranges(tmp_path, monkeypatch, capsys, bad_range_first):
+    good = ideal_segments()
+    bad = ideal_segments()
+    bad[4] += 0.5 * UNIT
+    ranges = [(bad, 1.01), (good, 1.02)] if bad_range_first else [(good, 1.02), (bad, 1.01)]
+    for name, (segments, gain), nominal in zip(("a.txt", "b.txt"), ranges, (8e-3, 2e-3)):
+        scale = nominal / (255 * UNIT) * gain
+        write_steps(tmp_path / name, [step * scale for step in sweep_steps(segments, zero=0.0)])
+    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(127 / 255.5, abs=1e-5)
+    assert float(printed["inl_lsb"]) == pytest.approx(119.5 / 255.5, abs=1e-5)
+    assert float(printed["segment_error_lsb"]) == pytest.approx(119.5 / 255.5, abs=1e-5)
+    # the range with the ideal segments has the larger gain error, 2 %
+    assert float(printed["fs_error_pct"]) == pytest.approx(2.0, abs=1e-4)
+    assert float(printed["segment_4_8ma_ua"]) > 0
+    table = (tmp_path / "mismatch_segments.txt").read_text().splitlines()
+    assert len(table) == 20
+
+
+def test_mismatch_full_scale_error_is_a_magnitude(tmp_path, monkeypatch, capsys):
+    for name, nominal in (("a.txt", 8e-3), ("b.txt", 2e-3)):
+        scale = nominal / (255 * UNIT) * 0.97
+        write_steps(tmp_path / name, [step * scale for step in sweep_steps(ideal_segments(), zero=0.0)])
+    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fs_error_pct"]) == pytest.approx(3.0, abs=1e-4)
+
+
+def test_mismatch_missing_file_fails(tmp_path, monkeypatch):
+    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
+    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
+
+
+def test_mismatch_garbled_file_fails(tmp_path, monkeypatch):
+    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
+    (tmp_path / "b.txt").write_text("0 1e-3\n1 nan-ish\n")
+    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
+
+
+def test_mismatch_short_sweep_fails(tmp_path, monkeypatch):
+    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
+    write_steps(tmp_path / "b.txt", sweep_steps(ideal_segments())[:15])
+    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
