@@ -28,7 +28,7 @@ save i(vmeas) v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw
 + v(xdac.sw17) v(xdac.swb17) v(xdac.sw18) v(xdac.swb18)
 tran 1n 455n
 wrdata function_short_8ma.txt i(vmeas)
-wrdata function_short_gates.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw2)
+wrdata function_short_gates_8ma.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw2)
 + v(xdac.swb2) v(xdac.sw3) v(xdac.swb3) v(xdac.sw4) v(xdac.swb4) v(xdac.sw5) v(xdac.swb5)
 + v(xdac.sw6) v(xdac.swb6) v(xdac.sw7) v(xdac.swb7) v(xdac.sw8) v(xdac.swb8) v(xdac.sw9)
 + v(xdac.swb9) v(xdac.sw10) v(xdac.swb10) v(xdac.sw11) v(xdac.swb11) v(xdac.sw12) v(xdac.swb12)
@@ -39,6 +39,12 @@ alterparam range_sel = 0
 reset
 tran 1n 455n
 wrdata function_short_2ma.txt i(vmeas)
+wrdata function_short_gates_2ma.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw2)
++ v(xdac.swb2) v(xdac.sw3) v(xdac.swb3) v(xdac.sw4) v(xdac.swb4) v(xdac.sw5) v(xdac.swb5)
++ v(xdac.sw6) v(xdac.swb6) v(xdac.sw7) v(xdac.swb7) v(xdac.sw8) v(xdac.swb8) v(xdac.sw9)
++ v(xdac.swb9) v(xdac.sw10) v(xdac.swb10) v(xdac.sw11) v(xdac.swb11) v(xdac.sw12) v(xdac.swb12)
++ v(xdac.sw13) v(xdac.swb13) v(xdac.sw14) v(xdac.swb14) v(xdac.sw15) v(xdac.swb15) v(xdac.sw16)
++ v(xdac.swb16) v(xdac.sw17) v(xdac.swb17) v(xdac.sw18) v(xdac.swb18)
 .endc
 
 .end

@@ -282,9 +282,15 @@ def command_function(args):
         worst = max(worst, error)
     report("code_error_lsb", worst)
     if args.gates:
-        time, signals = read_wrdata(run_file(args.gates), 39)
-        pairs = list(zip(signals[1::2], signals[2::2]))
-        spread, latest = gate_spread(time, signals[0], pairs, args.gates_after, args.period, len(codes) - 1)
+        if len(args.gates) != len(args.files):
+            raise MeasureError("one gates file a current file")
+        spread = latest = 0.0
+        for label, name in zip(args.labels.split(","), args.gates):
+            time, signals = read_wrdata(run_file(name), 39)
+            pairs = list(zip(signals[1::2], signals[2::2]))
+            figures = gate_spread(time, signals[0], pairs, args.gates_after, args.period, len(codes) - 1)
+            report(f"gate_spread_{label}_ps", figures[0] * 1e12)
+            spread, latest = max(spread, figures[0]), max(latest, figures[1])
         report("gate_spread_ps", spread * 1e12)
         report("gate_delay_max_ps", latest * 1e12)
 
@@ -453,7 +459,7 @@ def main(argv=None):
     function.add_argument("--period", type=float, required=True)
     function.add_argument("--window", type=float, required=True)
     function.add_argument("--labels", required=True)
-    function.add_argument("--gates", help="clock and the 19 pairs sw, swb")
+    function.add_argument("--gates", action="append", help="clock and the 19 pairs sw, swb; one file a label")
     function.add_argument("--gates-after", type=float, default=0.0)
     function.add_argument("files", nargs="+")
 

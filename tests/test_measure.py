@@ -277,8 +277,24 @@ def test_function_gates_known_spread(tmp_path, monkeypatch, capsys):
         signals.extend(switch_pair(time, [(5e-9 + 200e-12 + 5e-12 * k, True)]))
     assert run_function_gates(tmp_path, monkeypatch, signals) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gate_spread_8ma_ps"]) == pytest.approx(90, abs=2)
     assert float(printed["gate_spread_ps"]) == pytest.approx(90, abs=2)
     assert float(printed["gate_delay_max_ps"]) == pytest.approx(300, abs=2)
+
+
+def test_function_needs_one_gates_file_a_range(tmp_path, monkeypatch):
+    time = np.linspace(0, 40e-9, 40001)
+    signals = [clock_wave(time)]
+    for k in range(19):
+        signals.extend(switch_pair(time, [(5e-9 + 200e-12, True)]))
+    write_wrdata(tmp_path / "gates.txt", time, *signals)
+    for name in ("a.txt", "b.txt"):
+        write_wrdata(tmp_path / name, time, np.where(time < 10e-9, 0.0, 8e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = measure.main(["function", "--codes", "0,255", "--first-end", "10e-9", "--period", "20e-9",
+                           "--window", "1e-9", "--labels", "8ma,2ma", "--gates", "gates.txt",
+                           "--gates-after", "1e-9", "a.txt", "b.txt"])
+    assert status != 0
 
 
 def test_function_gates_file_short_of_columns_fails(tmp_path, monkeypatch):
