@@ -66,3 +66,11 @@ The compliance run at the slow corner reports `vsum_ref` at 0.29 V, below the pl
 ## 14. Output current with the clock stopped and reset held (reset_hold)
 
 The stopped-clock case presets every driver to one, holds `clk` high and `rst_n` low, and reads `iout` from 10 ns on. The CI run gave 1.47 LSB at the typical corner, 0.26 LSB at slow and 4.02 LSB at fast. Reset clears every switch line within 1 ns at every corner. What remains at 10 ns is the output discharging from the full-scale operating point that the preset forces, about 46 uA at the typical corner, and at the fast corner a steady 40 uA (1.25 LSB) that still flows at 200 ns. The steady current is leakage at code 0 whose path has not been traced yet. The row stays open.
+
+## 15. Switch-driver output stages under the real line loads (gate_skew)
+
+The skew of section 12 came from output stages sized for about 4 fF a cell. A switch gate of the sized cell takes 6 fF, so with the wire of `unit_array.spice` the lines carry 49.5 fF (one cell), 58 fF, 75 fF, 109 fF and 177 fF (sixteen cells). Each output stage is now scaled to its own line, at 0.158 um of PMOS and 0.06 um of NMOS per fF, and the shared predrivers were widened from 1.4 um / 2.0 um to 3.4 um / 6.0 um. The first scaled cut put the sw/swb crossing at 52 % to 61 % of `vdd` at the slow corner, so both switches of a pair were nearly off at once. A weaker predriver PMOS (4.2 um to 3.4 um) and a lower NMOS share (0.066 um to 0.06 um per fF) raised it to 72 % to 76 %. With the 80 % trim share of the old design, the one-cell line fell 13 ps ahead of the sixteen-cell line, because the switch gates hold their inversion charge early in the fall. A 95 % trim share and 20 % more NMOS on the sixteen-cell stage removed it. The short pattern at the typical corner now spreads the crossings over 2.4 ps with the crossing at 74 % to 78 % of `vdd`, and the driver testbench gives 2.3 ps, 9.3 ps and 3.8 ps at the typical, slow and fast corners, with the crossing at 85 % to 88 % at the fast one.
+
+## 16. Random full-scale error (mismatch_full_scale)
+
+Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
