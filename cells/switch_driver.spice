@@ -75,7 +75,7 @@ xp2n  pre_swb slave_b  vss   vss sg13_lv_nmos w=6.0u  l=0.13u ng=3
 * wire of unit_array.spice. Loads: 49.5 fF (1 cell), 58 fF (2), 75 fF (4),
 * 109 fF (8) and 177 fF (16). The PMOS is 0.158 um per fF of load. The NMOS
 * is 0.06 um per fF, raised by up to 20 % on the larger sizes because their
-* switch gates hold the inversion charge early in the fall. The 2.3:1 ratio
+* switch gates hold the inversion charge early in the fall. The 2.5:1 ratio
 * gives a fast rising and a slow falling line, which places the sw/swb
 * crossing at 72 % to 88 % of vdd over the corners.
 *
