@@ -210,10 +210,10 @@ proc spine_x {side segment} {
     return [list [expr {$array_w + $offset}] [expr {$array_w + $offset + $spine_width}]]
 }
 
-set track_left  [expr {[lindex [spine_x left 18] 0] - 0.2}]
-set track_right [expr {[lindex [spine_x right 18] 1] + 0.2}]
-set spine_low   $array_h
-set spine_high  0
+for {set segment 0} {$segment < 19} {incr segment} {
+    set spine_low($segment)  $array_h
+    set spine_high($segment) 0
+}
 
 for {set row 0} {$row < $sites} {incr row} {
     set y0 [expr {$row * $pitch_y}]
@@ -255,22 +255,28 @@ for {set row 0} {$row < $sites} {incr row} {
         set index [lsearch $segments $segment]
         foreach side {left right} offset {0 1} {
             set yc [expr {$y0 + $track_y0 + $track_width / 2.0 + $track_pitch * (2 * $index + $offset)}]
-            rect metal2 $track_left [expr {$yc - $track_width / 2.0}] $track_right [expr {$yc + $track_width / 2.0}]
             lassign [spine_x $side $segment] x1 x2
             set xc [expr {($x1 + $x2) / 2.0}]
             pad metal2 $xc $yc
             via via2 $xc $yc
-            set spine_low  [expr {min($spine_low, $yc - 0.5)}]
-            set spine_high [expr {max($spine_high, $yc + 0.5)}]
+            set spine_low($segment)  [expr {min($spine_low($segment), $yc - 0.5)}]
+            set spine_high($segment) [expr {max($spine_high($segment), $yc + 0.5)}]
 
             # gate taps of this segment's sites
+            set far $xc
             for {set column 0} {$column < $sites} {incr column} {
                 if {[dict get $segment_at $row,$column] ne $segment} { continue }
                 set x [expr {$column * $pitch_x + ($side eq "left" ? $sum_x : $dmp_x)}]
                 rect metal1 [expr {$x - 0.13}] [expr {$y0 + $switch_y + 1.27}] [expr {$x + 0.13}] [expr {$yc + 0.145}]
                 pad metal2 $x $yc
                 via via1 $x $yc
+                set far [expr {$side eq "left" ? max($far, $x) : min($far, $x)}]
             }
+
+            # track from the spine to the farthest tap only, to keep the line load low
+            set left  [expr {min($xc, $far) - 0.2}]
+            set right [expr {max($xc, $far) + 0.2}]
+            rect metal2 $left [expr {$yc - $track_width / 2.0}] $right [expr {$yc + $track_width / 2.0}]
         }
     }
 }
@@ -279,8 +285,8 @@ for {set row 0} {$row < $sites} {incr row} {
 for {set segment 0} {$segment < 19} {incr segment} {
     foreach side {left right} name [list sw$segment swb$segment] {
         lassign [spine_x $side $segment] x1 x2
-        rect metal3 $x1 $spine_low $x2 $spine_high
-        port_label $name metal3 $x1 $spine_low $x2 [expr {$spine_low + 0.5}]
+        rect metal3 $x1 $spine_low($segment) $x2 $spine_high($segment)
+        port_label $name metal3 $x1 $spine_low($segment) $x2 [expr {$spine_low($segment) + 0.5}]
     }
 }
 

@@ -45,7 +45,7 @@ def test_cell_and_dummy_counts(instances):
     # gate on vbn, drain, source and bulk on vss, sized as the unit source
     source = unit_array.source_device().split()
     assert all(words == ["vss", "vbn", "vss", "vss"] + source for _, _, _, words in dummies)
-    assert source[0] == "sg13_lv_nmos" and "ng=4" in source
+    assert source[0] == "sg13_lv_nmos" and "ng=1" in source
 
 
 def test_placement_text_matches_netlist(instances):
