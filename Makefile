@@ -73,9 +73,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 # Whole-circuit and block benches, and the long pattern on its own, since its
-# two ranges take several times longer than any other bench
+# two ranges take several times longer than any other bench. Every bench has
+# its own run folder, because signoff sim empties the folder it writes to.
 TYPICAL_BENCHES := full_scale compliance settling power function_short stability startup \
-                   reset_hold code_sweep unit_cell switch_driver boost_ota
+                   reset_hold code_sweep mismatch unit_cell switch_driver boost_ota
 LONG_BENCHES    := function_long function_long_2ma
 
 # Every bench at the typical corner, side by side, one log each in build/typical
@@ -88,14 +89,14 @@ typical-long: all
 run-typical:
 	@mkdir -p $(BUILD)/typical
 	@printf '%s\n' $(RUN_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-		'signoff sim signoff/bias_dac.toml {} --corner typ > $(BUILD)/typical/{}.log 2>&1 || echo "{}: signoff sim failed"'; \
+		'signoff sim signoff/bias_dac.toml {} --corner typ --out $(BUILD)/typical/{} \
+			> $(BUILD)/typical/{}.log 2>&1 || echo "{}: signoff sim exited non-zero, see $(BUILD)/typical/{}.log"'; \
 	status=0; for bench in $(RUN_BENCHES); do \
 		grep -E "^$$bench typ:|^row " $(BUILD)/typical/$$bench.log || { echo "$$bench: no figures"; status=1; }; \
 	done; exit $$status
 
 # Range crossings of the block benches, run once outside CI and recorded in
-# doc/crossings.md. A bench's corners run in turn, since signoff sim empties
-# the bench's run folder at every call.
+# doc/crossings.md, each bench and corner in a run folder of its own.
 CROSSING_CORNERS := ff_low_hot ss_high_hot ss_passives_bcs ff_passives_wcs
 CROSSING_BENCHES := unit_cell switch_driver boost_ota code_sweep stability
 
@@ -103,8 +104,9 @@ crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 		'for corner in $(CROSSING_CORNERS); do \
-			signoff sim benches/crossings.toml {} --corner $$corner > $(BUILD)/crossings/{}.$$corner.log 2>&1 \
-				|| echo "{} at $$corner: signoff sim failed"; \
+			signoff sim benches/crossings.toml {} --corner $$corner --out $(BUILD)/crossings/{}.$$corner \
+				> $(BUILD)/crossings/{}.$$corner.log 2>&1 \
+				|| echo "{} at $$corner: signoff sim exited non-zero"; \
 		done'
 	@grep -hE "^[a-z_]+ [a-z_]+:" $(BUILD)/crossings/*.log
 
