@@ -90,3 +90,7 @@ The skew of section 12 came from output stages sized for about 4 fF a cell. A sw
 ## 20. Random full-scale error (mismatch_full_scale)
 
 Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
+
+## 21. Operating point at the slow corner (CI time)
+
+At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds.
