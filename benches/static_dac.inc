@@ -20,7 +20,8 @@ vrange      range 0 {range_sel * vdd}
 * Analog blocks with static switch lines
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump iref range vdd vddo 0 bias_generator
+xbias     vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n iref range vdd vdd vddo 0
++ bias_generator
 xota_main gate_main vsum_ref sum_sense ibias_main vddo 0 boost_ota
 xota_dump gate_dump vsum_ref dmp_sense ibias_dump vddo 0 boost_ota
 xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn 0 0 0 vdd vddo 0

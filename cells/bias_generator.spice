@@ -2,32 +2,74 @@
 * bias_generator.spice   Source bias, summing reference, floors, flags
 * =============================================================================
 
-.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump iref range vdd vddo vss
+.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n iref range rst_n
++ vdd vddo vss
 
 * -----------------------------------------------------------------------------
-* Reference input and core mirrors
+* Reference mirrors
 * -----------------------------------------------------------------------------
 
-xmn_ref    iref  iref  vss   vss  sg13_lv_nmos w=8u  l=2u  ng=4  ; 50 uA, L 2u for a flat copy
-xmn_copy   pgate iref  vss   vss  sg13_lv_nmos w=8u  l=2u  ng=4  ; 1:1, drain near the diode's VGS
+* 8.00 mA / 255 x 4 = 125.49 uA = 50 uA x 128/51, taken as 16/17 in the NMOS
+* pair and 8/3 in the PMOS pair, so every ratio is a whole number of fingers.
+*
+* Random error, 3 sigma of the leg current, from the kit's coefficients
+* (sigma = sqrt((A_VT gm/I)^2 + A_beta^2) / sqrt(W L) a device):
+*   NMOS 17 : 16 fingers of 25.6 um2, gm/I at most 11 /V (slow)
+*     sqrt((3.9 x 11)^2 + 0.5^2) % um = 4.32 % um
+*     4.32 x sqrt(1/17 + 1/16) / sqrt(25.6) = 0.30 %
+*   PMOS 6 : 16 fingers of 20 um2, gm/I at most 7.8 /V (slow)
+*     sqrt((2.2 x 7.8)^2 + 0.33^2) % um = 1.75 % um
+*     1.75 x sqrt(1/6 + 1/16) / sqrt(20) = 0.19 %
+*   together 0.35 %, so 1.05 % at 3 sigma
+* The cascode halves add little, since they only move the drains.
 
-* PMOS mirror, 2 um fingers at 5 uA each, L 2u against VDS differences
-xmp_diode  pgate pgate vdd   vdd  sg13_lv_pmos w=20u l=2u  ng=10 ; 50 uA, wide for a low VSG
-xmp_leg    sref  pgate vdd   vdd  sg13_lv_pmos w=50u l=2u  ng=25 ; 125 uA, 4 units of 8 mA
-xmp_tail   tail  pgate vdd   vdd  sg13_lv_pmos w=2u  l=2u  ng=1  ; 5 uA vbn amplifier tail
-xmp_cas    vcas  pgate vdd   vdd  sg13_lv_pmos w=4u  l=2u  ng=2  ; 10 uA vsum_ref diode
-xmp_hv     nbias pgate vdd   vdd  sg13_lv_pmos w=4u  l=2u  ng=2  ; 10 uA into the vddo domain
-xmp_good   good  pgate vdd   vdd  sg13_lv_pmos w=2u  l=2u  ng=1  ; 5 uA bias-good sense
+* NMOS input, stacked cascode so both drains sit at one VGS
+xmn_refc   iref   iref   nref   vss sg13_lv_nmos w=136u  l=1u ng=17  ; 8 um fingers, low VDSAT
+xmn_ref    nref   nref   vss    vss sg13_lv_nmos w=54.4u l=8u ng=17  ; 50 uA, 2.94 uA a finger
+xmn_copy   ncopy  nref   vss    vss sg13_lv_nmos w=51.2u l=8u ng=16  ; 47.06 uA
+xmn_copyc  pgate  iref   ncopy  vss sg13_lv_nmos w=128u  l=1u ng=16
+
+* PMOS diode and leg, each finger under a self-cascode of eight fingers.
+* The lower half carries the match, the upper half takes the drain swing.
+xmp_diode  pdio   pgate  vdd    vdd sg13_lv_pmos w=60u   l=2u ng=6   ; 47.06 uA, 7.84 uA a finger
+xmp_diodec pgate  pgate  pdio   vdd sg13_lv_pmos w=480u  l=4u ng=48
+xmp_leg    pleg   pgate  vdd    vdd sg13_lv_pmos w=160u  l=2u ng=16  ; 125.49 uA
+xmp_legc   sref   pgate  pleg   vdd sg13_lv_pmos w=1280u l=4u ng=128
+
+* plain copies, 7.84 uA for every 10 um
+xmp_tail   tail      pgate vdd vdd sg13_lv_pmos w=10u   l=2u        ; amplifier tail
+xmp_rep_d  rep_gate  pgate vdd vdd sg13_lv_pmos w=10u   l=2u        ; replica diode
+xmp_rep    vsum_ref  pgate vdd vdd sg13_lv_pmos w=9u    l=2u        ; replica, 0.9 of the diode
+xmp_aid    aid       pgate vdd vdd sg13_lv_pmos w=20u   l=2u ng=2   ; 15.7 uA start-up charge
+xmp_hv     nbias     pgate vdd vdd sg13_lv_pmos w=12.75u l=2u       ; 10 uA into the vddo domain
+xmp_good   good      pgate vdd vdd sg13_lv_pmos w=6.4u  l=2u        ; 5 uA bias-good sense
+xmp_win_lo win_lo    pgate vdd vdd sg13_lv_pmos w=2.5u  l=2u        ; a quarter of the tail
+xmp_win_hi win_hi    pgate vdd vdd sg13_lv_pmos w=7.5u  l=2u        ; three quarters of the tail
+xmn_aid_ld aid_det   nref  vss vss sg13_lv_nmos w=3.2u  l=8u        ; 2.94 uA detector load
+
+* -----------------------------------------------------------------------------
+* Summing-node reference
+* -----------------------------------------------------------------------------
+
+* One finger of the unit source at the 8 mA density (7.84 uA) sets the gate
+* of a second finger that is fed 10 % less, so that finger sits at the edge of
+* saturation. A quarter of the unit switch and a fixed 0.21 V across rppd
+* are added above it.
+xmn_rep_d  rep_gate rep_gate vss      vss sg13_lv_nmos w=4.2925u l=3.42u   ; unit source finger
+xmn_rep    rep_edge rep_gate vss      vss sg13_lv_nmos w=4.2925u l=3.42u
+xmn_rep_sw rep_top  vdd      rep_edge vss sg13_lv_nmos w=0.8425u l=0.24u   ; unit switch / 4
+xr_margin  vsum_ref rep_top  vss      rppd w=0.5u l=57u                    ; 29.7 kohm, 0.21 V at 7.06 uA
+xc_ref     vsum_ref vss      cap_cmim w=30u l=30u                          ; holds the high-impedance node
+xw_ref     vsum_ref vss      cparasitic c=30f
 
 * -----------------------------------------------------------------------------
 * Reference leg and range selection
 * -----------------------------------------------------------------------------
 
-* Sixteen unit cells with their switches on take the 125 uA at sref. An
+* Sixteen unit cells with their switches on take the 125.49 uA at sref. An
 * amplifier sets vbn so that sref equals vsum_ref, so the leg sees the same
 * drain voltage as the array. The top level ties vbn_leg to vbn, and a
-* testbench can open the loop there. vbn sits below vsum_ref on the 2 mA range, which
-* rules out a cascoded diode.
+* testbench can open the loop there.
 xref0  sref sref vdd     vss vbn_leg vss unit_cell
 xref1  sref sref vdd     vss vbn_leg vss unit_cell
 xref2  sref sref vdd     vss vbn_leg vss unit_cell
@@ -48,38 +90,67 @@ xref15 sref sref range_n vss vbn_leg vss unit_cell
 xmp_rng    range_n range vdd vdd  sg13_lv_pmos w=1u  l=0.13u
 xmn_rng    range_n range vss vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* vbn amplifier, compensated by the array's gate capacitance on vbn. Its tail
-* is kept at 5 uA, because a step of the array starves the leg for a few ns
-* through the shared vbn and the amplifier then pushes its whole tail into
-* vbn, which vbn sheds only slowly.
+* -----------------------------------------------------------------------------
+* vbn amplifier
+* -----------------------------------------------------------------------------
+
+* Compensated by the gate capacitance of the array and the leg on vbn.
 xmp_in_ref mirror sref     tail vdd sg13_lv_pmos w=4u l=1u        ; pair, low offset
 xmp_in_sum vbn    vsum_ref tail vdd sg13_lv_pmos w=4u l=1u
 xmn_load_d mirror mirror   vss  vss sg13_lv_nmos w=2u l=2u
 xmn_load   vbn    mirror   vss  vss sg13_lv_nmos w=2u l=2u
-
-* Start-up charge for vbn. The amplifier's 5 uA would take about 40 us to
-* charge the array's 0.5 nF of gate, so a follower from sref, which sits
-* near vdd while the leg is starved, pulls vbn up until the leg conducts. Its
-* gate sees sref through a 100 ns low-pass, so the few-ns starving in a code
-* step does not turn it on. In regulation its VGS is below 0.13 V.
-xr_slow    sref  sref_slow vss rhigh w=0.5u l=40u                  ; about 120 kohm
-xc_slow    sref_slow vss cap_cmim w=26u l=26u                      ; about 1 pF
-xmn_kick   vdd   sref_slow vbn vss sg13_lv_nmos w=2u l=0.5u
 
 xc_vbn     vbn   vss   cap_cmim w=30u l=30u                      ; holds vbn against switching kick
 xw_vbn     vbn   vss   cparasitic c=50f
 xw_sref    sref  vss   cparasitic c=30f
 
 * -----------------------------------------------------------------------------
-* Summing-node reference
+* Start-up aid
 * -----------------------------------------------------------------------------
 
-* vsum_ref is the overdrive difference of a narrow diode and a wide follower,
-* so it follows mobility and the sources' VDSAT rather than the threshold.
-xmn_vcas   vcas  vcas  vss      vss sg13_lv_nmos w=1u  l=3.4u        ; 10 uA, large overdrive
-xmn_follow vdd   vcas  vsum_ref vss sg13_lv_nmos w=20u l=0.5u ng=4  ; 25 uA, small overdrive
-xmn_sink   vsum_ref iref vss    vss sg13_lv_nmos w=2u  l=2u         ; 25 uA follower load
-xw_ref     vsum_ref vss cparasitic c=30f
+* At power-up vbn is low, the leg is starved and sref sits at vdd. The aid
+* adds 15.7 uA into vbn until sref falls below about vdd - 0.5 V, well above
+* vsum_ref, then its latch turns it off until the next power-up. The detector
+* is referred to vdd, so it cannot trip while vdd is still ramping and sref
+* follows it.
+xmp_aid_det aid_det sref    vdd vdd sg13_lv_pmos w=4u l=0.5u        ; on once sref leaves vdd
+xinv_det    sref_low_n aid_det vdd vss sg13g2_inv_1
+xinv_det2   sref_low   sref_low_n vdd vss sg13g2_inv_1
+
+* started is cleared while the bias is absent and set by sref_low
+xnor_st1    started   good_n    started_n vdd vss sg13g2_nor2_1
+xnor_st2    started_n sref_low  started   vdd vss sg13g2_nor2_1
+
+xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=2u l=0.13u       ; off for good once started
+
+* -----------------------------------------------------------------------------
+* Range-change hold
+* -----------------------------------------------------------------------------
+
+* Window on the amplifier's input pair: the in_ref half of the tail is copied
+* from the load diode and compared with a quarter and three quarters of the
+* tail. Both flags read regulated within about 30 mV of balance.
+xmn_win_lo win_lo mirror vss vss sg13_lv_nmos w=2u l=2u             ; low once sref is not far above
+xmn_win_hi win_hi mirror vss vss sg13_lv_nmos w=2u l=2u             ; low once sref is far below
+xinv_hi     far_below win_hi   vdd vss sg13g2_inv_1
+xnor_reg    regulated far_below win_lo vdd vss sg13g2_nor2_1
+
+* Each edge of range gives a pulse of about 150 ns, which sets the hold and
+* masks the window until the leg has left regulation.
+xinv_rd1    range_b   range     vdd vss sg13g2_inv_1
+xr_delay    range_b   range_rc  vss rhigh w=0.5u l=50u               ; about 150 kohm
+xc_delay    range_rc  vss       cap_cmim w=26u l=26u                 ; about 1 pF
+xinv_rd2    range_d   range_rc  vdd vss sg13g2_inv_1
+xxor_edge   edge      range     range_d vdd vss sg13g2_xor2_1
+
+xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
+xinv_reg    regulated_n regulated vdd vss sg13g2_inv_1
+xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
+xnor_h2     hold_n    edge      hold    vdd vss sg13g2_nor2_1
+
+* clear_n drives the decoder's register and every driver's reset
+xand_clr    clear_raw rst_n     hold_n  vdd vss sg13g2_and2_1
+xbuf_clr    clear_n   clear_raw vdd vss sg13g2_buf_8
 
 * -----------------------------------------------------------------------------
 * Output-supply bias
@@ -97,7 +168,9 @@ xmhp_floor vfl   pfloor vddo vddo sg13_hv_pmos w=1u  l=2u         ; 0.5 uA down 
 * Bias-good flag and power-down line
 * -----------------------------------------------------------------------------
 
+* The capacitor holds good low for about 100 ns after the mirror starts.
 xmn_good   good   vdd    vss vss sg13_lv_nmos w=0.5u l=40u        ; about 1 uA, loses to 5 uA
+xc_good    good   vss    cap_cmim w=20u l=20u
 xmp_inv1   good_n good   vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmn_inv1   good_n good   vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_inv2   bias_good good_n vdd vdd sg13_lv_pmos w=1u l=0.13u
