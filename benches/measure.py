@@ -442,6 +442,108 @@ def command_sweep(args):
         dump_offset = max([dump_offset] + [abs(row[4] - row[5]) for row in points if row[1] < FULL_CODE])
     report("sum_offset_max_mv", sum_offset * 1e3)
     report("dmp_offset_max_mv", dump_offset * 1e3)
+    if args.bias:
+        bias_figures(read_table(run_file(args.bias), BIAS_COLUMNS))
+
+
+# -----------------------------------------------------------------------------
+# Bias generator
+# -----------------------------------------------------------------------------
+
+BIAS_COLUMNS = 10        # range code vsum_ref sref vds_on i_on vds_lo1 i_lo1 vds_lo2 i_lo2
+
+
+def read_table(path, columns):
+    """Rows of a whitespace table with a fixed column count; # starts a comment."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            try:
+                values = [float(field) for field in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != columns or not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: expected {columns} finite values")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no operating point")
+    return rows
+
+
+def saturation_voltage(current, low, high):
+    """Square-law overdrive 2 I / g0 of a source at current I in saturation.
+
+    low and high are (VDS, I) of two copies deep in triode. The triode
+    current I = g0 V - a V^2 is fitted through both, so g0 is the slope at
+    zero VDS.
+    """
+    (v1, i1), (v2, i2) = sorted((low, high))
+    if not (0 < v1 < v2) or not (i1 > 0 and i2 > 0 and current > 0):
+        raise MeasureError("triode points must have positive, distinct drain voltages and currents")
+    curvature = (i1 / v1 - i2 / v2) / (v2 - v1)
+    slope = i1 / v1 + curvature * v1
+    if not slope > 0:
+        raise MeasureError("the triode fit gives no positive slope")
+    return 2 * current / slope
+
+
+def bias_figures(rows):
+    """vsum_ref span, reference-loop error and the on sources' headroom at full scale."""
+    regulation = 0.0
+    headroom = math.inf
+    for range_flag, label in ((1, "8ma"), (0, "2ma")):
+        points = [row for row in rows if row[0] == range_flag]
+        full = [row for row in points if int(row[1]) == FULL_CODE]
+        if not full:
+            raise MeasureError(f"no full-scale operating point of the {label} range")
+        regulation = max([regulation] + [abs(row[3] - row[2]) for row in points])
+        for row in full:
+            # the bench's sources report current into the device as negative
+            vds_on, i_on, vds_lo1, i_lo1, vds_lo2, i_lo2 = row[4:10]
+            vdsat = saturation_voltage(abs(i_on), (vds_lo1, abs(i_lo1)), (vds_lo2, abs(i_lo2)))
+            margin = vds_on - vdsat
+            report(f"source_headroom_{label}_mv", margin * 1e3)
+            headroom = min(headroom, margin)
+    reference = [row[2] for row in rows]
+    report("vsum_ref_low_v", min(reference))
+    report("vsum_ref_high_v", max(reference))
+    report("reference_regulation_mv", regulation * 1e3)
+    report("source_headroom_mv", headroom * 1e3)
+
+
+def range_change(time, current, change, hold_end):
+    """Overshoot above the held full scale in percent, and recovery time from the change.
+
+    The held value is the mean of the last 50 ns of a hold that starts at the
+    end of the clock and lasts 1 us or more.
+    """
+    if not time[0] < change < hold_end <= time[-1]:
+        raise MeasureError(f"the change at {change:g} and hold end {hold_end:g} lie outside the run")
+    final = window_mean(time, current, hold_end - FINAL_WINDOW, hold_end)
+    if not final > 0:
+        raise MeasureError("no current at the end of the hold")
+    after = (time >= change) & (time <= hold_end)
+    overshoot = max(0.0, float(np.max(current[after])) - final) / final * 100.0
+    recovery = settle_time(time[time <= hold_end], current[time <= hold_end], change, final, final / FULL_CODE)
+    return overshoot, recovery
+
+
+def command_range(args):
+    if args.hold_end - args.clock_end < HOLD_MIN:
+        raise MeasureError(f"the hold from {args.clock_end:g} to {args.hold_end:g} is shorter than {HOLD_MIN:g} s")
+    overshoot = recovery = 0.0
+    for label, name in zip(args.labels.split(","), args.files):
+        time, (current, *_) = read_wrdata(run_file(name), args.columns)
+        figures = range_change(time, current, args.change, args.hold_end)
+        report(f"range_overshoot_{label}_pct", figures[0])
+        report(f"range_recovery_{label}_us", figures[1] * 1e6)
+        overshoot, recovery = max(overshoot, figures[0]), max(recovery, figures[1])
+    report("range_overshoot_pct", overshoot)
+    report("range_recovery_us", recovery * 1e6)
 
 
 def command_power(args):
@@ -545,7 +647,16 @@ def main(argv=None):
     peak.add_argument("file")
 
     sweep = commands.add_parser("sweep")
+    sweep.add_argument("--bias", help="bias generator operating points of the same sweep")
     sweep.add_argument("file")
+
+    range_parser = commands.add_parser("range")
+    range_parser.add_argument("--change", type=float, required=True, help="time of the range change")
+    range_parser.add_argument("--clock-end", type=float, required=True, help="last clock edge")
+    range_parser.add_argument("--hold-end", type=float, required=True)
+    range_parser.add_argument("--columns", type=int, default=1, help="signals in each file, iout first")
+    range_parser.add_argument("--labels", required=True)
+    range_parser.add_argument("files", nargs="+")
 
     mismatch = commands.add_parser("mismatch")
     mismatch.add_argument("--labels", required=True)
@@ -563,7 +674,7 @@ def main(argv=None):
         "function": command_function, "level": command_level, "compliance": command_compliance,
         "settling": command_settling, "stability": command_stability, "startup": command_startup,
         "peak": command_peak, "sweep": command_sweep, "power": command_power,
-        "mismatch": command_mismatch,
+        "mismatch": command_mismatch, "range": command_range,
     }
     if hasattr(args, "labels") and hasattr(args, "files") and len(args.labels.split(",")) != len(args.files):
         parser.error("one label a file")

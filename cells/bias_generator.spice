@@ -23,11 +23,13 @@
 *   together 0.35 %, so 1.05 % at 3 sigma
 * The cascode halves add little, since they only move the drains.
 
-* NMOS input, stacked cascode so both drains sit at one VGS
-xmn_refc   iref   iref   nref   vss sg13_lv_nmos w=136u  l=1u ng=17  ; 8 um fingers, low VDSAT
-xmn_ref    nref   nref   vss    vss sg13_lv_nmos w=54.4u l=8u ng=17  ; 50 uA, 2.94 uA a finger
-xmn_copy   ncopy  nref   vss    vss sg13_lv_nmos w=51.2u l=8u ng=16  ; 47.06 uA
-xmn_copyc  pgate  iref   ncopy  vss sg13_lv_nmos w=128u  l=1u ng=16
+* NMOS input and copy, each a self-cascode: the lower device carries the
+* match and the wide upper one holds its drain, so both lower drains sit
+* alike at every corner with iref only one VGS above vss.
+xmn_ref    nref   iref   vss    vss sg13_lv_nmos w=54.4u l=8u ng=17  ; 50 uA, 2.94 uA a finger
+xmn_refc   iref   iref   nref   vss sg13_lv_nmos w=136u  l=8u ng=17  ; long against DIBL, the drains differ
+xmn_copy   ncopy  iref   vss    vss sg13_lv_nmos w=51.2u l=8u ng=16  ; 47.06 uA
+xmn_copyc  pgate  iref   ncopy  vss sg13_lv_nmos w=128u  l=8u ng=16
 
 * PMOS diode and leg, each finger under a self-cascode of eight fingers.
 * The lower half carries the match, the upper half takes the drain swing.
@@ -36,16 +38,20 @@ xmp_diodec pgate  pgate  pdio   vdd sg13_lv_pmos w=480u  l=4u ng=48
 xmp_leg    pleg   pgate  vdd    vdd sg13_lv_pmos w=160u  l=2u ng=16  ; 125.49 uA
 xmp_legc   sref   pgate  pleg   vdd sg13_lv_pmos w=1280u l=4u ng=128
 
-* plain copies, 7.84 uA for every 10 um
+* replica feeds, self-cascoded like the diode so their currents are exact
+xmp_rep_d  rep_dl    pgate vdd    vdd sg13_lv_pmos w=10u   l=2u        ; 7.84 uA, one unit at 8 mA
+xmp_rep_dc rep_gate  pgate rep_dl vdd sg13_lv_pmos w=80u   l=4u ng=8
+xmp_rep    rep_l     pgate vdd    vdd sg13_lv_pmos w=7.36u l=2u        ; 5.77 uA, 0.8 unit less the floor's 0.5 uA
+xmp_repc   vsum_ref  pgate rep_l  vdd sg13_lv_pmos w=58.9u l=4u ng=8
+
+* plain copies, about 9.8 uA for every 10 um
 xmp_tail   tail      pgate vdd vdd sg13_lv_pmos w=10u   l=2u        ; amplifier tail
-xmp_rep_d  rep_gate  pgate vdd vdd sg13_lv_pmos w=10u   l=2u        ; replica diode
-xmp_rep    vsum_ref  pgate vdd vdd sg13_lv_pmos w=9u    l=2u        ; replica, 0.9 of the diode
 xmp_aid    aid       pgate vdd vdd sg13_lv_pmos w=20u   l=2u ng=2   ; 15.7 uA start-up charge
 xmp_hv     nbias     pgate vdd vdd sg13_lv_pmos w=12.75u l=2u       ; 10 uA into the vddo domain
 xmp_good   good      pgate vdd vdd sg13_lv_pmos w=6.4u  l=2u        ; 5 uA bias-good sense
 xmp_win_lo win_lo    pgate vdd vdd sg13_lv_pmos w=2.5u  l=2u        ; a quarter of the tail
 xmp_win_hi win_hi    pgate vdd vdd sg13_lv_pmos w=7.5u  l=2u        ; three quarters of the tail
-xmn_aid_ld aid_det   nref  vss vss sg13_lv_nmos w=3.2u  l=8u        ; 2.94 uA detector load
+xmn_aid_ld aid_det   iref  vss vss sg13_lv_nmos w=3.2u  l=8u        ; about 3 uA detector load
 
 * -----------------------------------------------------------------------------
 * Summing-node reference
@@ -53,12 +59,12 @@ xmn_aid_ld aid_det   nref  vss vss sg13_lv_nmos w=3.2u  l=8u        ; 2.94 uA de
 
 * One finger of the unit source at the 8 mA density (7.84 uA) sets the gate
 * of a second finger that is fed 10 % less, so that finger sits at the edge of
-* saturation. A quarter of the unit switch and a fixed 0.21 V across rppd
-* are added above it.
-xmn_rep_d  rep_gate rep_gate vss      vss sg13_lv_nmos w=4.2925u l=3.42u   ; unit source finger
-xmn_rep    rep_edge rep_gate vss      vss sg13_lv_nmos w=4.2925u l=3.42u
-xmn_rep_sw rep_top  vdd      rep_edge vss sg13_lv_nmos w=0.8425u l=0.24u   ; unit switch / 4
-xr_margin  vsum_ref rep_top  vss      rppd w=0.5u l=57u                    ; 29.7 kohm, 0.21 V at 7.06 uA
+* saturation. A quarter of the unit switch and a fixed 0.23 V across rppd
+* are added above it. The floor stack's 0.5 uA joins the replica's 5.77 uA.
+xmn_rep_d  rep_gate rep_gate vss      vss sg13_lv_nmos w=4.065u l=3.26u    ; unit source / 4
+xmn_rep    rep_edge rep_gate vss      vss sg13_lv_nmos w=4.065u l=3.26u
+xmn_rep_sw rep_top  vdd      rep_edge vss sg13_lv_nmos w=0.6125u l=0.26u   ; unit switch / 4
+xr_margin  vsum_ref rep_top  vss      rppd w=0.5u l=69u                    ; 36 kohm, 0.23 V at 6.27 uA
 xc_ref     vsum_ref vss      cap_cmim w=30u l=30u                          ; holds the high-impedance node
 xw_ref     vsum_ref vss      cparasitic c=30f
 
@@ -94,11 +100,13 @@ xmn_rng    range_n range vss vss  sg13_lv_nmos w=0.5u l=0.13u
 * vbn amplifier
 * -----------------------------------------------------------------------------
 
-* Compensated by the gate capacitance of the array and the leg on vbn.
-xmp_in_ref mirror sref     tail vdd sg13_lv_pmos w=4u l=1u        ; pair, low offset
-xmp_in_sum vbn    vsum_ref tail vdd sg13_lv_pmos w=4u l=1u
-xmn_load_d mirror mirror   vss  vss sg13_lv_nmos w=2u l=2u
-xmn_load   vbn    mirror   vss  vss sg13_lv_nmos w=2u l=2u
+* Compensated by the gate capacitance of the array and the leg on vbn. The
+* load diode sits near the middle of the span of vbn over both ranges,
+* because the offset grows with the drain difference of the two loads.
+xmp_in_ref mirror sref     tail vdd sg13_lv_pmos w=40u l=2u       ; long, drains differ by up to 0.2 V
+xmp_in_sum vbn    vsum_ref tail vdd sg13_lv_pmos w=40u l=2u
+xmn_load_d mirror mirror   vss  vss sg13_lv_nmos w=6u  l=8u       ; diode near mid-span of vbn
+xmn_load   vbn    mirror   vss  vss sg13_lv_nmos w=6u  l=8u
 
 xc_vbn     vbn   vss   cap_cmim w=30u l=30u                      ; holds vbn against switching kick
 xw_vbn     vbn   vss   cparasitic c=50f
@@ -121,7 +129,7 @@ xinv_det2   sref_low   sref_low_n vdd vss sg13g2_inv_1
 xnor_st1    started   good_n    started_n vdd vss sg13g2_nor2_1
 xnor_st2    started_n sref_low  started   vdd vss sg13g2_nor2_1
 
-xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=2u l=0.13u       ; off for good once started
+xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=1u l=1u          ; long, leaks under 1 nA at 125 C
 
 * -----------------------------------------------------------------------------
 * Range-change hold
@@ -130,8 +138,8 @@ xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=2u l=0.13u       ; off for go
 * Window on the amplifier's input pair: the in_ref half of the tail is copied
 * from the load diode and compared with a quarter and three quarters of the
 * tail. Both flags read regulated within about 30 mV of balance.
-xmn_win_lo win_lo mirror vss vss sg13_lv_nmos w=2u l=2u             ; low once sref is not far above
-xmn_win_hi win_hi mirror vss vss sg13_lv_nmos w=2u l=2u             ; low once sref is far below
+xmn_win_lo win_lo mirror vss vss sg13_lv_nmos w=6u  l=8u       ; low once sref is not far above
+xmn_win_hi win_hi mirror vss vss sg13_lv_nmos w=6u  l=8u       ; low once sref is far below
 xinv_hi     far_below win_hi   vdd vss sg13g2_inv_1
 xnor_reg    regulated far_below win_lo vdd vss sg13g2_nor2_1
 

@@ -433,6 +433,161 @@ def test_sweep_garbled_fails(tmp_path, monkeypatch):
     assert measure.main(["sweep", "sweep.txt"]) == 1
 
 
+def square_law(gain, overdrive, vds):
+    """Drain current of a square-law device, triode below the overdrive."""
+    vds = min(vds, overdrive)
+    return gain * (overdrive * vds - vds * vds / 2)
+
+
+def bias_row(range_flag, code, reference, sref, vds_on, overdrive, gain=1e-3):
+    saturated = square_law(gain, overdrive, overdrive)
+    triode = [(vds, square_law(gain, overdrive, vds)) for vds in (0.01, 0.02)]
+    values = [range_flag, code, reference, sref, vds_on, -saturated]
+    for vds, current in triode:
+        values += [vds, -current]
+    return " ".join(f"{value:.12g}" for value in values) + "\n"
+
+
+def write_bias(path, rows):
+    with open(path, "w") as handle:
+        handle.write("# range code vsum_ref sref vds_on i_on vds_lo1 i_lo1 vds_lo2 i_lo2\n")
+        handle.writelines(rows)
+
+
+def run_bias(tmp_path, monkeypatch, capsys, rows):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0)
+    write_bias(tmp_path / "bias.txt", rows)
+    assert measure.main(["sweep", "--bias", "bias.txt", "sweep.txt"]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_saturation_voltage_of_square_law():
+    current = square_law(2e-3, 0.18, 0.18)
+    points = [(vds, square_law(2e-3, 0.18, vds)) for vds in (0.01, 0.02)]
+    assert measure.saturation_voltage(current, *points) == pytest.approx(0.18, rel=1e-9)
+    assert measure.saturation_voltage(current, *reversed(points)) == pytest.approx(0.18, rel=1e-9)
+
+
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_bias_figures_pick_the_worst_range(tmp_path, monkeypatch, capsys, narrow_first):
+    # 8 mA range: 0.30 V across a 0.20 V overdrive; 2 mA range: 0.30 V across 0.10 V
+    ranges = [(1, 0.20), (0, 0.10)] if narrow_first else [(0, 0.10), (1, 0.20)]
+    rows = []
+    for range_flag, overdrive in ranges:
+        rows.append(bias_row(range_flag, 0, 0.370, 0.371, 0.30, overdrive))
+        rows.append(bias_row(range_flag, 255, 0.372 if range_flag else 0.365, 0.378, 0.30, overdrive))
+    printed = run_bias(tmp_path, monkeypatch, capsys, rows)
+    assert float(printed["source_headroom_8ma_mv"]) == pytest.approx(100.0, abs=1e-6)
+    assert float(printed["source_headroom_2ma_mv"]) == pytest.approx(200.0, abs=1e-6)
+    assert float(printed["source_headroom_mv"]) == pytest.approx(100.0, abs=1e-6)
+    assert float(printed["vsum_ref_low_v"]) == pytest.approx(0.365, abs=1e-9)
+    assert float(printed["vsum_ref_high_v"]) == pytest.approx(0.372, abs=1e-9)
+    assert float(printed["reference_regulation_mv"]) == pytest.approx(13.0, abs=1e-6)
+
+
+def test_bias_regulation_counts_both_signs(tmp_path, monkeypatch, capsys):
+    rows = [bias_row(1, 255, 0.370, 0.362, 0.30, 0.2), bias_row(0, 255, 0.370, 0.376, 0.30, 0.1)]
+    printed = run_bias(tmp_path, monkeypatch, capsys, rows)
+    assert float(printed["reference_regulation_mv"]) == pytest.approx(8.0, abs=1e-6)
+
+
+def test_bias_headroom_can_be_negative(tmp_path, monkeypatch, capsys):
+    rows = [bias_row(1, 255, 0.37, 0.37, 0.15, 0.2), bias_row(0, 255, 0.37, 0.37, 0.30, 0.1)]
+    printed = run_bias(tmp_path, monkeypatch, capsys, rows)
+    assert float(printed["source_headroom_mv"]) == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_bias_without_full_scale_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0)
+    write_bias(tmp_path / "bias.txt", [bias_row(1, 255, 0.37, 0.37, 0.3, 0.2), bias_row(0, 128, 0.37, 0.37, 0.3, 0.1)])
+    assert measure.main(["sweep", "--bias", "bias.txt", "sweep.txt"]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "1 255 0.37 0.37 0.3\n", "1 255 0.37 0.37 0.3 nan 0.01 1e-6 0.02 2e-6\n",
+                                  "1 255 0.37 0.37 0.3 -2e-5 0.01 -1e-6 0.01 -1e-6\n"])
+def test_bias_garbled_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0)
+    (tmp_path / "bias.txt").write_text(text)
+    assert measure.main(["sweep", "--bias", "bias.txt", "sweep.txt"]) == 1
+
+
+def test_bias_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0)
+    assert measure.main(["sweep", "--bias", "bias.txt", "sweep.txt"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Range change
+# -----------------------------------------------------------------------------
+
+RANGE_END = 4.2e-6
+
+
+def range_waveform(final, peak, start, tau=100e-9):
+    """Code 0 until start, a 10 ns ramp to final + peak, then the excess decays with tau."""
+    time = np.linspace(0, RANGE_END, 4201)
+    top = start + 10e-9
+    ramp = 1e-6 + (final + peak - 1e-6) * np.clip((time - start) / 10e-9, 0, 1)
+    decay = final + peak * np.exp(-np.clip(time - top, 0, None) / tau)
+    return time, np.where(time < top, ramp, decay)
+
+
+def run_range(tmp_path, monkeypatch, capsys, waveforms):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, (time, current) in waveforms.items():
+        write_wrdata(tmp_path / name, time, current)
+    assert measure.main(["range", "--change", "100e-9", "--clock-end", "3.1e-6", "--hold-end", "4.2e-6",
+                         "--labels", "down,up", "down.txt", "up.txt"]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_range_change_known_answer():
+    time, current = range_waveform(2e-3, 0.2e-3, 1.1e-6)
+    overshoot, recovery = measure.range_change(time, current, 100e-9, RANGE_END)
+    assert overshoot == pytest.approx(10.0, rel=1e-3)
+    assert recovery == pytest.approx(1.01e-6 + 100e-9 * math.log(0.2e-3 * 255 / 2e-3), abs=2e-9)
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_range_change_reports_worst_direction(tmp_path, monkeypatch, capsys, high_first):
+    waves = [range_waveform(2e-3, 0.2e-3, 1.1e-6), range_waveform(8e-3, 0.08e-3, 1.6e-6)]
+    if not high_first:
+        waves.reverse()
+    printed = run_range(tmp_path, monkeypatch, capsys, {"down.txt": waves[0], "up.txt": waves[1]})
+    assert float(printed["range_overshoot_pct"]) == pytest.approx(10.0, rel=1e-3)
+    late = 1.51 + 0.1 * math.log(0.08e-3 * 255 / 8e-3)
+    assert float(printed["range_recovery_us"]) == pytest.approx(late, abs=2e-3)
+
+
+def test_range_change_unsettled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, current = range_waveform(2e-3, 0.0, 1.1e-6)
+    ringing = current * (1 + 0.05 * np.sin(2 * np.pi * time / 130e-9) * (time > 1.1e-6))
+    write_wrdata(tmp_path / "down.txt", time, ringing)
+    write_wrdata(tmp_path / "up.txt", time, current)
+    assert measure.main(["range", "--change", "100e-9", "--clock-end", "3.1e-6", "--hold-end", "4.2e-6",
+                         "--labels", "down,up", "down.txt", "up.txt"]) == 1
+
+
+def test_range_change_short_hold_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("down.txt", "up.txt"):
+        write_wrdata(tmp_path / name, *range_waveform(2e-3, 0.0, 1.1e-6))
+    assert measure.main(["range", "--change", "100e-9", "--clock-end", "3.5e-6", "--hold-end", "4.2e-6",
+                         "--labels", "down,up", "down.txt", "up.txt"]) == 1
+
+
+def test_range_change_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wrdata(tmp_path / "down.txt", *range_waveform(2e-3, 0.0, 1.1e-6))
+    assert measure.main(["range", "--change", "100e-9", "--clock-end", "3.1e-6", "--hold-end", "4.2e-6",
+                         "--labels", "down,up", "down.txt", "up.txt"]) == 1
+
+
 # -----------------------------------------------------------------------------
 # Power
 # -----------------------------------------------------------------------------

@@ -1,0 +1,75 @@
+range_change
+* =============================================================================
+* range_change.sp   Range change in both directions, code 255 after it
+* =============================================================================
+
+.param range_sel    = 0
+.param range_before = {1 - range_sel}
+.param change       = 100n
+.param write        = {change + 1u}
+.param clock_pulses = 200
+
+.include laser.inc
+.include ../cells/bias_dac.spice
+.include ../build/decoder/decoder.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
+
+vdd_supply  vdd   0 {vdd}
+vddo_supply vddo  0 {vddo}
+vidump      vddo  idump 0
+iref_source vdd   iref 50u
+
+* -----------------------------------------------------------------------------
+* Controls
+* -----------------------------------------------------------------------------
+
+* range_sel is the range after the change, which also sets the laser supply.
+* Code 0 is held from the operating point, and code 255 is written 1 us after
+* the change. The clock runs from then for clock_pulses cycles, long enough
+* for the hold to end and the code to be launched, and then stops.
+vrange_src  range_src 0 pwl(0 {range_before * vdd} {change} {range_before * vdd} {change + 100p} {range_sel * vdd})
+rrange      range_src range 1k
+vreset_src  reset_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rreset      reset_src rst_n 100
+vclk_src    clk_src 0 pulse(0 {vdd} {write + 5n} 50p 50p 4.95n 10n {clock_pulses})
+rclk        clk_src clk 50
+
+vcode code_src 0 pwl(0 0 {write} 0 {write + 100p} {vdd})
+rcode0 code_src code0 100
+rcode1 code_src code1 100
+rcode2 code_src code2 100
+rcode3 code_src code3 100
+rcode4 code_src code4 100
+rcode5 code_src code5 100
+rcode6 code_src code6 100
+rcode7 code_src code7 100
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+
+xdac iout idump iref code0 code1 code2 code3 code4 code5 code6 code7
++ range clk rst_n vdd vddo 0 bias_dac
+
+* -----------------------------------------------------------------------------
+* Runs
+* -----------------------------------------------------------------------------
+
+.control
+save i(vmeas) v(xdac.vbn) v(xdac.clear_n)
+
+* 8 mA to 2 mA
+tran 2n 4.2u 0 10n
+wrdata range_down.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
+
+* 2 mA to 8 mA
+alterparam range_sel = 1
+reset
+tran 2n 4.2u 0 10n
+wrdata range_up.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
+.endc
+
+.end
