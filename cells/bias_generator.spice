@@ -20,7 +20,9 @@
 *   PMOS 6 : 16 fingers of 20 um2, gm/I at most 7.8 /V (slow)
 *     sqrt((2.2 x 7.8)^2 + 0.33^2) % um = 1.75 % um
 *     1.75 x sqrt(1/6 + 1/16) / sqrt(20) = 0.19 %
-*   together 0.35 %, so 1.05 % at 3 sigma
+*   reference leg, 4 unit cells of 53 um2 at 8 mA (16 at 2 mA), gm/I 8 /V
+*     sqrt(3.12^2 + 0.5^2) % um / sqrt(53) / sqrt(4) = 0.22 %
+*   together 0.42 %, so 1.25 % at 3 sigma against a budget of 1.5 %
 * The cascode halves add little, since they only move the drains.
 
 * NMOS input and copy, each a self-cascode: the lower device carries the

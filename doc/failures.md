@@ -90,3 +90,15 @@ The skew of section 12 came from output stages sized for about 4 fF a cell. A sw
 ## 20. Random full-scale error (mismatch_full_scale)
 
 Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
+
+## 21. Offset of the reference loop at 8 mA (reference_regulation)
+
+With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of the 8 mA range and 1.4 mV above on the 2 mA range. The amplifier's load diode sat at 0.22 V while `vbn` sat at 0.37 V (8 mA) and 0.26 V (2 mA), and the two loads and the two input devices ran at unequal drain voltages. Lengthening the pair and the loads alone gave 5.0 mV. The load diode is now narrow (6 um / 8 um), so it sits near 0.37 V, in the middle of the span of `vbn`, and the offset at the typical corner is 0.02 mV. The window devices of the range-change detector copy the load and changed with it.
+
+## 22. Operating points of the code sweep
+
+Each operating point of the code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero: `sref` sat at `vdd` and 39 mA flowed at code 128. The sweep now moves the switch lines with `alter` from one code to the next, shrinks the loop breaks before the first point and sets the bias generator's nodes and latches near their regulated values. A point that still fails prints no number and fails the measurement. Most points still need source stepping, about a minute each, so a whole sweep takes about 30 minutes a corner.
+
+## 23. vsum_ref at the lower limit
+
+The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner and 0.330 V at the slow one, at the 0.33 V limit. The margin resistor was lengthened from 57 um to 69 um (0.23 V), which gives 0.372 V at the typical corner.
