@@ -7,7 +7,7 @@ range_change
 .param range_before = {1 - range_sel}
 .param change       = 100n
 .param write        = {change + 1u}
-.param clock_pulses = 200
+.param clock_pulses = 300
 
 .include laser.inc
 .include ../cells/bias_dac.spice
@@ -71,13 +71,13 @@ xdac iout idump iref code0 code1 code2 code3 code4 code5 code6 code7
 save i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 8 mA to 2 mA
-tran 2n 4.2u 0 10n
+tran 2n 5.2u 0 10n
 wrdata range_down.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 2 mA to 8 mA
 alterparam range_sel = 1
 reset
-tran 2n 4.2u 0 10n
+tran 2n 5.2u 0 10n
 wrdata range_up.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 .endc
 

@@ -153,8 +153,16 @@ xc_delay    range_rc  vss       cap_cmim w=26u l=26u                 ; about 1 p
 xinv_rd2    range_d   range_rc  vdd vss sg13g2_inv_1
 xxor_edge   edge      range     range_d vdd vss sg13g2_xor2_1
 
+* The release waits about 0.4 us after the window first reads regulated.
+* sref lags vbn, so vbn is still some 20 mV past its target when the window
+* closes, and a code launched then overshoots by a third.
+* Losing regulation empties the capacitor at once.
+xr_settle   regulated regulated_rc vss rhigh w=0.5u l=50u           ; about 150 kohm
+xc_settle   regulated_rc vss      cap_cmim w=52u l=52u              ; about 4 pF
+xinv_lost   lost      regulated   vdd vss sg13g2_inv_1
+xmn_lost    regulated_rc lost     vss vss sg13_lv_nmos w=1u l=0.13u
+xinv_reg    regulated_n regulated_rc vdd vss sg13g2_inv_1
 xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
-xinv_reg    regulated_n regulated vdd vss sg13g2_inv_1
 xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
 xnor_h2     hold_n    edge      hold    vdd vss sg13g2_nor2_1
 

@@ -102,3 +102,7 @@ Each operating point of the code sweep took about a minute, and some fell back t
 ## 23. vsum_ref at the lower limit
 
 The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner and 0.330 V at the slow one, at the 0.33 V limit. The margin resistor was lengthened from 57 um to 69 um (0.23 V), which gives 0.372 V at the typical corner.
+
+## 24. Range change released while vbn overshoots (range_overshoot)
+
+The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
