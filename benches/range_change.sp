@@ -9,6 +9,10 @@ range_change
 .param write        = {change + 1u}
 .param clock_pulses = 300
 
+* The launch after the hold stopped at the laser diode with a too small
+* timestep under the default reltol.
+.options reltol=1e-4
+
 .include laser.inc
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
