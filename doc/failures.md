@@ -106,3 +106,5 @@ The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner a
 ## 24. Range change released while vbn overshoots (range_overshoot)
 
 The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
+
+With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
