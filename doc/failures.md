@@ -94,3 +94,21 @@ Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average
 ## 21. Operating point at the slow corner (CI time)
 
 At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds.
+
+## 22. Offset of the reference loop at 8 mA (reference_regulation)
+
+With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of the 8 mA range and 1.4 mV above on the 2 mA range. The amplifier's load diode sat at 0.22 V while `vbn` sat at 0.37 V (8 mA) and 0.26 V (2 mA), and the two loads and the two input devices ran at unequal drain voltages. Lengthening the pair and the loads alone gave 5.0 mV. The load diode is now narrow (6 um / 8 um), so it sits near 0.37 V, in the middle of the span of `vbn`, and the offset at the typical corner is 0.02 mV. The window devices of the range-change detector copy the load and changed with it.
+
+## 23. Operating points of the code sweep
+
+Each operating point of the code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero: `sref` sat at `vdd` and 39 mA flowed at code 128. The sweep now moves the switch lines with `alter` from one code to the next, shrinks the loop breaks before the first point and sets the bias generator's nodes and latches near their regulated values. A point that still fails prints no number and fails the measurement. Most points still need source stepping, about a minute each, so a whole sweep takes about 30 minutes a corner.
+
+## 24. vsum_ref at the lower limit
+
+The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner and 0.330 V at the slow one, at the 0.33 V limit. The margin resistor was lengthened from 57 um to 69 um (0.23 V), which gives 0.372 V at the typical corner.
+
+## 25. Range change released while vbn overshoots (range_overshoot)
+
+The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
+
+With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
