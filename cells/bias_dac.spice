@@ -16,25 +16,25 @@ xdecoder clk rst_n code0 code1 code2 code3 code4 code5 code6 code7
 * Switch drivers
 * -----------------------------------------------------------------------------
 
-xdriver0  q0  clk rst_n sw0  swb0  vdd vss switch_driver_1
-xdriver1  q1  clk rst_n sw1  swb1  vdd vss switch_driver_2
-xdriver2  q2  clk rst_n sw2  swb2  vdd vss switch_driver_4
-xdriver3  q3  clk rst_n sw3  swb3  vdd vss switch_driver_8
-xdriver4  q4  clk rst_n sw4  swb4  vdd vss switch_driver_16
-xdriver5  q5  clk rst_n sw5  swb5  vdd vss switch_driver_16
-xdriver6  q6  clk rst_n sw6  swb6  vdd vss switch_driver_16
-xdriver7  q7  clk rst_n sw7  swb7  vdd vss switch_driver_16
-xdriver8  q8  clk rst_n sw8  swb8  vdd vss switch_driver_16
-xdriver9  q9  clk rst_n sw9  swb9  vdd vss switch_driver_16
-xdriver10 q10 clk rst_n sw10 swb10 vdd vss switch_driver_16
-xdriver11 q11 clk rst_n sw11 swb11 vdd vss switch_driver_16
-xdriver12 q12 clk rst_n sw12 swb12 vdd vss switch_driver_16
-xdriver13 q13 clk rst_n sw13 swb13 vdd vss switch_driver_16
-xdriver14 q14 clk rst_n sw14 swb14 vdd vss switch_driver_16
-xdriver15 q15 clk rst_n sw15 swb15 vdd vss switch_driver_16
-xdriver16 q16 clk rst_n sw16 swb16 vdd vss switch_driver_16
-xdriver17 q17 clk rst_n sw17 swb17 vdd vss switch_driver_16
-xdriver18 q18 clk rst_n sw18 swb18 vdd vss switch_driver_16
+xdriver0  q0  clk rst_n sw0  swb0  vdd vss switch_driver_1  wp=1.05u   wn=0.5u    wpb=1.2u    wnb=0.5u
+xdriver1  q1  clk rst_n sw1  swb1  vdd vss switch_driver_2  wp=2.15u   wn=1u      wpb=2.25u   wnb=1.05u
+xdriver2  q2  clk rst_n sw2  swb2  vdd vss switch_driver_4  wp=4.35u   wn=1.95u   wpb=4.65u   wnb=2.1u
+xdriver3  q3  clk rst_n sw3  swb3  vdd vss switch_driver_8  wp=8.55u   wn=3.9u    wpb=9.8u    wnb=4.45u
+xdriver4  q4  clk rst_n sw4  swb4  vdd vss switch_driver_16 wp=19.85u  wn=9u      wpb=23.95u  wnb=10.85u
+xdriver5  q5  clk rst_n sw5  swb5  vdd vss switch_driver_16 wp=20.35u  wn=9.25u   wpb=24.5u   wnb=11.1u
+xdriver6  q6  clk rst_n sw6  swb6  vdd vss switch_driver_16 wp=28.75u  wn=13.05u  wpb=29.6u   wnb=13.4u
+xdriver7  q7  clk rst_n sw7  swb7  vdd vss switch_driver_16 wp=21.45u  wn=9.7u    wpb=24.4u   wnb=11.05u
+xdriver8  q8  clk rst_n sw8  swb8  vdd vss switch_driver_16 wp=27.7u   wn=12.55u  wpb=28.5u   wnb=12.9u
+xdriver9  q9  clk rst_n sw9  swb9  vdd vss switch_driver_16 wp=31.3u   wn=14.15u  wpb=32.1u   wnb=14.55u
+xdriver10 q10 clk rst_n sw10 swb10 vdd vss switch_driver_16 wp=21.85u  wn=9.9u    wpb=24.6u   wnb=11.15u
+xdriver11 q11 clk rst_n sw11 swb11 vdd vss switch_driver_16 wp=28.25u  wn=12.85u  wpb=29.4u   wnb=13.35u
+xdriver12 q12 clk rst_n sw12 swb12 vdd vss switch_driver_16 wp=31.65u  wn=14.35u  wpb=32.45u  wnb=14.75u
+xdriver13 q13 clk rst_n sw13 swb13 vdd vss switch_driver_16 wp=32.6u   wn=14.75u  wpb=26.7u   wnb=12.1u
+xdriver14 q14 clk rst_n sw14 swb14 vdd vss switch_driver_16 wp=28.3u   wn=12.85u  wpb=29.5u   wnb=13.35u
+xdriver15 q15 clk rst_n sw15 swb15 vdd vss switch_driver_16 wp=34.6u   wn=15.75u  wpb=28.4u   wnb=12.9u
+xdriver16 q16 clk rst_n sw16 swb16 vdd vss switch_driver_16 wp=36.05u  wn=16.4u   wpb=35.55u  wnb=16.1u
+xdriver17 q17 clk rst_n sw17 swb17 vdd vss switch_driver_16 wp=39.85u  wn=18.1u   wpb=35.5u   wnb=16.1u
+xdriver18 q18 clk rst_n sw18 swb18 vdd vss switch_driver_16 wp=33.3u   wn=15.05u  wpb=27.15u  wnb=12.3u
 
 * -----------------------------------------------------------------------------
 * Current array

@@ -1,5 +1,5 @@
 * =============================================================================
-* switch_driver.spice   Master-slave switch drivers, five sizes
+* switch_driver.spice   Master-slave switch drivers, one stage a line
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -8,8 +8,8 @@
 
 * Outputs pre_sw and pre_swb are the inverted switch lines. Both slave nodes
 * are written at the same instant from the two static master nodes, so the sw
-* and swb paths stay symmetric. Each predriver sees the gate load of the
-* 16-cell output stage in every size, which keeps the delays matched.
+* and swb paths stay symmetric. Each predriver sees the same gate load on
+* every line, output stage and trim together, which keeps the delays matched.
 .subckt switch_driver_core d clk rst_n pre_sw pre_swb vdd vss
 
 * local clock phases
@@ -61,80 +61,66 @@ xk4n  s12     slave    s13   vss sg13_lv_nmos w=0.3u  l=0.13u
 xk5n  s13     rst_n    vss   vss sg13_lv_nmos w=0.3u  l=0.13u
 
 * predrivers, strong pull-down for a fast rising switch line
-xp1p  pre_sw  slave    vdd   vdd sg13_lv_pmos w=3.4u  l=0.13u ng=2   $ slow rise, late falling line
-xp1n  pre_sw  slave    vss   vss sg13_lv_nmos w=6.0u  l=0.13u ng=3   $ fast fall, early rising line
-xp2p  pre_swb slave_b  vdd   vdd sg13_lv_pmos w=3.4u  l=0.13u ng=2
-xp2n  pre_swb slave_b  vss   vss sg13_lv_nmos w=6.0u  l=0.13u ng=3
+xp1p  pre_sw  slave    vdd   vdd sg13_lv_pmos w=4.8u  l=0.13u ng=2   $ slow rise, late falling line
+xp1n  pre_sw  slave    vss   vss sg13_lv_nmos w=8.4u  l=0.13u ng=4   $ fast fall, early rising line
+xp2p  pre_swb slave_b  vdd   vdd sg13_lv_pmos w=4.8u  l=0.13u ng=2
+xp2n  pre_swb slave_b  vss   vss sg13_lv_nmos w=8.4u  l=0.13u ng=4
 .ends switch_driver_core
 
 * -----------------------------------------------------------------------------
-* Output stages, scaled to the load of each switch line
+* Output stage and predriver trim
 * -----------------------------------------------------------------------------
 
-* A line carries one switch gate (6 fF, 3.37u/0.24u ng=2) per cell and the
-* wire of unit_array.spice. Loads: 49.5 fF (1 cell), 58 fF (2), 75 fF (4),
-* 109 fF (8) and 177 fF (16). The PMOS is 0.158 um per fF of load. The NMOS
-* is 0.06 um per fF, raised by up to 20 % on the larger sizes because their
-* switch gates hold the inversion charge early in the fall. The 2.5:1 ratio
-* gives a fast rising and a slow falling line, which places the sw/swb
-* crossing at 72 % to 88 % of vdd over the corners.
-*
-* Smaller sizes carry MOS capacitors (gate on the predriver node) that make up
-* 95 % of the gate width missing from the 16-cell stage, the share that
-* equalised the delays.
+* One inverter drives one switch line, and its width follows that line's
+* extracted load. The trim devices bring the gate width on the predriver node
+* to 41 um / 18.7 um on every line, just above the widest stage, so the
+* predrivers of all lines switch alike.
+.subckt switch_driver_output out in vdd vss params: wp=28u wn=12.7u
+xop   out  in  vdd vdd sg13_lv_pmos w={wp}       l=0.13u ng={ceil(wp/2.2e-6)}               $ 2.2:1 keeps the crossing high
+xon   out  in  vss vss sg13_lv_nmos w={wn}       l=0.13u ng={ceil(wn/2.2e-6)}
+xtp   vdd  in  vdd vdd sg13_lv_pmos w={41u-wp}   l=0.13u ng={ceil((41u-wp)/2.2e-6)}         $ load trim
+xtn   vss  in  vss vss sg13_lv_nmos w={18.7u-wn} l=0.13u ng={ceil((18.7u-wn)/2.2e-6)}
+.ends switch_driver_output
 
-.subckt switch_driver_1 d clk rst_n sw swb vdd vss
-xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=7.8u   l=0.13u ng=4     $ 49.5 fF line
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=3.0u   l=0.13u ng=2
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=7.8u   l=0.13u ng=4
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=3.0u   l=0.13u ng=2
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=19.19u l=0.13u ng=10    $ load trim
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=9.21u  l=0.13u ng=5
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=19.19u l=0.13u ng=10
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=9.21u  l=0.13u ng=5
+* -----------------------------------------------------------------------------
+* Drivers
+* -----------------------------------------------------------------------------
+
+* The widths are set per instance in bias_dac.spice. Each side was first
+* scaled to its line's load at 28 um / 12.7 um per 600 fF, counting the
+* extracted wire, the coupling to its own complement twice, because the pair
+* swings in opposite directions, and 5.8 fF of switch gate a cell. The
+* crossing delays from the short code pattern then trimmed each line by up to
+* 24 %. The binary lines come out weaker than their load suggests, because
+* most of their wire couples to lines of the same group that switch with
+* them. The defaults are those of a mean line of each size.
+
+.subckt switch_driver_1 d clk rst_n sw swb vdd vss params: wp=1.2u wn=0.55u wpb=1.35u wnb=0.6u
+xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
+xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
+xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_1
 
-.subckt switch_driver_2 d clk rst_n sw swb vdd vss
-xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=9.2u   l=0.13u ng=5     $ 58 fF line
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=3.6u   l=0.13u ng=2
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=9.2u   l=0.13u ng=5
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=3.6u   l=0.13u ng=2
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=17.86u l=0.13u ng=9     $ load trim
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=8.64u  l=0.13u ng=4
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=17.86u l=0.13u ng=9
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=8.64u  l=0.13u ng=4
+.subckt switch_driver_2 d clk rst_n sw swb vdd vss params: wp=2.8u wn=1.3u wpb=2.95u wnb=1.35u
+xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
+xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
+xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_2
 
-.subckt switch_driver_4 d clk rst_n sw swb vdd vss
-xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=11.8u  l=0.13u ng=6     $ 75 fF line
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=4.7u   l=0.13u ng=2
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=11.8u  l=0.13u ng=6
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=4.7u   l=0.13u ng=2
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=15.39u l=0.13u ng=8     $ load trim
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=7.6u   l=0.13u ng=4
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=15.39u l=0.13u ng=8
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=7.6u   l=0.13u ng=4
+.subckt switch_driver_4 d clk rst_n sw swb vdd vss params: wp=5.1u wn=2.3u wpb=5.45u wnb=2.45u
+xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
+xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
+xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_4
 
-.subckt switch_driver_8 d clk rst_n sw swb vdd vss
-xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=17.2u  l=0.13u ng=9     $ 109 fF line
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=7.2u   l=0.13u ng=4
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=17.2u  l=0.13u ng=9
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=7.2u   l=0.13u ng=4
-xd1p  vdd  pre_sw  vdd vdd sg13_lv_pmos w=10.26u l=0.13u ng=5     $ load trim
-xd1n  vss  pre_sw  vss vss sg13_lv_nmos w=5.22u  l=0.13u ng=3
-xd2p  vdd  pre_swb vdd vdd sg13_lv_pmos w=10.26u l=0.13u ng=5
-xd2n  vss  pre_swb vss vss sg13_lv_nmos w=5.22u  l=0.13u ng=3
+.subckt switch_driver_8 d clk rst_n sw swb vdd vss params: wp=9.8u wn=4.45u wpb=11.25u wnb=5.1u
+xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
+xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
+xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_8
 
-.subckt switch_driver_16 d clk rst_n sw swb vdd vss
-xcore d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
-xo1p  sw   pre_sw  vdd vdd sg13_lv_pmos w=28.0u  l=0.13u ng=14    $ 177 fF line
-xo1n  sw   pre_sw  vss vss sg13_lv_nmos w=12.7u  l=0.13u ng=6
-xo2p  swb  pre_swb vdd vdd sg13_lv_pmos w=28.0u  l=0.13u ng=14
-xo2n  swb  pre_swb vss vss sg13_lv_nmos w=12.7u  l=0.13u ng=6
+.subckt switch_driver_16 d clk rst_n sw swb vdd vss params: wp=28.2u wn=12.8u wpb=28.45u wnb=12.9u
+xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
+xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
+xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_16
