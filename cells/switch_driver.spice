@@ -93,27 +93,28 @@ xtn   vss  in  vss vss sg13_lv_nmos w={18.7u-wn} l=0.13u ng={ceil((18.7u-wn)/2.2
 * crossing delays from the short code pattern then trimmed each line by up to
 * 24 %. The binary lines come out weaker than their load suggests, because
 * most of their wire couples to lines of the same group that switch with
-* them. The defaults are those of a mean line of each size.
+* them. A binary size defaults to its own line, the sixteen-cell size to a
+* mean line.
 
-.subckt switch_driver_1 d clk rst_n sw swb vdd vss params: wp=1.2u wn=0.55u wpb=1.35u wnb=0.6u
+.subckt switch_driver_1 d clk rst_n sw swb vdd vss params: wp=1.05u wn=0.5u wpb=1.2u wnb=0.5u
 xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
 xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
 xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_1
 
-.subckt switch_driver_2 d clk rst_n sw swb vdd vss params: wp=2.8u wn=1.3u wpb=2.95u wnb=1.35u
+.subckt switch_driver_2 d clk rst_n sw swb vdd vss params: wp=2.15u wn=1u wpb=2.25u wnb=1.05u
 xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
 xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
 xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_2
 
-.subckt switch_driver_4 d clk rst_n sw swb vdd vss params: wp=5.1u wn=2.3u wpb=5.45u wnb=2.45u
+.subckt switch_driver_4 d clk rst_n sw swb vdd vss params: wp=4.35u wn=1.95u wpb=4.65u wnb=2.1u
 xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
 xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
 xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}
 .ends switch_driver_4
 
-.subckt switch_driver_8 d clk rst_n sw swb vdd vss params: wp=9.8u wn=4.45u wpb=11.25u wnb=5.1u
+.subckt switch_driver_8 d clk rst_n sw swb vdd vss params: wp=8.55u wn=3.9u wpb=9.8u wnb=4.45u
 xcore   d clk rst_n pre_sw pre_swb vdd vss switch_driver_core
 xout    sw  pre_sw  vdd vss switch_driver_output wp={wp}  wn={wn}
 xoutb   swb pre_swb vdd vss switch_driver_output wp={wpb} wn={wnb}

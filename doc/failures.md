@@ -90,3 +90,11 @@ The skew of section 12 came from output stages sized for about 4 fF a cell. A sw
 ## 20. Random full-scale error (mismatch_full_scale)
 
 Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
+
+## 21. Switch-line skew on the drawn array (gate_skew)
+
+With the drawn array in every bench, the short pattern spread the sw/swb crossings over 101 ps at the typical corner, against 50 ps. The output stages of note 19 were sized for the estimated wire of the schematic array, about 45 fF to 80 fF a line. Extraction gives 20 fF to 551 fF, and most of it is coupling between lines: up to 184 fF from a unary line to its own complement and up to 168 fF to a line of another segment. The binary lines crossed 55 ps to 70 ps ahead of the unary ones, and the unary lines spread over 53 ps among themselves.
+
+Each line now has its own output stage, set by instance parameters, and every predriver carries trim devices up to one common gate width. Each side was first scaled to its extracted load, counting the coupling to its own complement twice. That left the binary lines 12 ps to 24 ps early at the typical corner, because their wire couples mostly to lines of their own group that switch in the same direction. One pass of correction from the simulated crossing delays, alike at the typical and slow corners, trimmed each stage by up to 24 %. The predrivers were widened by 1.4 times to carry the larger stages.
+
+The part that sizing cannot remove depends on the code. A line crosses up to 20 ps later when a coupled line of another segment switches the opposite way than when it stays, so the spread is judged over codes that switch the binary lines alone, the unary lines alone and both together.
