@@ -162,17 +162,21 @@ if current > 0
   let missing = missing + 1
 end
 
-* reset with clk held high
+* reset with clk held high, time to clear and hold after it
+let reset_clear = 0
 let reset_sw = 0
 let reset_swb = 10
 foreach line 0 17
-  let sw_max = -1
-  let swb_min = -1
-  meas tran sw_max max v(rsw$line) from=1n to=70n
-  meas tran swb_min min v(rswb$line) from=1n to=70n
-  if sw_max < 0 or swb_min < 0
+  let clear_time = -1
+  let sw_max = -10
+  let swb_min = -10
+  meas tran clear_time when v(rsw$line)=$&half fall=last
+  meas tran sw_max max v(rsw$line) from=5n to=70n
+  meas tran swb_min min v(rswb$line) from=5n to=70n
+  if clear_time < 0 or sw_max < -5 or swb_min < -5
     let missing = missing + 1
   end
+  let reset_clear = max(reset_clear, clear_time)
   let reset_sw = max(reset_sw, sw_max)
   let reset_swb = min(reset_swb, swb_min)
 end
@@ -182,12 +186,14 @@ let spread = spread_max*1e12
 let delay_min = delay_min*1e12
 let delay_max = delay_max*1e12
 let power = -current*supply*1e6
+let reset_clear = reset_clear*1e9
 echo "gate_delay_spread_ps = $&spread"
 echo "gate_delay_min_ps = $&delay_min"
 echo "gate_delay_max_ps = $&delay_max"
 echo "crossing_v_min = $&cross_min"
 echo "crossing_v_max = $&cross_max"
 echo "driver_power_uw = $&power"
+echo "reset_clear_ns = $&reset_clear"
 echo "reset_sw_max_v = $&reset_sw"
 echo "reset_swb_min_v = $&reset_swb"
 echo "missing_measures = $&missing"
