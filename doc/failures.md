@@ -97,4 +97,6 @@ With the drawn array in every bench, the short pattern spread the sw/swb crossin
 
 Each line now has its own output stage, set by instance parameters, and every predriver carries trim devices up to one common gate width. Each side was first scaled to its extracted load, counting the coupling to its own complement twice. That left the binary lines 12 ps to 24 ps early at the typical corner, because their wire couples mostly to lines of their own group that switch in the same direction. One pass of correction from the simulated crossing delays, alike at the typical and slow corners, trimmed each stage by up to 24 %. The predrivers were widened by 1.4 times to carry the larger stages.
 
-The part that sizing cannot remove depends on the code. A line crosses up to 20 ps later when a coupled line of another segment switches the opposite way than when it stays, so the spread is judged over codes that switch the binary lines alone, the unary lines alone and both together.
+The part that sizing cannot remove depends on the code. A line crosses up to 20 ps later when a coupled line of another segment switches the opposite way than when it stays, so the correction was judged over codes that switch the binary lines alone, the unary lines alone and both together.
+
+The short pattern now spreads the crossings over 21.0 ps at the typical corner, with the crossing at 67 % to 87 % of `vdd`. The driver testbench, which switches every line of the drawn array at once, gives 26.6 ps, 36.1 ps and 20.9 ps at the typical, slow and fast corners. The wider predrivers load the slave latch more, so reset with the clock held high now takes 1.0 ns at the slow corner to bring a line through half the supply.
