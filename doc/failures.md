@@ -112,3 +112,13 @@ The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner a
 The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
 
 With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
+
+## 26. Switch-line skew on the drawn array (gate_skew)
+
+With the drawn array in every bench, the short pattern spread the sw/swb crossings over 101 ps at the typical corner, against 50 ps. The output stages of note 19 were sized for the estimated wire of the schematic array, about 45 fF to 80 fF a line. Extraction gives 20 fF to 551 fF, and most of it is coupling between lines: up to 184 fF from a unary line to its own complement and up to 168 fF to a line of another segment. The binary lines crossed 55 ps to 70 ps ahead of the unary ones, and the unary lines spread over 53 ps among themselves.
+
+Each line now has its own output stage, set by instance parameters, and every predriver carries trim devices up to one common gate width. Each side was first scaled to its extracted load, counting the coupling to its own complement twice. That left the binary lines 12 ps to 24 ps early at the typical corner, because their wire couples mostly to lines of their own group that switch in the same direction. One pass of correction from the simulated crossing delays, alike at the typical and slow corners, trimmed each stage by up to 24 %. The predrivers were widened by 1.4 times to carry the larger stages.
+
+The part that sizing cannot remove depends on the code. A line crosses up to 20 ps later when a coupled line of another segment switches the opposite way than when it stays, so the correction was judged over codes that switch the binary lines alone, the unary lines alone and both together.
+
+The short pattern now spreads the crossings over 21.0 ps at the typical corner, with the crossing at 67 % to 87 % of `vdd`. The driver testbench, which switches every line of the drawn array at once, gives 26.6 ps, 36.1 ps and 20.9 ps at the typical, slow and fast corners. The wider predrivers load the slave latch more, so reset with the clock held high now takes 1.0 ns at the slow corner to bring a line through half the supply.
