@@ -430,18 +430,23 @@ def read_sweep(path):
 
 def command_sweep(args):
     rows = read_sweep(run_file(args.file))
-    sum_offset = dump_offset = 0.0
+    sum_offset = dump_offset = zero_code = 0.0
     for range_flag, label in ((1, "8ma"), (0, "2ma")):
         points = [row for row in rows if row[0] == range_flag]
         if not points:
             raise MeasureError(f"no operating point of the {label} range")
         codes = [int(row[1]) for row in points]
+        if 0 not in codes:
+            raise MeasureError(f"no code 0 on the {label} range")
+        # a pin current of either sign at code 0 is leakage
+        zero_code = max([zero_code] + [abs(row[2]) for row in points if row[1] == 0])
         report(f"dc_code_error_{label}_lsb", code_error_lsb(codes, [row[2] for row in points]))
         # a side with no current is left to float, so only loaded sides count
         sum_offset = max([sum_offset] + [abs(row[3] - row[5]) for row in points if row[1] > 0])
         dump_offset = max([dump_offset] + [abs(row[4] - row[5]) for row in points if row[1] < FULL_CODE])
     report("sum_offset_max_mv", sum_offset * 1e3)
     report("dmp_offset_max_mv", dump_offset * 1e3)
+    report("zero_code_current_ua", zero_code * 1e6)
 
 
 def command_power(args):

@@ -397,12 +397,12 @@ def test_peak_finds_largest_magnitude_inside_window(tmp_path, monkeypatch, capsy
 # Code sweep
 # -----------------------------------------------------------------------------
 
-def write_sweep(path, offset_code, offset_mv):
+def write_sweep(path, offset_code, offset_mv, leaks=(0.0, 0.0), codes=(0, 1, 64, 128, 255)):
     with open(path, "w") as handle:
         handle.write("# range code iout sum dmp vsum_ref\n")
-        for range_flag, lsb in ((1, 31.37e-6), (0, 7.84e-6)):
-            for code in (0, 1, 64, 128, 255):
-                total = code * lsb + (0.25 * lsb if code == 64 else 0.0)
+        for (range_flag, lsb), leak in zip(((1, 31.37e-6), (0, 7.84e-6)), leaks):
+            for code in codes:
+                total = leak + code * lsb + (0.25 * lsb if code == 64 else 0.0)
                 summing = 0.375 + (offset_mv * 1e-3 if code == offset_code else 0.0)
                 handle.write(f"{range_flag} {code} {total:.9e} {summing} 0.376 0.375\n")
 
@@ -425,6 +425,21 @@ def test_sweep_ignores_sum_at_code_zero(tmp_path, monkeypatch, capsys):
     assert measure.main(["sweep", "sweep.txt"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sum_offset_max_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("leaks", [(3.0e-6, 1.2e-6), (1.2e-6, 3.0e-6), (-3.0e-6, 1.2e-6)])
+def test_sweep_zero_code_current_is_worst_magnitude(tmp_path, monkeypatch, capsys, leaks):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0, leaks)
+    assert measure.main(["sweep", "sweep.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["zero_code_current_ua"]) == pytest.approx(3.0, abs=1e-3)
+
+
+def test_sweep_without_code_zero_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_sweep(tmp_path / "sweep.txt", 1, 0.0, codes=(1, 64, 128, 255))
+    assert measure.main(["sweep", "sweep.txt"]) == 1
 
 
 def test_sweep_garbled_fails(tmp_path, monkeypatch):
