@@ -72,12 +72,62 @@ xmh_release_dmp  dmp   dmp         sink_dmp vss sg13_hv_nmos w=20u l=0.45u ng=2
 xmn_switch_dmp   sink_dmp release_dmp vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * -----------------------------------------------------------------------------
+* Gate preview
+* -----------------------------------------------------------------------------
+
+* The register raises up or down half a clock before the drivers switch the
+* code and holds it for half a clock after. For that whole clock a follower
+* raises the gate of the side that gains current, so its cascode carries the
+* new current as the cells switch and sum or dmp does not collapse. The
+* follower only sources current, and its gate vpv sits one follower VGS above
+* a cascode replica at full-scale density, so it stops short of the
+* full-scale gate voltage of the selected range and never pulls a gate down.
+* The losing side's gate is left to its amplifier, which lowers it after the
+* switch.
+
+* replica current
+xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range
+xmh_pv_shield  pv_mirror vdd       pv_leg   vss  sg13_hv_nmos w=4u    l=0.45u   ; holds pv_leg near vsum_ref
+xmq_pv_diode   pv_mirror pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
+xmq_pv_out     vpv       pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
+
+* replica stack onto vsum_ref
+xmh_pv_follow  vpv       vpv       pv_gate  vss  sg13_hv_nmos w=20u   l=0.45u ng=2 ; 2 x preview follower
+xmh_pv_cas     pv_gate   pv_gate   vsum_ref vss  sg13_hv_nmos w=0.39u l=0.45u   ; cascode / 510
+xmn_pv_return  vsum_ref  vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; takes the stack's current back out
+xc_vpv         vpv       vss       cap_cmim w=26u l=26u                   ; holds vpv as the followers turn on
+
+* enables, the step's direction held
+xmp_main_inv   preview_main_n up             vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
+xmn_main_inv   preview_main_n up             vss       vss  sg13_lv_nmos w=0.5u l=0.13u
+xmp_dump_inv   preview_dump_n down           vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
+xmn_dump_inv   preview_dump_n down           vss       vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* level shifters to vddo
+xmh_ls_main_a  shift_main_n   up             vss       vss  sg13_hv_nmos w=4u   l=0.45u ; wins over the pmos at 1.08 V
+xmh_ls_main_b  shift_main     preview_main_n vss       vss  sg13_hv_nmos w=4u   l=0.45u
+xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+
+xmh_ls_dump_a  shift_dump_n   down           vss       vss  sg13_hv_nmos w=4u   l=0.45u
+xmh_ls_dump_b  shift_dump     preview_dump_n vss       vss  sg13_hv_nmos w=4u   l=0.45u
+xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+
+* followers
+xmq_pv_main    lift_main      shift_main_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u ; supply switch
+xmh_pv_main    lift_main      vpv            gate_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
+xmq_pv_dump    lift_dump      shift_dump_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u
+xmh_pv_dump    lift_dump      vpv            gate_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
+
+* -----------------------------------------------------------------------------
 * Power-up pull-downs
 * -----------------------------------------------------------------------------
 
 xmh_pd_main gate_main pd vss vss sg13_hv_nmos w=2u l=0.45u       ; beats the amplifier's 60 uA
 xmh_pd_dump gate_dump pd vss vss sg13_hv_nmos w=2u l=0.45u
 xmh_pd_vfl  vfl       pd vss vss sg13_hv_nmos w=1u l=0.45u
+xmh_pd_vpv  vpv       pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * -----------------------------------------------------------------------------
 * Wire loads

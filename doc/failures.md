@@ -90,3 +90,7 @@ The skew of section 12 came from output stages sized for about 4 fF a cell. A sw
 ## 20. Random full-scale error (mismatch_full_scale)
 
 Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
+
+## 21. Full-scale step with the cascode gate at its idle level (settling)
+
+On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. In a 300 ns run at the typical corner `vbn` now moves by 4 mV and the step settles in 29 ns on the 8 mA range and 11 ns on the 2 mA range. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
