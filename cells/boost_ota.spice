@@ -9,7 +9,7 @@ XMb0   ibias ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ diode, 10 uA
 XMb1   vbn   ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA
 XMb2   vbn   vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=2  $ sink master
 XMb3   vcn   ibias vddo  vddo  sg13_hv_pmos w=2u   l=2u    ng=1  $ 5 uA
-XR3    vcn   vcl   vss   rhigh w=0.5u l=16u                      $ lifts vcn above vcl
+XR3    vcn   vcl   vss   rhigh w=0.5u l=28u                      $ keeps the fold sinks saturated at fast
 XMb4   vcl   vcl   vss   vss   sg13_hv_nmos w=2u   l=4u    ng=1  $ sets fold nodes near 0.35 V
 XMb5   vcp   vcp   vddo  vddo  sg13_hv_pmos w=1u   l=4u    ng=1  $ weak diode, wide swing
 XMb6   vcp   vbn   vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  $ 5 uA
