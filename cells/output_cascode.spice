@@ -24,7 +24,7 @@ xmh_dump  idump gate_dump dmp vss sg13_hv_nmos w=200u l=0.45u ng=20 ; same devic
 xmh_floor_rep  vfl       vfl       floor_mid vss sg13_hv_nmos w=40u  l=0.45u ng=4  ; follower replica
 xmh_cas_rep    floor_mid floor_mid vsum_ref  vss sg13_hv_nmos w=20u  l=0.45u ng=2  ; 10 x idle density
 xmh_floor_main vddo      vfl       gate_main vss sg13_hv_nmos w=0.5u l=0.45u       ; 1/80 of the replica
-xmh_floor_dump vddo      vfl       gate_dump vss sg13_hv_nmos w=0.5u l=1u    ; weaker, idump lowers the idle gate
+xmh_floor_dump vddo      vfl       gate_dump vss sg13_hv_nmos w=0.5u l=0.45u
 xw_vfl         vfl       vss       cparasitic c=20f
 
 * -----------------------------------------------------------------------------
