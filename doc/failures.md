@@ -94,3 +94,7 @@ Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average
 ## 21. Full-scale step with the cascode gate at its idle level (settling)
 
 On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. In a 300 ns run at the typical corner `vbn` now moves by 4 mV and the step settles in 29 ns on the 8 mA range and 11 ns on the 2 mA range. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
+
+## 22. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
+
+At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB of the 2 mA range. The fold nodes of the boost amplifier had fallen to 0.27 V, so the folding sinks were close to triode and the offset followed the output voltage by about 4 mV/V. A longer rhigh between `vcn` and `vcl` (16 um to 28 um) lifts the fold nodes to 0.35 V at fast and 0.64 V at slow, and the offset falls to 4.4 mV on `sum` and 6.0 mV on `dmp` at fast. The dump side keeps 1.6 mV more because its cascode drain sits on `vddo`, which lowers its gate, so the floor follower sources more current into it. A weaker dump floor (L 0.6 um or 1 um) removed that offset (3.9 mV) but took the idle dump loop at code 255 of the 8 mA range from 61 degrees to 41 and 36 degrees at fast, so the floor keeps its first size and `dmp_regulation` remains open at fast.
