@@ -98,3 +98,7 @@ On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V
 ## 22. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
 
 At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB of the 2 mA range. The fold nodes of the boost amplifier had fallen to 0.27 V, so the folding sinks were close to triode and the offset followed the output voltage by about 4 mV/V. A longer rhigh between `vcn` and `vcl` (16 um to 28 um) lifts the fold nodes to 0.35 V at fast and 0.64 V at slow, and the offset falls to 4.4 mV on `sum` and 6.0 mV on `dmp` at fast. The dump side keeps 1.6 mV more because its cascode drain sits on `vddo`, which lowers its gate, so the floor follower sources more current into it. A weaker dump floor (L 0.6 um or 1 um) removed that offset (3.9 mV) but took the idle dump loop at code 255 of the 8 mA range from 61 degrees to 41 and 36 degrees at fast, so the floor keeps its first size and `dmp_regulation` remains open at fast.
+
+## 23. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
+
+The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The replica needs its own return that does not load `vsum_ref`, or a stack that fits at 3.0 V.
