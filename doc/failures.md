@@ -93,7 +93,7 @@ Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average
 
 ## 21. Full-scale step with the cascode gate at its idle level (settling)
 
-On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. In a 300 ns run at the typical corner `vbn` now moves by 4 mV and the step settles in 29 ns on the 8 mA range and 11 ns on the 2 mA range. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
+On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. At the typical corner `vbn` now moves by 4 mV, and the settling testbench gives 28.2 ns (8 mA) and 10.5 ns (2 mA) for the single step and 37.8 ns and 34.8 ns for the repeated one. Putting the switch on the follower's gate instead of its drain, so that no node floats at rest, was tried and gave 32.5 ns, 31.5 ns, 36.1 ns and 32.3 ns, because pulling that gate to `vss` at the end of the window couples a step down into the cascode gate. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
 
 ## 22. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
 
