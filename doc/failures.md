@@ -91,14 +91,18 @@ The skew of section 12 came from output stages sized for about 4 fF a cell. A sw
 
 Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average with a sigma of 1.16 % on the 8 mA range, and +0.52 % with a sigma of 1.34 % on the 2 mA range. The worst sample is 2.45 % against 3 %, so the row is met, but the random part is 3.5 % to 4.0 % at 3 sigma, where the plan allows 1.5 %. The 255 unit sources average their own errors down to about 0.05 %, so the spread most likely comes from the devices that set `vbn` in the bias generator. They have not been traced one by one.
 
-## 21. Full-scale step with the cascode gate at its idle level (settling)
+## 21. Operating point at the slow corner (CI time)
+
+At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds.
+
+## 22. Full-scale step with the cascode gate at its idle level (settling)
 
 On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. At the typical corner `vbn` now moves by 4 mV, and the settling testbench gives 28.2 ns (8 mA) and 10.5 ns (2 mA) for the single step and 37.8 ns and 34.8 ns for the repeated one. Putting the switch on the follower's gate instead of its drain, so that no node floats at rest, was tried and gave 32.5 ns, 31.5 ns, 36.1 ns and 32.3 ns, because pulling that gate to `vss` at the end of the window couples a step down into the cascode gate. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
 
-## 22. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
+## 23. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
 
 At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB of the 2 mA range. The fold nodes of the boost amplifier had fallen to 0.27 V, so the folding sinks were close to triode and the offset followed the output voltage by about 4 mV/V. A longer rhigh between `vcn` and `vcl` (16 um to 28 um) lifts the fold nodes to 0.35 V at fast and 0.64 V at slow, and the offset falls to 4.4 mV on `sum` and 6.0 mV on `dmp` at fast. The dump side keeps 1.6 mV more because its cascode drain sits on `vddo`, which lowers its gate, so the floor follower sources more current into it. A weaker dump floor (L 0.6 um or 1 um) removed that offset (3.9 mV) but took the idle dump loop at code 255 of the 8 mA range from 61 degrees to 41 and 36 degrees at fast, so the floor keeps its first size and `dmp_regulation` remains open at fast.
 
-## 23. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
+## 24. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
 
 The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The replica needs its own return that does not load `vsum_ref`, or a stack that fits at 3.0 V.
