@@ -87,15 +87,30 @@ xmn_switch_dmp   sink_dmp release_dmp vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * replica current
 xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range
-xmh_pv_shield  pv_mirror vdd       pv_leg   vss  sg13_hv_nmos w=4u    l=0.45u   ; holds pv_leg near vsum_ref
+xmh_pv_shield  pv_mirror vfl       pv_leg   vss  sg13_hv_nmos w=4u    l=0.45u   ; keeps the source out of triode at 3.0 V
 xmq_pv_diode   pv_mirror pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
 xmq_pv_out     vpv       pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
 
-* replica stack onto vsum_ref
+* replica stack
 xmh_pv_follow  vpv       vpv       pv_gate  vss  sg13_hv_nmos w=20u   l=0.45u ng=2 ; 2 x preview follower
-xmh_pv_cas     pv_gate   pv_gate   vsum_ref vss  sg13_hv_nmos w=0.39u l=0.45u   ; cascode / 510
-xmn_pv_return  vsum_ref  vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; takes the stack's current back out
+xmh_pv_cas     pv_gate   pv_gate   pv_foot  vss  sg13_hv_nmos w=0.39u l=0.45u   ; cascode / 510
 xc_vpv         vpv       vss       cap_cmim w=26u l=26u                   ; holds vpv as the followers turn on
+
+* replica foot held at vsum_ref
+* The stack's current returns through its own sink, which a small amplifier
+* sets so that pv_foot equals vsum_ref. vsum_ref only sees a gate, so the
+* replica stays out of the loop that sets vbn. The loop's zero comes from the
+* stack's diodes against the vpv capacitor, and the output capacitor puts the
+* crossing near 50 MHz, above that zero.
+xmn_ota_bias   ota_bias   vbn        vss      vss sg13_lv_nmos w=2.04u l=3.26u ; unit / 8, follows the range
+xmp_ota_diode  ota_bias   ota_bias   vdd      vdd sg13_lv_pmos w=2u    l=1u
+xmp_ota_tail   ota_tail   ota_bias   vdd      vdd sg13_lv_pmos w=4u    l=1u ng=2 ; 2 x bias
+xmp_ota_foot   ota_mirror pv_foot    ota_tail vdd sg13_lv_pmos w=4u    l=1u
+xmp_ota_ref    ota_out    vsum_ref   ota_tail vdd sg13_lv_pmos w=4u    l=1u
+xmn_ota_diode  ota_mirror ota_mirror vss      vss sg13_lv_nmos w=2u    l=1u
+xmn_ota_load   ota_out    ota_mirror vss      vss sg13_lv_nmos w=2u    l=1u
+xmn_pv_return  pv_foot    ota_out    vss      vss sg13_lv_nmos w=10u   l=1u ng=2 ; 5 x diode, as 5/8 unit to 1/8
+xc_ota         ota_out    vss        cap_cmim w=23u l=23u
 
 * enables, the step's direction held
 xmp_main_inv   preview_main_n up             vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
