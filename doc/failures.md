@@ -105,4 +105,4 @@ At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB
 
 ## 24. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
 
-The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The replica needs its own return that does not load `vsum_ref`, or a stack that fits at 3.0 V.
+The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The stack now ends on a node of its own, `pv_foot`, whose sink is set by a small amplifier so that `pv_foot` equals `vsum_ref` within 1 mV at every corner. `vsum_ref` sees only the amplifier's input gate. The amplifier's loop closes through the stack's diodes against the `vpv` capacitor and has 58 to 67 degrees at every corner and range. The stability testbench then gives 73.0 degrees (boost loops) and 82.2 degrees (vbn loop) at slow, 66.0 and 79.6 degrees at typical, and 51.9 and 48.3 degrees at fast. The shield over the replica source now takes its gate from `vfl` instead of `vdd`, which kept the source out of triode at 1.08 V.
