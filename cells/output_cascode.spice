@@ -92,7 +92,7 @@ xmq_pv_diode   pv_mirror pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
 xmq_pv_out     vpv       pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
 
 * replica stack
-xmh_pv_follow  vpv       vpv       pv_gate  vss  sg13_hv_nmos w=20u   l=0.45u ng=2 ; 2 x preview follower
+xmh_pv_follow  vpv       vpv       pv_gate  vss  sg13_hv_nmos w=100u  l=0.45u ng=10 ; 10 x preview follower, its density near the end of the window
 xmh_pv_cas     pv_gate   pv_gate   pv_foot  vss  sg13_hv_nmos w=0.39u l=0.45u   ; cascode / 510
 xc_vpv         vpv       vss       cap_cmim w=26u l=26u                   ; holds vpv as the followers turn on
 
