@@ -106,3 +106,7 @@ At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB
 ## 24. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
 
 The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The stack now ends on a node of its own, `pv_foot`, whose sink is set by a small amplifier so that `pv_foot` equals `vsum_ref` within 1 mV at every corner. `vsum_ref` sees only the amplifier's input gate. The amplifier's loop closes through the stack's diodes against the `vpv` capacitor and has 58 to 67 degrees at every corner and range. The stability testbench then gives 73.0 degrees (boost loops) and 82.2 degrees (vbn loop) at slow, 66.0 and 79.6 degrees at typical, and 51.9 and 48.3 degrees at fast. The shield over the replica source now takes its gate from `vfl` instead of `vdd`, which kept the source out of triode at 1.08 V.
+
+## 25. Settling at the slow corner after the gate preview (settling, settle_repeat)
+
+With the shunt on every node the settling testbench runs at the slow corner in 584 CPU-seconds. It gives 50.9 ns (8 mA) and 32.7 ns (2 mA) for the single step and 57.0 ns and 53.1 ns for the repeated one, against 28.9 ns, 13.8 ns, 37.0 ns and 35.9 ns at the typical corner. The step itself lands within 1 LSB by 4 ns after the switch. When the preview window closes, the amplifier's series Cc and Rz still hold the charge of the 0.7 V gate step and draw it off the gate over about 30 ns, so `sum` falls about 30 mV below `vsum_ref` and the current dips by 3.5 LSB before it recovers. Grounding the middle node of that network while the follower drives the gate was tried. It removed the dip, but the amplifier then left the gate about 20 mV high and removed the excess just as slowly, which gave 56.7 ns (8 mA single step) at slow and 35.8 ns at typical, and a lower preview level gave 68 ns. The remedy lies in the amplifier's own settling at code 255 (the tail of its compensation zero), which is open.
