@@ -122,3 +122,19 @@ Each line now has its own output stage, set by instance parameters, and every pr
 The part that sizing cannot remove depends on the code. A line crosses up to 20 ps later when a coupled line of another segment switches the opposite way than when it stays, so the correction was judged over codes that switch the binary lines alone, the unary lines alone and both together.
 
 The short pattern now spreads the crossings over 21.0 ps at the typical corner, with the crossing at 67 % to 87 % of `vdd`. The driver testbench, which switches every line of the drawn array at once, gives 26.6 ps, 36.1 ps and 20.9 ps at the typical, slow and fast corners. The wider predrivers load the slave latch more, so reset with the clock held high now takes 1.0 ns at the slow corner to bring a line through half the supply.
+
+## 27. Full-scale step with the cascode gate at its idle level (settling)
+
+On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. At the typical corner `vbn` now moves by 4 mV, and the settling testbench gives 28.2 ns (8 mA) and 10.5 ns (2 mA) for the single step and 37.8 ns and 34.8 ns for the repeated one. Putting the switch on the follower's gate instead of its drain, so that no node floats at rest, was tried and gave 32.5 ns, 31.5 ns, 36.1 ns and 32.3 ns, because pulling that gate to `vss` at the end of the window couples a step down into the cascode gate. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
+
+## 28. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
+
+At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB of the 2 mA range. The fold nodes of the boost amplifier had fallen to 0.27 V, so the folding sinks were close to triode and the offset followed the output voltage by about 4 mV/V. A longer rhigh between `vcn` and `vcl` (16 um to 28 um) lifts the fold nodes to 0.35 V at fast and 0.64 V at slow, and the offset falls to 4.4 mV on `sum` and 6.0 mV on `dmp` at fast. The dump side keeps 1.6 mV more because its cascode drain sits on `vddo`, which lowers its gate, so the floor follower sources more current into it. A weaker dump floor (L 0.6 um or 1 um) removed that offset (3.9 mV) but took the idle dump loop at code 255 of the 8 mA range from 61 degrees to 41 and 36 degrees at fast, so the floor keeps its first size and `dmp_regulation` remains open at fast.
+
+## 29. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
+
+The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The stack now ends on a node of its own, `pv_foot`, whose sink is set by a small amplifier so that `pv_foot` equals `vsum_ref` within 1 mV at every corner. `vsum_ref` sees only the amplifier's input gate. The amplifier's loop closes through the stack's diodes against the `vpv` capacitor and has 58 to 67 degrees at every corner and range. The stability testbench then gives 73.0 degrees (boost loops) and 82.2 degrees (vbn loop) at slow, 66.0 and 79.6 degrees at typical, and 51.9 and 48.3 degrees at fast. The shield over the replica source now takes its gate from `vfl` instead of `vdd`, which kept the source out of triode at 1.08 V.
+
+## 30. Settling at the slow corner after the gate preview (settling, settle_repeat)
+
+With the shunt on every node the settling testbench runs at the slow corner in 584 CPU-seconds. It gives 50.9 ns (8 mA) and 32.7 ns (2 mA) for the single step and 57.0 ns and 53.1 ns for the repeated one, against 28.9 ns, 13.8 ns, 37.0 ns and 35.9 ns at the typical corner. The step itself lands within 1 LSB by 4 ns after the switch. When the preview window closes, the amplifier's series Cc and Rz still hold the charge of the 0.7 V gate step and draw it off the gate over about 30 ns, so `sum` falls about 30 mV below `vsum_ref` and the current dips by 3.5 LSB before it recovers. Grounding the middle node of that network while the follower drives the gate was tried. It removed the dip, but the amplifier then left the gate about 20 mV high and removed the excess just as slowly, which gave 56.7 ns (8 mA single step) at slow and 35.8 ns at typical, and a lower preview level gave 68 ns. The remedy lies in the amplifier's own settling at code 255 (the tail of its compensation zero), which is open.
