@@ -31,12 +31,9 @@ xrep_on    rep_on  rep_on  rep_drive 0 vbn 0 unit_cell
 xrep_lo1   rep_lo1 rep_lo1 rep_drive 0 vbn 0 unit_cell
 xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 
-* Every code after the first starts from the operating point before it, so
-* the lines are moved with alter rather than alterparam and reset. The kit's
-* MOS models have no voltage limiting, so the 50 uA into iref sends a cold
-* Newton step far off. The bias generator's nodes and latches are set near
+* The kit's MOS models have no voltage limiting, so the 50 uA into iref sends a
+* cold Newton step far off. The bias generator's nodes and latches start near
 * their regulated values to avoid that.
-.option rshunt=1e12 itl1=300
 .nodeset v(iref)=0.45 v(xbias.nref)=0.12 v(xbias.ncopy)=0.12 v(xbias.pgate)=0.64
 + v(xbias.pdio)=1.08 v(xbias.pleg)=1.08 v(xbias.sref)=0.35 v(vsum_ref)=0.35 v(vbn)=0.35
 + v(xbias.tail)=0.8 v(xbias.mirror)=0.35 v(xbias.rep_gate)=0.4 v(xbias.rep_edge)=0.13
@@ -44,13 +41,13 @@ xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 + v(xbias.started_n)=0 v(xbias.sref_low)={vdd} v(xbias.sref_low_n)=0 v(xbias.far_below)=0
 + v(xbias.regulated)={vdd} v(xbias.regulated_n)=0 v(xbias.hold)=0 v(xbias.hold_n)={vdd}
 + v(xbias.release)={vdd} v(xbias.edge)=0 v(clear_n)={vdd} v(xbias.good)={vdd} v(xbias.good_n)=0
+
 .csparam supply = {vdd}
 
 .control
 
-* The loops stay closed here. A failed operating point falls back to a
-* transient one, which with the loop breaks at full size would leave the
-* amplifiers' inputs at zero.
+* A point that falls back to a transient operating point needs the loop
+* breaks small, or the amplifiers' inputs stay at zero through it.
 alter lbreak_main = 1e-9
 alter lbreak_dump = 1e-9
 alter lbreak_bias = 1e-9
@@ -65,28 +62,38 @@ foreach range 1 0
   let full_scale = 2m + $range * 6m
   alter vrange dc = $&level
   alter irep_source dc = $&full_scale
-  foreach value 0 1 2 3 4 8 16 32 64 127 128 129 192 240 254 255
-    let code = $value
-    let bits = code
-    foreach line 0 1 2 3
-      let on = bits - 2 * floor(bits / 2)
-      let bits = floor(bits / 2)
-      let high = on * supply
-      let low = (1 - on) * supply
-      alter vsw$line dc = $&high
-      alter vswb$line dc = $&low
-    end
-    let segments = floor(code / 16)
-    foreach line 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-      let on = segments ge ($line - 3)
-      let high = on * supply
-      let low = (1 - on) * supply
-      alter vsw$line dc = $&high
-      alter vswb$line dc = $&low
-    end
-    op
-    echo "$range $value $&i(vmeas) $&v(sum) $&v(dmp) $&v(vsum_ref)" >> code_sweep.txt
-    echo "$range $value $&v(vsum_ref) $&v(xbias.sref) $&v(xrep_on.common) $&i(erep_on) $&v(xrep_lo1.common) $&i(vrep_lo1) $&v(xrep_lo2.common) $&i(vrep_lo2)" >> code_sweep_bias.txt
+
+  * one code a step, so each point starts from the one before
+  dc vcode 0 255 1
+  let code    = v(code_level)
+  let iout    = i(vmeas)
+  let summed  = v(sum)
+  let dump    = v(dmp)
+  let refv    = v(vsum_ref)
+  let sref    = v(xbias.sref)
+  let vds_on  = v(xrep_on.common)
+  let i_on    = i(erep_on)
+  let vds_lo1 = v(xrep_lo1.common)
+  let i_lo1   = i(vrep_lo1)
+  let vds_lo2 = v(xrep_lo2.common)
+  let i_lo2   = i(vrep_lo2)
+  let index = 0
+  while index < length(code)
+    let point = code[index]
+    let a = iout[index]
+    let b = summed[index]
+    let c = dump[index]
+    let d = refv[index]
+    let e = sref[index]
+    let f = vds_on[index]
+    let g = i_on[index]
+    let h = vds_lo1[index]
+    let j = i_lo1[index]
+    let k = vds_lo2[index]
+    let l = i_lo2[index]
+    echo "$range $&point $&a $&b $&c $&d" >> code_sweep.txt
+    echo "$range $&point $&d $&e $&f $&g $&h $&j $&k $&l" >> code_sweep_bias.txt
+    let index = index + 1
   end
 end
 .endc

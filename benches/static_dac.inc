@@ -31,64 +31,49 @@ xarray sum dmp vbn
 + swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14 swb15 swb16 swb17 swb18
 + 0 unit_array
 
-.param on0 = {floor(code / 1) - 2 * floor(code / 2)}
-.param on1 = {floor(code / 2) - 2 * floor(code / 4)}
-.param on2 = {floor(code / 4) - 2 * floor(code / 8)}
-.param on3 = {floor(code / 8) - 2 * floor(code / 16)}
-.param on4 = {floor(code / 16) > 0 ? 1 : 0}
-.param on5 = {floor(code / 16) > 1 ? 1 : 0}
-.param on6 = {floor(code / 16) > 2 ? 1 : 0}
-.param on7 = {floor(code / 16) > 3 ? 1 : 0}
-.param on8 = {floor(code / 16) > 4 ? 1 : 0}
-.param on9 = {floor(code / 16) > 5 ? 1 : 0}
-.param on10 = {floor(code / 16) > 6 ? 1 : 0}
-.param on11 = {floor(code / 16) > 7 ? 1 : 0}
-.param on12 = {floor(code / 16) > 8 ? 1 : 0}
-.param on13 = {floor(code / 16) > 9 ? 1 : 0}
-.param on14 = {floor(code / 16) > 10 ? 1 : 0}
-.param on15 = {floor(code / 16) > 11 ? 1 : 0}
-.param on16 = {floor(code / 16) > 12 ? 1 : 0}
-.param on17 = {floor(code / 16) > 13 ? 1 : 0}
-.param on18 = {floor(code / 16) > 14 ? 1 : 0}
+* Switch lines follow the code at node code_level, so a dc sweep of vcode can
+* step through codes, each from the operating point of the one before.
+vcode  code_level 0 {code}
 
-vsw0  sw0   0 {on0 * vdd}
-vswb0  swb0  0 {(1 - on0) * vdd}
-vsw1  sw1   0 {on1 * vdd}
-vswb1  swb1  0 {(1 - on1) * vdd}
-vsw2  sw2   0 {on2 * vdd}
-vswb2  swb2  0 {(1 - on2) * vdd}
-vsw3  sw3   0 {on3 * vdd}
-vswb3  swb3  0 {(1 - on3) * vdd}
-vsw4  sw4   0 {on4 * vdd}
-vswb4  swb4  0 {(1 - on4) * vdd}
-vsw5  sw5   0 {on5 * vdd}
-vswb5  swb5  0 {(1 - on5) * vdd}
-vsw6  sw6   0 {on6 * vdd}
-vswb6  swb6  0 {(1 - on6) * vdd}
-vsw7  sw7   0 {on7 * vdd}
-vswb7  swb7  0 {(1 - on7) * vdd}
-vsw8  sw8   0 {on8 * vdd}
-vswb8  swb8  0 {(1 - on8) * vdd}
-vsw9  sw9   0 {on9 * vdd}
-vswb9  swb9  0 {(1 - on9) * vdd}
-vsw10 sw10  0 {on10 * vdd}
-vswb10 swb10 0 {(1 - on10) * vdd}
-vsw11 sw11  0 {on11 * vdd}
-vswb11 swb11 0 {(1 - on11) * vdd}
-vsw12 sw12  0 {on12 * vdd}
-vswb12 swb12 0 {(1 - on12) * vdd}
-vsw13 sw13  0 {on13 * vdd}
-vswb13 swb13 0 {(1 - on13) * vdd}
-vsw14 sw14  0 {on14 * vdd}
-vswb14 swb14 0 {(1 - on14) * vdd}
-vsw15 sw15  0 {on15 * vdd}
-vswb15 swb15 0 {(1 - on15) * vdd}
-vsw16 sw16  0 {on16 * vdd}
-vswb16 swb16 0 {(1 - on16) * vdd}
-vsw17 sw17  0 {on17 * vdd}
-vswb17 swb17 0 {(1 - on17) * vdd}
-vsw18 sw18  0 {on18 * vdd}
-vswb18 swb18 0 {(1 - on18) * vdd}
+bsw0   sw0   0 v = v(vdd) * (floor((v(code_level) + 0.5) / 1) - 2 * floor((v(code_level) + 0.5) / 2))
+bsw1   sw1   0 v = v(vdd) * (floor((v(code_level) + 0.5) / 2) - 2 * floor((v(code_level) + 0.5) / 4))
+bsw2   sw2   0 v = v(vdd) * (floor((v(code_level) + 0.5) / 4) - 2 * floor((v(code_level) + 0.5) / 8))
+bsw3   sw3   0 v = v(vdd) * (floor((v(code_level) + 0.5) / 8) - 2 * floor((v(code_level) + 0.5) / 16))
+bsw4   sw4   0 v = floor((v(code_level) + 0.5) / 16) > 0.5 ? v(vdd) : 0
+bsw5   sw5   0 v = floor((v(code_level) + 0.5) / 16) > 1.5 ? v(vdd) : 0
+bsw6   sw6   0 v = floor((v(code_level) + 0.5) / 16) > 2.5 ? v(vdd) : 0
+bsw7   sw7   0 v = floor((v(code_level) + 0.5) / 16) > 3.5 ? v(vdd) : 0
+bsw8   sw8   0 v = floor((v(code_level) + 0.5) / 16) > 4.5 ? v(vdd) : 0
+bsw9   sw9   0 v = floor((v(code_level) + 0.5) / 16) > 5.5 ? v(vdd) : 0
+bsw10  sw10  0 v = floor((v(code_level) + 0.5) / 16) > 6.5 ? v(vdd) : 0
+bsw11  sw11  0 v = floor((v(code_level) + 0.5) / 16) > 7.5 ? v(vdd) : 0
+bsw12  sw12  0 v = floor((v(code_level) + 0.5) / 16) > 8.5 ? v(vdd) : 0
+bsw13  sw13  0 v = floor((v(code_level) + 0.5) / 16) > 9.5 ? v(vdd) : 0
+bsw14  sw14  0 v = floor((v(code_level) + 0.5) / 16) > 10.5 ? v(vdd) : 0
+bsw15  sw15  0 v = floor((v(code_level) + 0.5) / 16) > 11.5 ? v(vdd) : 0
+bsw16  sw16  0 v = floor((v(code_level) + 0.5) / 16) > 12.5 ? v(vdd) : 0
+bsw17  sw17  0 v = floor((v(code_level) + 0.5) / 16) > 13.5 ? v(vdd) : 0
+bsw18  sw18  0 v = floor((v(code_level) + 0.5) / 16) > 14.5 ? v(vdd) : 0
+
+bswb0   swb0   0 v = v(vdd) - v(sw0)
+bswb1   swb1   0 v = v(vdd) - v(sw1)
+bswb2   swb2   0 v = v(vdd) - v(sw2)
+bswb3   swb3   0 v = v(vdd) - v(sw3)
+bswb4   swb4   0 v = v(vdd) - v(sw4)
+bswb5   swb5   0 v = v(vdd) - v(sw5)
+bswb6   swb6   0 v = v(vdd) - v(sw6)
+bswb7   swb7   0 v = v(vdd) - v(sw7)
+bswb8   swb8   0 v = v(vdd) - v(sw8)
+bswb9   swb9   0 v = v(vdd) - v(sw9)
+bswb10  swb10  0 v = v(vdd) - v(sw10)
+bswb11  swb11  0 v = v(vdd) - v(sw11)
+bswb12  swb12  0 v = v(vdd) - v(sw12)
+bswb13  swb13  0 v = v(vdd) - v(sw13)
+bswb14  swb14  0 v = v(vdd) - v(sw14)
+bswb15  swb15  0 v = v(vdd) - v(sw15)
+bswb16  swb16  0 v = v(vdd) - v(sw16)
+bswb17  swb17  0 v = v(vdd) - v(sw17)
+bswb18  swb18  0 v = v(vdd) - v(sw18)
 
 * -----------------------------------------------------------------------------
 * Loop breaks
