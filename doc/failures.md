@@ -101,7 +101,9 @@ With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of t
 
 ## 23. Operating points of the code sweep
 
-Each operating point of the code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero: `sref` sat at `vdd` and 39 mA flowed at code 128. The sweep now moves the switch lines with `alter` from one code to the next, shrinks the loop breaks before the first point and sets the bias generator's nodes and latches near their regulated values. A point that still fails prints no number and fails the measurement. Most points still need source stepping, about a minute each, so a whole sweep takes about 30 minutes a corner.
+Each operating point of the first code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. Every `op` in ngspice starts cold, even after a converged one, so moving the lines with `alter` between points did not help. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero, `sref` sat at `vdd` and 39 mA flowed at code 128.
+
+The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner. At the slow corner the first point still fails gmin and source stepping and runs a transient operating point.
 
 ## 24. vsum_ref at the lower limit
 
