@@ -103,7 +103,7 @@ With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of t
 
 Each operating point of the first code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. Every `op` in ngspice starts cold, even after a converged one, so moving the lines with `alter` between points did not help. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero, `sref` sat at `vdd` and 39 mA flowed at code 128.
 
-The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner. At the slow corner the first point still fails gmin and source stepping and runs a transient operating point.
+The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. The start values of the nodes near `vdd` are given relative to `vdd`, since the slow corner's 1.08 V put the PMOS diode at zero VSG. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner and 41 at the fast one. At the slow corner the 8 mA range converges from its first point, but the first point of the 2 mA range fails gmin and source stepping and runs a transient operating point of several minutes, so that range has no figures at the slow corner yet. Sweeping both ranges in one nested sweep, so the 2 mA range starts from the 8 mA range, did not help, because single steps then failed as well.
 
 ## 24. vsum_ref at the lower limit
 
@@ -114,3 +114,8 @@ The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner a
 The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
 
 With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
+
+## 26. Operating point at code 0 with the laser load (range_change, full_scale)
+
+The 8 mA to 2 mA run of range_change at the typical corner and both runs of full_scale at the slow corner failed their operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale.
+
