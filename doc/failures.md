@@ -119,3 +119,7 @@ With the delayed release, the same run ends the hold 2.84 us after the change wi
 
 The 8 mA to 2 mA run of range_change at the typical corner and both runs of full_scale at the slow corner failed their operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale.
 
+## 27. Operating point of the whole circuit at the slow corner with rshunt of 1 Tohm
+
+At the slow corner the operating point of full_scale, and of function_short on the present cells as well, fails gmin stepping, source stepping and the transient operating point, and every node of the DAC ends at NaN. With `rshunt=1e9` (1 nA per volt) in place of 1e12 the same deck converges by source stepping, and full_scale gives 8.001 mA and 2.001 mA. One nanoampere per volt is still below half a microampere at any node the benches read. The shared option is left at 1e12 in every deck until it is changed for all benches at once.
+
