@@ -113,7 +113,7 @@ The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner a
 
 The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
 
-With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
+With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run first failed its operating point (section 26). With the laser's shunt leakage it runs to the end at the typical corner. The hold ends 2.27 us after the change with `vbn` settled at 0.2539 V, and the output peaks 12 ns later at 3.87 mA against 2.032 mA held (90 %), which is again the full-scale launch from code 0. The output is within 1 LSB 2.28 us after the change.
 
 ## 26. Operating point at code 0 with the laser load (range_change, full_scale)
 
