@@ -117,8 +117,8 @@ With the delayed release, the same run ends the hold 2.84 us after the change wi
 
 ## 26. Operating point at code 0 with the laser load (range_change, full_scale)
 
-The 8 mA to 2 mA run of range_change at the typical corner and both runs of full_scale at the slow corner failed their operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale.
+The 8 mA to 2 mA run of range_change at the typical corner failed its operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale. At the slow corner the leakage alone is not enough (section 27).
 
 ## 27. Operating point of the whole circuit at the slow corner with rshunt of 1 Tohm
 
-At the slow corner the operating point of full_scale, and of function_short on the present cells as well, fails gmin stepping, source stepping and the transient operating point, and every node of the DAC ends at NaN. With `rshunt=1e9` (1 nA per volt) in place of 1e12 the same deck converges by source stepping, and full_scale gives 8.001 mA and 2.001 mA. The code sweep at the slow corner then converges on both ranges as well. One nanoampere per volt is still below half a microampere at any node the benches read. The shared option is left at 1e12 in every deck until it is changed for all benches at once. The start-up bench at the slow corner with `rshunt=1e9` gets past its operating point, but the run with `vdd` first stops at 1.495 us, during the `vdd` ramp with `vddo` still off, with a too small timestep at the laser diode. The diode model has no junction capacitance, which most likely leaves the step unbounded there. It has not been tried yet.
+At the slow corner the operating point of full_scale, and of function_short on the present cells as well, fails gmin stepping, source stepping and the transient operating point, and every node of the DAC ends at NaN. With `rshunt=1e9` (1 nA per volt) in place of 1e12 the same deck converges by source stepping, and full_scale gives 8.001 mA and 2.001 mA. The code sweep at the slow corner then converges on both ranges as well. One nanoampere per volt is still below half a microampere at any node the benches read. The shared option is left at 1e12 in every deck until it is changed for all benches at once. The start-up bench at the slow corner with `rshunt=1e9` gets past its operating point, but the run with `vdd` first stops at 1.495 us, during the `vdd` ramp with `vddo` still off, with a too small timestep at the laser diode. The diode model has no junction capacitance, which most likely leaves the step unbounded there, and a junction capacitance has not been tried yet.
