@@ -117,7 +117,7 @@ With the delayed release, the same run ends the hold 2.84 us after the change wi
 
 ## 26. Operating point at code 0 with the laser load (range_change, full_scale)
 
-The 8 mA to 2 mA run of range_change at the typical corner failed its operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale. At the slow corner the leakage alone is not enough (section 27).
+The 8 mA to 2 mA run of range_change at the typical corner failed its operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale. At the slow corner the leakage alone is not enough (section 27), and in the same typical run the 2 mA to 8 mA direction, which had converged before, now failed its operating point the same way. The operating points of the whole circuit under `rshunt=1e12` stay fragile.
 
 ## 27. Operating point of the whole circuit at the slow corner with rshunt of 1 Tohm
 
