@@ -101,7 +101,9 @@ With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of t
 
 ## 23. Operating points of the code sweep
 
-Each operating point of the code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero: `sref` sat at `vdd` and 39 mA flowed at code 128. The sweep now moves the switch lines with `alter` from one code to the next, shrinks the loop breaks before the first point and sets the bias generator's nodes and latches near their regulated values. A point that still fails prints no number and fails the measurement. Most points still need source stepping, about a minute each, so a whole sweep takes about 30 minutes a corner.
+Each operating point of the first code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. Every `op` in ngspice starts cold, even after a converged one, so moving the lines with `alter` between points did not help. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero, `sref` sat at `vdd` and 39 mA flowed at code 128.
+
+The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. The start values of the nodes near `vdd` are given relative to `vdd`, since the slow corner's 1.08 V put the PMOS diode at zero VSG. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner and 41 at the fast one. At the slow corner under the shared `rshunt=1e12` the 8 mA range converges from its first point, but the first point of the 2 mA range fails gmin and source stepping and runs a transient operating point of several minutes. Sweeping both ranges in one nested sweep did not help, because single steps then failed as well. With `rshunt=1e9` (section 27) both first points converge and the slow sweep takes 130 CPU-seconds.
 
 ## 24. vsum_ref at the lower limit
 
@@ -111,7 +113,7 @@ The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner a
 
 The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
 
-With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
+With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run first failed its operating point (section 31). With the laser's shunt leakage it runs to the end at the typical corner. The hold ends 2.27 us after the change with `vbn` settled at 0.2539 V, and the output peaks 12 ns later at 3.87 mA against 2.032 mA held (90 %), which is again the full-scale launch from code 0. The output is within 1 LSB 2.28 us after the change.
 
 ## 26. Switch-line skew on the drawn array (gate_skew)
 
@@ -138,3 +140,11 @@ The preview replica returns its current through `vsum_ref`, and both its source 
 ## 30. Settling at the slow corner after the gate preview (settling, settle_repeat)
 
 With the shunt on every node the settling testbench runs at the slow corner in 584 CPU-seconds. It gives 50.9 ns (8 mA) and 32.7 ns (2 mA) for the single step and 57.0 ns and 53.1 ns for the repeated one, against 28.9 ns, 13.8 ns, 37.0 ns and 35.9 ns at the typical corner. The step itself lands within 1 LSB by 4 ns after the switch. When the preview window closes, the amplifier's series Cc and Rz still hold the charge of the 0.7 V gate step and draw it off the gate over about 30 ns, so `sum` falls about 30 mV below `vsum_ref` and the current dips by 3.5 LSB before it recovers. Grounding the middle node of that network while the follower drives the gate was tried. It removed the dip, but the amplifier then left the gate about 20 mV high and removed the excess just as slowly, which gave 56.7 ns (8 mA single step) at slow and 35.8 ns at typical, and a lower preview level gave 68 ns. The remedy lies in the amplifier's own settling at code 255 (the tail of its compensation zero), which is open.
+
+## 31. Operating point at code 0 with the laser load (range_change, full_scale)
+
+The 8 mA to 2 mA run of range_change at the typical corner failed its operating point, with `iout`, the pin and most of the circuit at NaN after the transient operating point. At code 0 the pin hangs on the laser diode's few picoamperes and the 1 pA/V of `rshunt`, so a Newton step of a nanoampere moves it by kilovolts, and the kit's transistors at the cascode drain then return NaN. The laser model now has a 1 Mohm shunt leakage across the diode, as a real laser diode has. It takes 1.5 uA at full scale, and the replica that sets the supply carries the same leakage, so the pin still sits at 1.5 V at nominal full scale. At the slow corner the leakage alone is not enough (section 32), and in the same typical run the 2 mA to 8 mA direction, which had converged before, now failed its operating point the same way. The operating points of the whole circuit under `rshunt=1e12` stay fragile.
+
+## 32. Operating point of the whole circuit at the slow corner with rshunt of 1 Tohm
+
+At the slow corner the operating point of full_scale, and of function_short on the present cells as well, fails gmin stepping, source stepping and the transient operating point, and every node of the DAC ends at NaN. With `rshunt=1e9` (1 nA per volt) in place of 1e12 the same deck converges by source stepping, and full_scale gives 8.001 mA and 2.001 mA. The code sweep at the slow corner then converges on both ranges as well. One nanoampere per volt is still below half a microampere at any node the benches read. The shared option is left at 1e12 in every deck until it is changed for all benches at once. The start-up bench at the slow corner with `rshunt=1e9` gets past its operating point, but the run with `vdd` first stops at 1.495 us, during the `vdd` ramp with `vddo` still off, with a too small timestep at the laser diode. The diode model has no junction capacitance, which most likely leaves the step unbounded there, and a junction capacitance has not been tried yet.
