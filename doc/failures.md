@@ -103,7 +103,7 @@ With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of t
 
 Each operating point of the first code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. Every `op` in ngspice starts cold, even after a converged one, so moving the lines with `alter` between points did not help. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero, `sref` sat at `vdd` and 39 mA flowed at code 128.
 
-The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. The start values of the nodes near `vdd` are given relative to `vdd`, since the slow corner's 1.08 V put the PMOS diode at zero VSG. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner and 41 at the fast one. At the slow corner under the shared `rshunt=1e12` the 8 mA range converges from its first point, but the first point of the 2 mA range fails gmin and source stepping and runs a transient operating point of several minutes. Sweeping both ranges in one nested sweep did not help, because single steps then failed as well. With `rshunt=1e9` (section 27) both first points converge and the slow sweep takes 130 CPU-seconds.
+The switch lines of the static testbench are now behavioral sources of one code node, and the sweep is one `dc` sweep of that node over every code of a range, so each point starts from the one before. Only the first point of each range starts cold, from the bias generator's nodes and latches set near their regulated values, and the loop breaks are shrunk first in case it falls back to a transient operating point. The start values of the nodes near `vdd` are given relative to `vdd`, since the slow corner's 1.08 V put the PMOS diode at zero VSG. With `rshunt` the whole sweep of 512 points takes 66 CPU-seconds at the typical corner and 41 at the fast one. At the slow corner under the shared `rshunt=1e12` the 8 mA range converges from its first point, but the first point of the 2 mA range fails gmin and source stepping and runs a transient operating point of several minutes. Sweeping both ranges in one nested sweep did not help, because single steps then failed as well. With `rshunt=1e9` (section 32) both first points converge and the slow sweep takes 130 CPU-seconds.
 
 ## 24. vsum_ref at the lower limit
 
