@@ -95,18 +95,36 @@ Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average
 
 At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds.
 
-## 22. Full-scale step with the cascode gate at its idle level (settling)
+## 22. Offset of the reference loop at 8 mA (reference_regulation)
+
+With the replica `vsum_ref`, `sref` sat 5.5 mV above `vsum_ref` at code 255 of the 8 mA range and 1.4 mV above on the 2 mA range. The amplifier's load diode sat at 0.22 V while `vbn` sat at 0.37 V (8 mA) and 0.26 V (2 mA), and the two loads and the two input devices ran at unequal drain voltages. Lengthening the pair and the loads alone gave 5.0 mV. The load diode is now narrow (6 um / 8 um), so it sits near 0.37 V, in the middle of the span of `vbn`, and the offset at the typical corner is 0.02 mV. The window devices of the range-change detector copy the load and changed with it.
+
+## 23. Operating points of the code sweep
+
+Each operating point of the code sweep took about a minute, and some fell back to a transient operating point. The kit's MOS models have no voltage limiting, so a cold Newton step with 50 uA into `iref` leaves the devices' range, and gmin stepping fails. The transient fallback then ran with the loop breaks of the static testbench at full size (1 MH, 1 F), so the amplifiers' inputs stayed at zero: `sref` sat at `vdd` and 39 mA flowed at code 128. The sweep now moves the switch lines with `alter` from one code to the next, shrinks the loop breaks before the first point and sets the bias generator's nodes and latches near their regulated values. A point that still fails prints no number and fails the measurement. Most points still need source stepping, about a minute each, so a whole sweep takes about 30 minutes a corner.
+
+## 24. vsum_ref at the lower limit
+
+The replica `vsum_ref` with a 0.19 V margin read 0.332 V at the typical corner and 0.330 V at the slow one, at the 0.33 V limit. The margin resistor was lengthened from 57 um to 69 um (0.23 V), which gives 0.372 V at the typical corner.
+
+## 25. Range change released while vbn overshoots (range_overshoot)
+
+The first range-change run at the typical corner (2 mA to 8 mA, code 255 written 1 us after the change) held every driver until the window read regulated, 2.0 us after the change, and then launched the code. The output peaked at 11.15 mA against a held 8.12 mA (37 %), and came within 1 LSB 2.57 us after the change. The amplifier slews `vbn` at about 70 mV/us, and `sref` returns from `vdd` only after `vbn` has passed its target, so the window closed with `vbn` 18 mV high, on its way back. The release now waits about 0.4 us after the window first reads regulated (rhigh and cap_cmim), and loss of regulation empties that delay at once. The 8 mA to 2 mA direction gave no result in that run, because its operating point failed.
+
+With the delayed release, the same run ends the hold 2.84 us after the change with `vbn` at its held value (0.3664 V). The output then peaks at 9.74 mA (19.9 %) and comes within 1 LSB 3.01 us after the change. The remaining overshoot is the launch of a full-scale step from code 0, so the row stays open. The 8 mA to 2 mA run stopped with a too small timestep at the laser diode when the code was launched, and the bench now runs at reltol 1e-4, which has not been rerun.
+
+## 27. Full-scale step with the cascode gate at its idle level (settling)
 
 On a code 0 to 255 step of the 8 mA range the cascode gate had to rise by 0.68 V (0.93 V idle to 1.60 V at the typical corner) after the cells switched. `sum` fell to 22 mV, the sources entered triode, `vbn` moved by 40 mV and the step settled in 115 ns with 20 % overshoot. The register's `up` and `down` now enable a follower onto the gate of the side that gains current for the half clock before and the half clock after the switch. Its gate comes from a cascode replica at full-scale density, carried by 5/8 of a unit source on `vbn`, so the level follows the range and sits 10 mV to 20 mV below the settled full-scale gate. The follower only sources current and the losing side's gate is left to its amplifier. At the typical corner `vbn` now moves by 4 mV, and the settling testbench gives 28.2 ns (8 mA) and 10.5 ns (2 mA) for the single step and 37.8 ns and 34.8 ns for the repeated one. Putting the switch on the follower's gate instead of its drain, so that no node floats at rest, was tried and gave 32.5 ns, 31.5 ns, 36.1 ns and 32.3 ns, because pulling that gate to `vss` at the end of the window couples a step down into the cascode gate. The gate still passes its full-scale level by about 30 mV for 1 ns as the follower turns on, and `sum` rises to about 1.06 V before the switch.
 
-## 23. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
+## 28. Amplifier gain at the fast corner (sum_regulation, dmp_regulation)
 
 At the fast corner `sum` sat 7.2 mV and `dmp` 8.9 mV above `vsum_ref` at one LSB of the 2 mA range. The fold nodes of the boost amplifier had fallen to 0.27 V, so the folding sinks were close to triode and the offset followed the output voltage by about 4 mV/V. A longer rhigh between `vcn` and `vcl` (16 um to 28 um) lifts the fold nodes to 0.35 V at fast and 0.64 V at slow, and the offset falls to 4.4 mV on `sum` and 6.0 mV on `dmp` at fast. The dump side keeps 1.6 mV more because its cascode drain sits on `vddo`, which lowers its gate, so the floor follower sources more current into it. A weaker dump floor (L 0.6 um or 1 um) removed that offset (3.9 mV) but took the idle dump loop at code 255 of the 8 mA range from 61 degrees to 41 and 36 degrees at fast, so the floor keeps its first size and `dmp_regulation` remains open at fast.
 
-## 24. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
+## 29. Preview replica inside the reference loop (bias_loop_stability, boost_stability)
 
 The preview replica returns its current through `vsum_ref`, and both its source and its return sink take their gates from `vbn`. At the slow corner on the 8 mA range the loop that sets `vbn` then reads a return ratio that starts at 10 degrees instead of near 180, so the stability testbench gives no figure for either row there. With the earlier output cascode the same testbench gives 84 degrees for that loop and 69 degrees for the worst boost loop at slow. The likely cause is that the replica's PMOS mirror runs out of headroom under the replica stack at 3.0 V, so the return sink outweighs the stack and `vbn` moves `vsum_ref` directly. The stack now ends on a node of its own, `pv_foot`, whose sink is set by a small amplifier so that `pv_foot` equals `vsum_ref` within 1 mV at every corner. `vsum_ref` sees only the amplifier's input gate. The amplifier's loop closes through the stack's diodes against the `vpv` capacitor and has 58 to 67 degrees at every corner and range. The stability testbench then gives 73.0 degrees (boost loops) and 82.2 degrees (vbn loop) at slow, 66.0 and 79.6 degrees at typical, and 51.9 and 48.3 degrees at fast. The shield over the replica source now takes its gate from `vfl` instead of `vdd`, which kept the source out of triode at 1.08 V.
 
-## 25. Settling at the slow corner after the gate preview (settling, settle_repeat)
+## 30. Settling at the slow corner after the gate preview (settling, settle_repeat)
 
 With the shunt on every node the settling testbench runs at the slow corner in 584 CPU-seconds. It gives 50.9 ns (8 mA) and 32.7 ns (2 mA) for the single step and 57.0 ns and 53.1 ns for the repeated one, against 28.9 ns, 13.8 ns, 37.0 ns and 35.9 ns at the typical corner. The step itself lands within 1 LSB by 4 ns after the switch. When the preview window closes, the amplifier's series Cc and Rz still hold the charge of the 0.7 V gate step and draw it off the gate over about 30 ns, so `sum` falls about 30 mV below `vsum_ref` and the current dips by 3.5 LSB before it recovers. Grounding the middle node of that network while the follower drives the gate was tried. It removed the dip, but the amplifier then left the gate about 20 mV high and removed the excess just as slowly, which gave 56.7 ns (8 mA single step) at slow and 35.8 ns at typical, and a lower preview level gave 68 ns. The remedy lies in the amplifier's own settling at code 255 (the tail of its compensation zero), which is open.
