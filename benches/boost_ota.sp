@@ -22,11 +22,15 @@ Vhigh   high  0  0.475
 
 * The inductor closes the loop at DC and the capacitor drives inn alone in
 * AC, so the loop is broken at its own operating point.
+* Each loop carries the series Cc and Rz that sit on the cascode gate in
+* output_cascode.
 
 Vsup_a  vddo_a 0      {vddo}
 Ibias_a ibias_a 0     10u
 Xota_a  out_a inp inn_a ibias_a vddo_a 0 boost_ota
 Cext_a  out_a 0       30f
+Xcc_a   out_a comp_a cap_cmim w=10u l=10u
+Xrz_a   comp_a 0 0 rhigh w=0.5u l=20u
 Xcas_a  drain out_a reg_a 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_a  reg_a 0       1p
 Iload_a reg_a 0       7.84u
@@ -38,6 +42,8 @@ Vsup_b  vddo_b 0      {vddo}
 Ibias_b ibias_b 0     10u
 Xota_b  out_b inp inn_b ibias_b vddo_b 0 boost_ota
 Cext_b  out_b 0       30f
+Xcc_b   out_b comp_b cap_cmim w=10u l=10u
+Xrz_b   comp_b 0 0 rhigh w=0.5u l=20u
 Xcas_b  drain out_b reg_b 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_b  reg_b 0       1p
 Iload_b reg_b 0       1m
@@ -49,6 +55,8 @@ Vsup_c  vddo_c 0      {vddo}
 Ibias_c ibias_c 0     10u
 Xota_c  out_c inp inn_c ibias_c vddo_c 0 boost_ota
 Cext_c  out_c 0       30f
+Xcc_c   out_c comp_c cap_cmim w=10u l=10u
+Xrz_c   comp_c 0 0 rhigh w=0.5u l=20u
 Xcas_c  drain out_c reg_c 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_c  reg_c 0       1p
 Iload_c reg_c 0       8m
@@ -67,6 +75,8 @@ Vsup_d  vddo_d 0      {vddo}
 Ibias_d ibias_d 0     10u
 Xota_d  out_d inp reg_d ibias_d vddo_d 0 boost_ota
 Cext_d  out_d 0       30f
+Xcc_d   out_d comp_d cap_cmim w=10u l=10u
+Xrz_d   comp_d 0 0 rhigh w=0.5u l=20u
 Xcas_d  drain out_d reg_d 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_d  reg_d 0       1p
 Bload_d reg_d 0       i = (1m + 7m*v(step)) * (1 - exp(-max(v(reg_d), 0)/0.05))

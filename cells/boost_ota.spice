@@ -46,10 +46,7 @@ XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA dead zo
 XMx    bx    bx    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMbst  out   bx    vddo  vddo  sg13_hv_pmos w=8u   l=0.45u ng=2  $ 1 to 4
 
-* compensation
-* The resistor's zero sits near the pole of an idle cascode at sum, which
-* holds the phase margin at code 0 without more keep-alive current.
-XCc    out   comp  cap_cmim w=10u l=10u
-XRz    comp  vss   vss   rhigh w=0.5u l=20u                     $ about 55 kohm
+* The compensation (series Cc and Rz to vss) sits on the cascode gate in
+* output_cascode, where the gate preview can reset it.
 
 .ends boost_ota

@@ -130,10 +130,32 @@ xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   
 xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 
 * followers
+* The pass switch cuts the follower off the gate at the end of the window.
+* Without it the follower goes on charging the gate from the charge left on
+* lift_main, and the gate drifts some 20 mV above its level after the window.
 xmq_pv_main    lift_main      shift_main_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u ; supply switch
-xmh_pv_main    lift_main      vpv            gate_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
+xmh_pv_main    lift_main      vpv            pass_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
+xmh_pass_main  pass_main      shift_main     gate_main vss  sg13_hv_nmos w=2u   l=0.45u ; small, little charge at turn-off
 xmq_pv_dump    lift_dump      shift_dump_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u
-xmh_pv_dump    lift_dump      vpv            gate_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
+xmh_pv_dump    lift_dump      vpv            pass_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
+xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=2u   l=0.45u
+
+* -----------------------------------------------------------------------------
+* Amplifier compensation
+* -----------------------------------------------------------------------------
+
+* The zero of Cc and Rz sits near the pole of an idle cascode at sum, which
+* holds the phase margin at code 0 without more keep-alive current. While a
+* follower lifts the gate, a switch grounds the middle node so that Cc takes
+* the step's charge from the follower. Left to Rz, that charge would be drawn
+* off the gate for some 30 ns after the window, and sum would sag below
+* vsum_ref by 30 mV at the slow corner.
+xc_comp_main   gate_main comp_main  cap_cmim w=10u l=10u
+xr_comp_main   comp_main vss        vss      rhigh w=0.5u l=20u              ; about 55 kohm
+xmh_hold_main  comp_main shift_main vss      vss   sg13_hv_nmos w=1u l=0.45u ; small, little charge at turn-off
+xc_comp_dump   gate_dump comp_dump  cap_cmim w=10u l=10u
+xr_comp_dump   comp_dump vss        vss      rhigh w=0.5u l=20u
+xmh_hold_dump  comp_dump shift_dump vss      vss   sg13_hv_nmos w=1u l=0.45u
 
 * -----------------------------------------------------------------------------
 * Power-up pull-downs

@@ -128,3 +128,7 @@ The preview replica returns its current through `vsum_ref`, and both its source 
 ## 30. Settling at the slow corner after the gate preview (settling, settle_repeat)
 
 With the shunt on every node the settling testbench runs at the slow corner in 584 CPU-seconds. It gives 50.9 ns (8 mA) and 32.7 ns (2 mA) for the single step and 57.0 ns and 53.1 ns for the repeated one, against 28.9 ns, 13.8 ns, 37.0 ns and 35.9 ns at the typical corner. The step itself lands within 1 LSB by 4 ns after the switch. When the preview window closes, the amplifier's series Cc and Rz still hold the charge of the 0.7 V gate step and draw it off the gate over about 30 ns, so `sum` falls about 30 mV below `vsum_ref` and the current dips by 3.5 LSB before it recovers. Grounding the middle node of that network while the follower drives the gate was tried. It removed the dip, but the amplifier then left the gate about 20 mV high and removed the excess just as slowly, which gave 56.7 ns (8 mA single step) at slow and 35.8 ns at typical, and a lower preview level gave 68 ns. The remedy lies in the amplifier's own settling at code 255 (the tail of its compensation zero), which is open.
+
+## 31. Compensation charge after the gate preview (settling, settle_repeat)
+
+The series Cc and Rz that compensate each boost amplifier ran from the cascode gate to `vss` inside the amplifier. When the preview follower lifts the gate by 0.6 V to 0.7 V, Cc carries the step onto its middle node, which then discharges through Rz (about 10 ns at the slow corner) and draws the same charge back off the gate once the follower lets go. At the slow corner `sum` fell 30 mV below `vsum_ref` some 25 ns after the switch, the current dipped by 3.4 LSB and the single 8 mA step settled in 51.9 ns. The network now sits on the gate in the output cascode cell, and a switch grounds its middle node while the follower drives the gate, so the follower charges Cc to the new gate voltage itself. With that switch alone the gate ended 20 mV to 50 mV high, because after the window the follower went on charging the gate from the charge left on its drain node. A pass switch between the follower and the gate now cuts it off with the window. Both switches are small (1 um and 2 um wide), because a 4 um pair kicked the gate down by 30 mV as it opened. With the bias generator before its revision the single 8 mA step at the slow corner settles in 29.2 ns instead of 51.9 ns, and the typical corner gives 18.2 ns instead of 26.5 ns (4 um switches).
