@@ -16,6 +16,15 @@ settling
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
+* bias generator near regulation, so the cold Newton step stays in range
+.nodeset v(iref)=0.45 v(xdac.xbias.nref)=0.12 v(xdac.xbias.ncopy)=0.12 v(xdac.xbias.pgate)=0.64
++ v(xdac.xbias.pdio)=1.08 v(xdac.xbias.pleg)=1.08 v(xdac.xbias.sref)=0.35 v(xdac.vsum_ref)=0.35
++ v(xdac.vbn)=0.35 v(xdac.xbias.tail)=0.8 v(xdac.xbias.mirror)=0.35 v(xdac.xbias.rep_gate)=0.4
++ v(xdac.xbias.rep_edge)=0.13 v(xdac.xbias.rep_top)=0.14 v(xdac.xbias.aid_det)={vdd}
++ v(xdac.xbias.aid)={vdd} v(xdac.xbias.started)={vdd} v(xdac.xbias.started_n)=0
++ v(xdac.xbias.regulated)={vdd} v(xdac.xbias.regulated_n)=0 v(xdac.xbias.hold)=0
++ v(xdac.xbias.hold_n)={vdd} v(xdac.clear_n)={vdd}
+
 * -----------------------------------------------------------------------------
 * Code pattern
 * -----------------------------------------------------------------------------
