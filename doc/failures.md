@@ -132,3 +132,7 @@ With the shunt on every node the settling testbench runs at the slow corner in 5
 ## 31. Compensation charge after the gate preview (settling, settle_repeat)
 
 The series Cc and Rz that compensate each boost amplifier ran from the cascode gate to `vss` inside the amplifier. When the preview follower lifts the gate by 0.6 V to 0.7 V, Cc carries the step onto its middle node, which then discharges through Rz (about 10 ns at the slow corner) and draws the same charge back off the gate once the follower lets go. At the slow corner `sum` fell 30 mV below `vsum_ref` some 25 ns after the switch, the current dipped by 3.4 LSB and the single 8 mA step settled in 51.9 ns. The network now sits on the gate in the output cascode cell, and a switch grounds its middle node while the follower drives the gate, so the follower charges Cc to the new gate voltage itself. With that switch alone the gate ended 20 mV to 50 mV high, because after the window the follower went on charging the gate from the charge left on its drain node. A pass switch between the follower and the gate now cuts it off with the window. Both switches are small (1 um and 2 um wide), because a 4 um pair kicked the gate down by 30 mV as it opened. With the bias generator before its revision the single 8 mA step at the slow corner settles in 29.2 ns instead of 51.9 ns, and the typical corner gives 18.2 ns instead of 26.5 ns (4 um switches).
+
+## 32. Operating point of the settling testbench with the revised bias generator
+
+With the revised bias generator the settling testbench found no operating point at the typical or the slow corner. Gmin stepping, source stepping and the transient operating point all failed, and every node of the DAC ended at NaN. The testbench now sets the same nodes as the range-change testbench near regulation, and the typical corner then converges by source stepping (the four runs take 930 CPU-seconds, against 490 before). The slow corner still fails in the same way, also with reset released at the operating point and with the output cascode and amplifier of the earlier revision, so the cause lies in the bias generator's operating point at -40 C. The stability testbench shows the same failure at the slow corner.
