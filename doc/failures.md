@@ -148,3 +148,15 @@ The 8 mA to 2 mA run of range_change at the typical corner failed its operating 
 ## 32. Operating point of the whole circuit at the slow corner with rshunt of 1 Tohm
 
 At the slow corner the operating point of full_scale, and of function_short on the present cells as well, fails gmin stepping, source stepping and the transient operating point, and every node of the DAC ends at NaN. With `rshunt=1e9` (1 nA per volt) in place of 1e12 the same deck converges by source stepping, and full_scale gives 8.001 mA and 2.001 mA. The code sweep at the slow corner then converges on both ranges as well. One nanoampere per volt is still below half a microampere at any node the benches read. The shared option is left at 1e12 in every deck until it is changed for all benches at once. The start-up bench at the slow corner with `rshunt=1e9` gets past its operating point, but the run with `vdd` first stops at 1.495 us, during the `vdd` ramp with `vddo` still off, with a too small timestep at the laser diode. The diode model has no junction capacitance, which most likely leaves the step unbounded there, and a junction capacitance has not been tried yet.
+
+## 33. Compensation charge after the gate preview (settling, settle_repeat)
+
+The series Cc and Rz that compensate each boost amplifier ran from the cascode gate to `vss` inside the amplifier. When the preview follower lifts the gate by 0.6 V to 0.7 V, Cc carries the step onto its middle node, which then discharges through Rz (about 10 ns at the slow corner) and draws the same charge back off the gate once the follower lets go. At the slow corner `sum` fell 30 mV below `vsum_ref` some 25 ns after the switch, the current dipped by 3.4 LSB and the single 8 mA step settled in 51.9 ns. The network now sits on the gate in the output cascode cell, and a switch grounds its middle node while the follower drives the gate, so the follower charges Cc to the new gate voltage itself. With that switch alone the gate ended 20 mV to 50 mV high, because after the window the follower went on charging the gate from the charge left on its drain node. A pass switch between the follower and the gate now cuts it off with the window. Both switches are small (1 um and 2 um wide), because a 4 um pair kicked the gate down by 30 mV as it opened. With the bias generator before its revision the single 8 mA step at the slow corner settles in 29.2 ns instead of 51.9 ns, and the typical corner gives 18.2 ns instead of 26.5 ns (4 um switches).
+
+## 34. Operating point of the settling testbench with the revised bias generator
+
+With the revised bias generator the settling testbench found no operating point at the typical or the slow corner. Gmin stepping, source stepping and the transient operating point all failed, and every node of the DAC ended at NaN. The testbench now sets the same nodes as the range-change testbench near regulation, and the typical corner then converges by source stepping (the four runs take 930 CPU-seconds, against 490 before). The slow corner still fails in the same way, also with reset released at the operating point and with the output cascode and amplifier of the earlier revision, so the cause lies in the bias generator's operating point at -40 C. The stability testbench shows the same failure at the slow corner.
+
+## 35. Operating points of the whole circuit after the three revisions
+
+Once the revised bias generator, the line-by-line drivers and the gate preview were merged, full_scale lost its operating point at the typical corner on the 8 mA range as well. A bisection on an operating-point deck of full_scale found no single faulty block. The drivers of the earlier revision, the output cascode of the earlier revision or the amplifier's fold-node resistor back at 16 um each made one combination converge and left another failing, and the start-up aid's switch, when removed, did the same. Newton, gmin stepping and source stepping were each one small change away from failing. What made every combination converge was the fallback itself: with the laser's 1 Mohm leakage (note 31) and `rshunt=1e9` (note 32) in every deck, the transient operating point now finishes, where it used to stop at the laser diode. full_scale then gives 8.119 mA and 2.032 mA at the typical corner and 8.001 mA and 2.001 mA at the slow corner, on the merged cells. The failing gmin and source stepping ahead of the fallback cost about 100 CPU-seconds an operating point, which the CI time carries.
