@@ -9,7 +9,7 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work, and a second reading of the plan added two cases (C1 and C2). The table below gives each failing case, its severity, the fix and the test or run that covers it. A coverage entry names a bench of ``signoff/bias_dac.toml`` and the corners it runs at in CI. Where a finding is not covered yet, the entry says so.
+The plan was reviewed before design work, and a second reading of the plan added two cases (C1 and C2). Sections 2 and 3 hold the findings of the first cut on transistors (R10 to R21) and of the revised plan (R22 to R26). The table below gives each failing case, its severity, the fix and the test or run that covers it. A coverage entry names a bench of ``signoff/bias_dac.toml`` and the corners it runs at in CI. Where a finding is not covered yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +24,12 @@ The plan was reviewed before design work, and a second reading of the plan added
      - Step from code 0 to 255. The idle cascode gate sits low, ``sum`` collapses while the amplifier slews, and the sources kick charge into ``vbn``.
      - Settling rows
      - Gate floor from an hv replica stack, ``vbn`` decoupled by the array gate and a MIM capacitor, slew boost in the amplifier.
-     - ``settling`` prints the lowest ``sum`` and ``dmp`` and the movement of ``vbn`` over 0, 255, 0, 255 at every corner. ``stability`` includes code 1 of the 2 mA range. Still open: ``sum`` falls to about 0.03 V in each step and ``vbn`` moves by tens of mV (section 2).
+     - ``settling`` prints the lowest ``sum`` and ``dmp`` and the movement of ``vbn`` at every corner. ``stability`` includes code 1 of the 2 mA range. The collapse of ``sum`` is closed by the gate preview of R13.
    * - R2
      - ``rst_n`` low with ``clk`` held high leaves the driver latches in their power-up state.
      - Function, start-up
      - The reset acts on the slave's hold gates, so it clears the driver with the clock stopped high.
-     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB. The row ``reset_hold`` holds it to 1 LSB at every corner. Reset clears every driver within 1 ns, but the row is open (1.47 LSB typical, 4.02 LSB fast), because of the output's discharge from full scale and of a steady 40 uA at code 0 at the fast corner.
+     - ``reset_hold`` presets every driver's master and slave to one by ``.ic``, holds ``clk`` high and ``rst_n`` low, and prints the largest ``iout`` after 10 ns in LSB. The row ``reset_hold`` holds it to 1 LSB at every corner. Reset clears every driver within about 1 ns.
    * - R3
      - Register and driver latches clocked on the same edge race at the fast corner.
      - Function at fast
@@ -39,7 +39,7 @@ The plan was reviewed before design work, and a second reading of the plan added
      - ``vsum_ref`` too high leaves the output cascode without headroom at 0.8 V.
      - Compliance margin
      - ``vsum_ref`` near 0.375 V from the overdrive difference of two lv NMOS.
-     - ``compliance`` prints the cascode's VDS less VDSAT at 0.8 V and ``vsum_ref``. It runs at the slow corner in CI, where the margin is 0.16 V but ``vsum_ref`` is 0.29 V, below its planned range. At the typical corner the margin is only a few mV (section 2).
+     - ``compliance`` prints the cascode's VDS less VDSAT at 0.8 V and ``vsum_ref`` at the slow corner. ``vsum_ref`` now comes from a replica (R10), and ``code_sweep`` holds it to 0.33 V to 0.42 V at every corner.
    * - R5
      - Switch gates at ``vdd`` have little overdrive at the slow corner.
      - Headroom
@@ -54,29 +54,125 @@ The plan was reviewed before design work, and a second reading of the plan added
      - One driver size for segments of 1 to 16 cells skews the switch-gate times.
      - Glitches
      - Output stage scaled to the segment, predriver load equalised.
-     - ``switch_driver`` prints the delay spread over the five sizes, with the switch gate of W/L 2 um / 0.13 um first assumed (4.5 ps, 7.7 ps and 3.2 ps at typical, slow and fast, run outside CI, which runs it in no row). ``function_short`` prints the spread in the whole circuit, where the switches came out at W/L 3.56 um / 0.37 um and the array's wire loads are 65 fF to 123 fF a line. There the spread is 310 ps at the typical corner against the 50 ps budget, and the row ``gate_skew`` stands open. The output stages need scaling to the real loads.
+     - ``function_short`` prints the spread of the sw/swb crossings of all 19 lines in the whole circuit with the extracted array, held by the row ``gate_skew`` at every corner (R16). ``switch_driver`` drives every line of the drawn array at once and prints the same spread, outside CI, which runs it in no row.
    * - R8
      - Matching budget leaves no room for systematic error.
      - DNL, INL, full scale
      - sigma(I)/I at most 1.15 %, reference leg at ``vsum_ref`` through its own amplifier.
-     - The sizing script holds sigma(I)/I (0.42 %). ``code_sweep`` prints the systematic DC code error at every corner. The source-strap resistance and the ground difference need the layout and are not covered.
+     - The sizing script holds sigma(I)/I (0.87 %). ``code_sweep`` prints the systematic DC code error at every corner. tools/kit_rules.py gives the ground difference along the sources from the drawn Metal5 straps, held to 0.2 mV by ``signoff/unit_array.toml``.
    * - R9
      - Simulation time of the runs did not add up.
      - CI time
      - Each range is its own transient from its own operating point, and print steps no longer cap the time step.
-     - Each bench's time at the typical corner is recorded in the README, and ``.ci/run`` prints its wall time. The slow-corner timing is not recorded yet.
+     - Each bench's CPU time at every corner is recorded in the README, and ``.ci/run`` prints its CPU and wall time (R21).
    * - C1
      - A floor set for about half of full scale keeps the amplifier out of regulation below code 137.
      - INL
      - The floor stack ends on ``vss``, so the floor sits about 0.45 V below the gate voltage of one LSB on the 2 mA range.
-     - ``code_sweep`` solves the operating point at 16 codes of each range, and the rows ``sum_regulation`` and ``dmp_regulation`` hold the largest offset of ``sum`` and ``dmp`` from ``vsum_ref`` on the side that carries current to 5 mV at every corner. They are met at the typical and slow corners (1.5 mV and 0.8 mV) and open at the fast corner, where the amplifier's clamp takes its gain at 8 mA.
+     - ``code_sweep`` solves every code of each range, and the rows ``sum_regulation`` and ``dmp_regulation`` hold the largest offset of ``sum`` and ``dmp`` from ``vsum_ref`` on the side that carries current to 5 mV at every corner.
    * - C2
      - The start-up bench at code 0 passes a circuit that never delivers current.
      - Start-up row
      - Reset is released after both supplies are up and five clock edges load code 255. The time is taken to 1 LSB of the full-scale current of a separate run held until ``vbn`` has settled.
      - ``startup`` at every corner, both supply orders.
 
-2. Open findings
+2. Findings of the first cut
+============================
+
+The first cut on transistors was measured at one corner a run and read as a design review. The table below gives each finding, the fix that was made and the row or run that covers it now. Figures are from ``signoff run signoff/bias_dac.toml`` on the schematic blocks with the extracted unit array (run @RUN@), unless the entry names a ``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Item
+     - Fix
+     - Coverage
+     - Status
+   * - R10
+     - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
+     - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
+     - @R10@
+   * - R11
+     - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
+     - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
+     - @R11@
+   * - R12
+     - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
+     - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
+     - @R12@
+   * - R13
+     - A follower, enabled by ``up`` or ``down`` for half a clock before and after the switch, lifts the gaining side's cascode gate towards its full-scale level from a cascode replica. The compensation network's middle node is grounded while the follower drives the gate.
+     - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
+     - @R13@
+   * - R14
+     - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
+     - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
+     - Fixed.
+   * - R15
+     - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
+     - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
+     - @R15@
+   * - R16
+     - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
+     - Row ``gate_skew`` from ``function_short`` at every corner.
+     - @R16@
+   * - R17
+     - Self-cascoded NMOS and PMOS mirrors keep the copying drains alike at every corner.
+     - Rows ``full_scale_2ma`` and ``full_scale_8ma`` at every corner.
+     - @R17@
+   * - R18
+     - The stability bench includes codes 0 and 255 of both ranges for both loops.
+     - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
+     - @R18@
+   * - R19
+     - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
+     - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.
+     - @R19@
+   * - R20
+     - The reference mirrors were sized for 1.25 % of full scale at three sigma.
+     - ``mismatch``, 20 samples at every corner, row ``mismatch_full_scale`` (at most 3 %), with ``mismatch_dnl`` and ``mismatch_inl``.
+     - @R20@
+   * - R21
+     - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
+     - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
+     - @R21@
+
+3. Findings of the revised plan
+===============================
+
+The revised plan was read against the specification before it was built. The table below gives the fix and the coverage of each finding in the same way as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Item
+     - Fix
+     - Coverage
+     - Status
+   * - R22
+     - The hold drives ``clear_n``, which clears the decoder's register as well as every driver, and is latched once per range change, so the waiting code goes out as an ordinary launch with its preview.
+     - ``range_change`` rows.
+     - @R22@
+   * - R23
+     - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
+     - ``startup``, ``range_change`` and ``reference_regulation`` rows.
+     - @R23@
+   * - R24
+     - The preview only raises the gaining side's gate, to a level just below its full-scale value. The losing side's gate is left to its amplifier.
+     - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.
+     - @R24@
+   * - R25
+     - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
+     - ``settle_repeat`` rows and ``function_corners``.
+     - @R25@
+   * - R26
+     - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
+     - ``boost_stability`` with the idle codes, every corner.
+     - @R26@
+
+4. Open findings
 ================
 
-Three findings are only partly closed. The floor needed for C1 leaves ``sum`` free to fall to about 0.04 V in a step from code 0 to 255. The sources then enter triode and move ``vbn`` by about 40 mV at 8 mA. A step from a settled code 0 still settles in 31 ns at the typical corner, but a step that follows another step by 80 ns takes 153 ns, because ``vbn`` sheds the charge left by the earlier step only through its 5 uA amplifier. The compliance bench shows the output cascode with only a few mV of VDS above its VDSAT at 0.8 V, against 0.1 V planned. The switch-gate spread in the whole circuit is 310 ps against 50 ps. Where one of these misses a row at some corner, it stands in the pending list.
+@OPEN@

@@ -1,14 +1,14 @@
 # tutelary-bias-dac
 
-tutelary-bias-dac is an 8-bit current-steering DAC on IHP SG13G2 that sinks the bias current of an optical-link laser or modulator driver. It has two full-scale ranges, 2 mA and 8 mA, and works from a 1.08 V to 1.32 V core supply (`vdd`), a 3.0 V to 3.6 V output supply (`vddo`) and -40 C to 125 C. This revision is the first cut of the whole circuit on transistors, judged at the typical corner. Corners, mismatch and layout come next.
+tutelary-bias-dac is an 8-bit current-steering DAC on IHP SG13G2 that sinks the bias current of an optical-link laser or modulator driver. It has two full-scale ranges, 2 mA and 8 mA, and works from a 1.08 V to 1.32 V core supply (`vdd`), a 3.0 V to 3.6 V output supply (`vddo`) and -40 C to 125 C. This revision holds the whole circuit on transistors, judged at the slow, typical and fast corners and over mismatch, with the unit current array drawn, checked and extracted.
 
 ## 1. Design
 
-The code is split into four binary LSBs and four MSBs, which are decoded into 15 thermometer lines. A retiming register of sg13g2_stdcell flip-flops launches the decoded code on the rising edge of the 100 MHz clock. Each of the 19 segments has a falling-edge master-slave switch driver, scaled to its load, whose outputs cross near 70 % of `vdd` so that one switch of every pair always conducts. `rst_n` forces every driver to the dump side with or without a clock.
+The code is split into four binary LSBs and four MSBs, which are decoded into 15 thermometer lines. A retiming register of sg13g2_stdcell flip-flops launches the decoded code on the rising edge of the 100 MHz clock, together with `up` and `down`, which tell the analog side which way the next step goes. Each of the 19 segments has a falling-edge master-slave switch driver. Every output stage is sized to the extracted load of its own line, so the sw/swb crossings of all lines fall within a few tens of picoseconds, near 70 % to 85 % of `vdd`, and one switch of every pair always conducts. `rst_n` forces every driver to the dump side with or without a clock.
 
-The array holds 255 unit cells, an lv NMOS source of W/L 37.19 um / 6.46 um under an lv NMOS switch pair, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref` (0.38 V). A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`.
+The array holds 255 unit cells, an lv NMOS source of W/L 16.26 um / 3.26 um under an lv NMOS switch pair of W/L 2.45 um / 0.26 um, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref`. A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`. While `up` or `down` is high, a follower lifts the gate of the side that gains current towards its full-scale level, taken from a cascode replica, so the sources stay in saturation through a full-scale step.
 
-The bias generator copies the 50 uA at `iref` into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
+The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
 
 ```
  code[7:0] --> decoder + register --> 19 drivers --> sw, swb
@@ -20,7 +20,11 @@ The bias generator copies the 50 uA at `iref` into a reference leg of 4 unit cel
                                                         iout           idump
 ```
 
-The unit cell was sized by tools/size_unit_cell.py as a feasibility problem, F_i >= C_i, with the normalised violation score of the paper on topology-based understanding and sizing of AMS circuits (TopoSizing, Section IV, Optimization Formulation), starting from a Latin-hypercube sample and refining inside a trust region. The run recorded in tools/size_unit_cell_samples.csv reached its first feasible point at ngspice sample 30 of 64.
+The unit array is drawn in Magic by layout/unit_array.tcl from the kit's device generators, in the placement of tools/unit_array.py, on an 18 x 18 grid of 17.4 um x 15.6 um sites. The sources' `vss` is strapped in Metal5 on both sides, and `vbn` and the switch lines run as straight wires. Every bench simulates the array from its extracted netlist.
+
+![Unit array layout](doc/unit_array_layout.png)
+
+The unit cell was sized by tools/size_unit_cell.py as a feasibility problem, F_i >= C_i, with the normalised violation score of the paper on topology-based understanding and sizing of AMS circuits (TopoSizing, Section IV, Optimization Formulation), starting from a Latin-hypercube sample and refining inside a trust region. The copy error is taken at three sigma of the two amplifiers' offsets, and sigma(I)/I is held to 1.15 % on the 2 mA range. The run recorded in tools/size_unit_cell_samples.csv reached its first feasible point at ngspice sample 58 and chose sample 79 of 96.
 
 ## 2. Ports
 

@@ -160,3 +160,7 @@ With the revised bias generator the settling testbench found no operating point 
 ## 35. Operating points of the whole circuit after the three revisions
 
 Once the revised bias generator, the line-by-line drivers and the gate preview were merged, full_scale lost its operating point at the typical corner on the 8 mA range as well. A bisection on an operating-point deck of full_scale found no single faulty block. The drivers of the earlier revision, the output cascode of the earlier revision or the amplifier's fold-node resistor back at 16 um each made one combination converge and left another failing, and the start-up aid's switch, when removed, did the same. Newton, gmin stepping and source stepping were each one small change away from failing. What made every combination converge was the fallback itself: with the laser's 1 Mohm leakage (note 31) and `rshunt=1e9` (note 32) in every deck, the transient operating point now finishes, where it used to stop at the laser diode. full_scale then gives 8.119 mA and 2.032 mA at the typical corner and 8.001 mA and 2.001 mA at the slow corner, on the merged cells. The failing gmin and source stepping ahead of the fallback cost about 100 CPU-seconds an operating point, which the CI time carries.
+
+## 36. Intermediate codes after the gate preview (function_corners)
+
+With the gate preview, the settling rows are met at every corner, but the short pattern's code error rose from 1.3 LSB to 3.9 LSB (8 mA) and 7.4 LSB (2 mA) at the typical corner, and to 4.0 LSB and 6.4 LSB at the fast corner. The worst codes are 127 after 1 (+4.0 LSB at 8 mA) and 1 after 255 (-5.6 LSB at 2 mA), each read 2 ns before the next code, 30 ns after its switch. The follower lifts the gaining side's gate towards the range's full-scale level whatever the size of the step, so a step to a middle code leaves that gate too high, and the amplifier brings it back only over tens of nanoseconds. A step down to code 1 empties `sum` the same way. The preview level has to follow the new code, or the window has to end before the gate passes the new code's level. Neither has been tried yet, so function_corners stays open.
