@@ -73,23 +73,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 # Whole-circuit and block benches, and the long pattern on its own, since its
-# two ranges take several times longer than any other bench. Every bench has
+# two ranges take about 30 minutes each, in benches/long.toml. Every bench has
 # its own run folder, because signoff sim empties the folder it writes to.
 TYPICAL_BENCHES := full_scale compliance settling power function_short stability startup \
                    reset_hold code_sweep mismatch unit_cell switch_driver boost_ota
 LONG_BENCHES    := function_long function_long_2ma
 
 # Every bench at the typical corner, side by side, one log each in build/typical
+RUN_CONFIG ?= signoff/bias_dac.toml
+
 typical: all
 	@$(MAKE) --no-print-directory run-typical RUN_BENCHES="$(TYPICAL_BENCHES)"
 
 typical-long: all
-	@$(MAKE) --no-print-directory run-typical RUN_BENCHES="$(LONG_BENCHES)"
+	@$(MAKE) --no-print-directory run-typical RUN_BENCHES="$(LONG_BENCHES)" RUN_CONFIG=benches/long.toml
 
 run-typical:
 	@mkdir -p $(BUILD)/typical
 	@printf '%s\n' $(RUN_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-		'signoff sim signoff/bias_dac.toml {} --corner typ --out $(BUILD)/typical/{} \
+		'signoff sim $(RUN_CONFIG) {} --corner typ --out $(BUILD)/typical/{} \
 			> $(BUILD)/typical/{}.log 2>&1 || echo "{}: signoff sim exited non-zero, see $(BUILD)/typical/{}.log"'; \
 	status=0; for bench in $(RUN_BENCHES); do \
 		grep -E "^$$bench typ:|^row " $(BUILD)/typical/$$bench.log || { echo "$$bench: no figures"; status=1; }; \

@@ -23,7 +23,8 @@ vrange      range 0 {range_sel * vdd}
 * Analog blocks, loops closed
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump iref range vdd vddo 0 bias_generator
+xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump clear_n iref range vdd vdd vddo 0
++ bias_generator
 xota_main gate_main vsum_ref sum ibias_main vddo 0 boost_ota
 xota_dump gate_dump vsum_ref dmp ibias_dump vddo 0 boost_ota
 xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn 0 0 0 vdd vddo 0
@@ -84,6 +85,17 @@ bswb18 swb18 0 v = {vdd} - v(sw18)
 * -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
+
+* The kit's MOS models have no voltage limiting, so the 50 uA into iref sends a
+* cold Newton step far off. The bias generator's nodes and latches start near
+* their regulated values to avoid that.
+.nodeset v(iref)=0.45 v(xbias.nref)=0.12 v(xbias.ncopy)=0.12 v(xbias.pgate)={vdd - 0.56}
++ v(xbias.pdio)={vdd - 0.12} v(xbias.pleg)={vdd - 0.12} v(xbias.sref)=0.35 v(vsum_ref)=0.35 v(vbn)=0.35
++ v(xbias.tail)={vdd - 0.4} v(xbias.mirror)=0.35 v(xbias.rep_gate)=0.4 v(xbias.rep_edge)=0.13
++ v(xbias.rep_top)=0.14 v(xbias.aid_det)={vdd} v(xbias.aid)={vdd} v(xbias.started)={vdd}
++ v(xbias.started_n)=0 v(xbias.sref_low)={vdd} v(xbias.sref_low_n)=0 v(xbias.far_below)=0
++ v(xbias.regulated)={vdd} v(xbias.regulated_n)=0 v(xbias.hold)=0 v(xbias.hold_n)={vdd}
++ v(xbias.release)={vdd} v(xbias.edge)=0 v(clear_n)={vdd} v(xbias.good)={vdd} v(xbias.good_n)=0
 
 .control
 save i(vmeas)
