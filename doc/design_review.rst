@@ -79,7 +79,7 @@ The plan was reviewed before design work, and a second reading of the plan added
 2. Findings of the first cut
 ============================
 
-The first cut on transistors was measured at one corner a run and read as a design review. The table below gives each finding, the fix that was made and the row or run that covers it now. Figures are from ``signoff run signoff/bias_dac.toml`` on the schematic blocks with the extracted unit array (run @RUN@), unless the entry names a ``signoff sim`` run.
+The first cut on transistors was measured at one corner a run and read as a design review. The table below gives each finding, the fix that was made and the row or run that covers it now. Figures are from ``signoff run signoff/bias_dac.toml`` on the schematic blocks with the extracted unit array (run started at 14:28 UTC on 2026-12-25 on the merged cells, read from its per-run waveforms with the benches' own post commands where the run had not finished), unless the entry names a ``signoff sim`` run.
 
 .. list-table::
    :header-rows: 1
@@ -92,19 +92,19 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R10
      - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
      - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
-     - @R10@
+     - Fixed at typical and fast: ``vsum_ref`` 0.3705 V and 0.3866 V, headroom 163 mV and 123 mV. At slow the code sweep had not found its operating point when this was written; the rows are listed if it fails.
    * - R11
      - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
      - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
-     - @R11@
+     - Open and listed: 1.6 mV at typical, 11.1 mV at fast on the 2 mA range, cause not traced.
    * - R12
      - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
-     - @R12@
+     - Fixed: 1.22 uA at typical and 1.56 uA at fast against 3.9 uA.
    * - R13
      - A follower, enabled by ``up`` or ``down`` for half a clock before and after the switch, lifts the gaining side's cascode gate towards its full-scale level from a cascode replica. The compensation network's middle node is grounded while the follower drives the gate.
      - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - @R13@
+     - Fixed for the settling rows: 17.6 ns, 20.0 ns and 15.5 ns (8 mA single step) and 15.3 ns to 20.0 ns (repeated steps) at the three corners, overshoot 4 % to 8 % at 8 mA. It opened function_corners again (R25 and failure note 36).
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
@@ -112,31 +112,31 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R15
      - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
      - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
-     - @R15@
+     - Open and listed at fast: ``sum`` 5.9 mV and ``dmp`` 8.2 mV (typical 2.4 mV and 4.9 mV).
    * - R16
      - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
      - Row ``gate_skew`` from ``function_short`` at every corner.
-     - @R16@
+     - Fixed at typical and fast (21.2 ps and 15.7 ps). Open and listed at slow, where function_short finds no operating point on the 8 mA range.
    * - R17
      - Self-cascoded NMOS and PMOS mirrors keep the copying drains alike at every corner.
      - Rows ``full_scale_2ma`` and ``full_scale_8ma`` at every corner.
-     - @R17@
+     - full_scale_8ma fixed (8.118 mA, 8.001 mA, 8.153 mA). full_scale_2ma open and listed at fast (2.065 mA against 2.06 mA), with R11.
    * - R18
      - The stability bench includes codes 0 and 255 of both ranges for both loops.
      - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
-     - @R18@
+     - Covered at typical and fast (boost loops 67.2 and 57.9 degrees, vbn loop 52.7 and 61.5 degrees). Open and listed at slow, where the stability bench reads no unity crossing.
    * - R19
      - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
      - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.
-     - @R19@
+     - Still open: the rows are listed from earlier ``signoff sim`` runs at typical (2 mA to 8 mA 19.9 %, 8 mA to 2 mA 90 %, recovery 2.3 us to 3.0 us). The overshoot is the launch of an ordinary full-scale step after the hold.
    * - R20
      - The reference mirrors were sized for 1.25 % of full scale at three sigma.
      - ``mismatch``, 20 samples at every corner, row ``mismatch_full_scale`` (at most 3 %), with ``mismatch_dnl`` and ``mismatch_inl``.
-     - @R20@
+     - Still open: the mismatch bench finds no operating point on the merged cells, so the rows are listed. Before the merge, 20 samples gave 2.45 % worst (failure note 20).
    * - R21
      - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
      - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
-     - @R21@
+     - Partly fixed: the slow corner converges, and the long pattern runs outside CI (benches/long.toml). The whole check is still far above 9,000 CPU-seconds, because most operating points fall back to a transient operating point (failure note 35).
 
 3. Findings of the revised plan
 ===============================
@@ -154,25 +154,25 @@ The revised plan was read against the specification before it was built. The tab
    * - R22
      - The hold drives ``clear_n``, which clears the decoder's register as well as every driver, and is latched once per range change, so the waiting code goes out as an ordinary launch with its preview.
      - ``range_change`` rows.
-     - @R22@
+     - Built. Its rows are open with R19.
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.
-     - @R23@
+     - Built. ``startup`` is 1.91 us at typical. Open and listed at slow (no operating point) and fast (the held run has not settled).
    * - R24
      - The preview only raises the gaining side's gate, to a level just below its full-scale value. The losing side's gate is left to its amplifier.
      - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.
-     - @R24@
+     - Fixed: ``switch_drain_peak`` 1.16 V, 1.14 V and 1.23 V at the three corners.
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - @R25@
+     - Fixed for the settle_repeat rows (15.3 ns to 20.0 ns). function_corners is open and listed (7.4 LSB at typical), because the preview level does not follow the new code.
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.
-     - @R26@
+     - Covered at typical and fast (idle loops 74 to 133 degrees), open at slow with R18.
 
 4. Open findings
 ================
 
-@OPEN@
+Six findings stay open. The whole circuit's operating point is fragile: most benches reach it only through ngspice's transient operating point, and at the slow corner function_short, startup and stability still fail to find it (failure notes 21, 32 and 35). The gate preview that fixed settling leaves middle codes unsettled after 30 ns (R13, R25). The reference loop is 11 mV off at fast (R11, R17). The range change still overshoots by the ordinary full-scale step (R19, R22). The mismatch bench has no figure on the merged cells (R20), and the check is far above its CPU budget (R21). Every row that these leave unmet is listed with its best figure in the pending list.

@@ -43,50 +43,60 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from the `signoff run signoff/bias_dac.toml` of this revision's CI run, on the schematic (every block as transistors with estimated wire loads, nothing drawn or extracted yet). A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. The last column gives the worst corner where it differs from the typical one.
+The figures below come from one `signoff run signoff/bias_dac.toml` started at 14:28 UTC on 2026-12-25 on this revision's cells, every block a schematic and the unit array extracted from its drawn layout. Where that run had not finished, a figure was read from the run's own waveforms with the bench's post command. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "No op" means that the bench found no operating point at that corner.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.010 mA | 2.205 mA (fast), 1.913 mA (slow) | open |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.023 mA | 7.641 mA (slow) | open |
-| compliance_8ma | at most 1 % | | 0.161 % (slow only) | met |
-| settling_2ma | at most 40 ns | 18.2 ns | 33.3 ns (fast) | met |
-| settling_8ma | at most 40 ns | 31.4 ns | 39.7 ns (slow) | met |
-| power | at most 2.5 mW | 1.34 mW | (typical only) | met |
-| function_typical | at most 1 LSB | 0.77 LSB | (typical only) | met |
-| function_corners | at most 1 LSB | 0.88 LSB | 1.67 LSB (fast) | open |
-| boost_stability | at least 45 deg | 56.4 deg | 56.4 deg (typ) | met |
-| startup | at most 10 us | 6.7 us | 7.7 us (fast) | met |
-| dnl, inl, model_agreement, logic rows | | | | not built |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.031 mA | 2.001 mA | 2.065 mA | open |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.118 mA | 8.001 mA | 8.153 mA | met |
+| compliance_8ma | at most 1 % | | 0.107 % | | met |
+| settling_2ma | at most 40 ns | 17.3 ns | 23.7 ns | 11.1 ns | met |
+| settling_8ma | at most 40 ns | 17.6 ns | 20.0 ns | 15.5 ns | met |
+| power | at most 2.5 mW | 1.76 mW | | | met |
+| function_typical | at most 1 LSB | outside CI | | | open |
+| function_corners | at most 1 LSB | 7.39 LSB | no op | 6.39 LSB | open |
+| boost_stability | at least 45 deg | 67.2 deg | no figure | 57.9 deg | open |
+| startup | at most 10 us | 1.91 us | no op | not settled | open |
+| dnl, inl, model_agreement, logic rows | | | | | not built |
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| bias_loop_stability | at least 45 deg | 81.7 deg | 60.7 deg (fast) | met |
-| sum_regulation | at most 5 mV | 1.5 mV | 60 mV (fast) | open |
-| dmp_regulation | at most 5 mV | 1.6 mV | 46 mV (fast) | open |
-| reset_hold | at most 1 LSB | 1.47 LSB | 4.02 LSB (fast) | open |
-| switch_headroom | at most 50 mV | 21.6 mV | 31.8 mV (slow) | met |
-| gate_skew | at most 50 ps | 310 ps | 520 ps (slow) | open |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| function_typical_2ma | at most 1 LSB | outside CI | | | open |
+| bias_loop_stability | at least 45 deg | 52.7 deg | no figure | 61.5 deg | open |
+| sum_regulation | at most 5 mV | 2.44 mV | no op | 5.88 mV | open |
+| dmp_regulation | at most 5 mV | 4.94 mV | no op | 8.25 mV | open |
+| reset_hold | at most 1 LSB | 0.20 LSB | 0.03 LSB | 0.05 LSB | met |
+| switch_headroom | at most 50 mV | 24.2 mV | 41.6 mV | 25.0 mV | met |
+| gate_skew | at most 50 ps | 21.2 ps | no op | 15.7 ps | open |
+| settle_repeat_8ma | at most 40 ns | 15.3 ns | 18.6 ns | 17.1 ns | met |
+| settle_repeat_2ma | at most 40 ns | 15.6 ns | 20.0 ns | 11.7 ns | met |
+| switch_drain_peak | at most 1.32 V | 1.16 V | 1.14 V | 1.23 V | met |
+| zero_code_current | at most 3.9 uA | 1.22 uA | no op | 1.56 uA | open |
+| vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | no op | 0.3866 V | open |
+| source_headroom | at least 50 mV | 163 mV | no op | 123 mV | open |
+| reference_regulation | at most 5 mV | 1.56 mV | no op | 11.1 mV | open |
+| range_overshoot, range_recovery | at most 2 %, 10 us | no figure | no figure | no figure | open |
+| mismatch_dnl, mismatch_inl, mismatch_full_scale | 0.5 LSB, 1 LSB, 3 % | no op | | | open |
 
-The code error of every code of the long pattern at the typical corner is plotted below, from the same run (doc/function_long_typ.png, made by tools/plot_function.py).
+The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in this revision): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
-![Code error of the long pattern](doc/function_long_typ.png)
+The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser-diode model: a diode with 5 ohm in series and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the 2 pF.
 
-Each bench was timed once with `signoff sim` at the typical corner, while other runs shared the machine: full_scale 101 s, compliance 55 s, settling 251 s, power 100 s, function_short 342 s, stability 78 s, startup 333 s, code_sweep 161 s and function_long about 42 minutes. The whole `signoff run` took 2392 s on 8 cores, set by function_long. The slow corner has not been timed on its own.
-
-The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches.
-
-The load of every whole-circuit testbench is a laser-diode model: a diode with 5 ohm in series from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the 2 pF.
+Each run of the corner run above took, in seconds from its deck's start to its log's last write while eight runs shared the machine: settling 1032 (typical), 1042 (slow) and 566 (fast); function_short 1022, 191 (no op) and 519; stability 337, 712 and 190; startup 583, 256 (no op) and 499; full_scale 369, 372 and 153; reset_hold 147, 466 and 330; code_sweep 299 at typical and 102 at fast; compliance 175; power 212. The code sweep at the slow corner and the range-change runs took more than 20 minutes each, and each range of the long pattern about 30 minutes, which is why the long pattern runs outside CI. The whole check is far above the aim of 9,000 CPU-seconds, because most operating points of the whole circuit are reached only through ngspice's transient operating point.
 
 ## 4. Use
 
 The project needs ngspice, Yosys, GNU make, Python 3 with numpy, scipy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
-This command builds the decoder netlist and runs every testbench of the whole circuit at the typical corner, printing its figures:
+This command builds the decoder netlist and the layout and runs every testbench at the typical corner side by side, printing its figures:
 
     make typical
+
+The long pattern runs on its own, from benches/long.toml:
+
+    make typical-long
 
 This command runs the tests and then `signoff run` on each configuration in signoff/, as CI does:
 

@@ -93,7 +93,7 @@ Over 20 mismatch samples at the typical corner, full scale is +0.27 % on average
 
 ## 21. Operating point at the slow corner (CI time)
 
-At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds.
+At the slow corner function_short and startup each ran into the 30-minute time-out of `signoff sim`. Neither got past its operating point. At -40 C the ss transistors leak almost nothing, and the kit's OSDI transistors add no gmin across their junctions, so a node between two off devices (the inner node of a stack in a latch, say) has no conductance to anything. Newton failed, gmin and source stepping failed, and ngspice fell back to a pseudo-transient that did not finish. The typical corner converged directly in 15 s. Every deck now has `rshunt=1e12` in its options, 1 pA per volt from every node to ground, which is far below any current the benches read. The operating point of function_short at the slow corner then converges in 23 s, and the whole bench takes 450 CPU-seconds. With the later cells that was not enough, and the shunt is now 1 Gohm, 1 nA per volt (note 32).
 
 ## 22. Offset of the reference loop at 8 mA (reference_regulation)
 
