@@ -92,7 +92,7 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R10
      - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
      - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
-     - Fixed at typical and fast: ``vsum_ref`` 0.3705 V and 0.3866 V, headroom 163 mV and 123 mV. At slow the code sweep had not found its operating point when this was written; the rows are listed if it fails.
+     - Fixed at typical and fast: ``vsum_ref`` 0.3705 V and 0.3866 V, headroom 163 mV and 123 mV. At slow the code sweep does not leave its first operating point within the 30 minutes a run may take, so the rows are listed.
    * - R11
      - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
      - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
@@ -100,7 +100,7 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R12
      - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
-     - Fixed: 1.22 uA at typical and 1.56 uA at fast against 3.9 uA.
+     - Fixed at typical and fast: 1.22 uA and 1.56 uA against 3.9 uA. Listed at slow with R10.
    * - R13
      - A follower, enabled by ``up`` or ``down`` for half a clock before and after the switch, lifts the gaining side's cascode gate towards its full-scale level from a cascode replica. The compensation network's middle node is grounded while the follower drives the gate.
      - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
