@@ -27,7 +27,7 @@ def source_lines(codes, start, period, edge):
     lines = []
     for bit in range(BITS):
         points = pwl_points(codes, bit, start, period, edge)
-        body = " ".join(f"{time:.4g} {{{level}*vdd}}" for time, level in points)
+        body = " ".join(f"{time:.7g} {{{level}*vdd}}" for time, level in points)
         lines.append(f"vcode{bit} code_src{bit} 0 pwl({body})")
     return lines
 

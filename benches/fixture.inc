@@ -5,7 +5,7 @@
 * A deck sets range_sel (1 for 8 mA), reset_release, clock_start,
 * clock_pulses (0 for a free-running clock), clock_high (1 holds clk high
 * from the start), and vdd_on and vddo_on, the start of each supply's 1 us
-* ramp (0 for a supply present from the start).
+* ramp (0 for a supply present from the start), and clock_period.
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -26,7 +26,7 @@ vrange_src  range_src 0 {range_sel * vdd}
 rrange      range_src range 1k
 vreset_src  reset_src 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {vdd})
 rreset      reset_src rst_n 100
-vclk_src    clk_src 0 pulse({clock_high * vdd} {vdd} {clock_start} 50p 50p 4.95n 10n {clock_pulses})
+vclk_src    clk_src 0 pulse({clock_high * vdd} {vdd} {clock_start} 50p 50p 4.95n {clock_period} {clock_pulses})
 rclk        clk_src clk 50
 
 rcode0 code_src0 code0 100

@@ -6,6 +6,7 @@ full_scale
 .param range_sel     = 1
 .param reset_release = 5n
 .param clock_start   = 10n
+.param clock_period  = 10n
 .param clock_pulses  = 5
 .param clock_high    = 0
 .param vdd_on        = 0
@@ -16,14 +17,7 @@ full_scale
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-* bias generator near regulation, so the cold Newton step stays in range
-.nodeset v(iref)=0.45 v(xdac.xbias.nref)=0.12 v(xdac.xbias.ncopy)=0.12 v(xdac.xbias.pgate)={vdd - 0.56}
-+ v(xdac.xbias.pdio)={vdd - 0.12} v(xdac.xbias.pleg)={vdd - 0.12} v(xdac.xbias.sref)=0.35 v(xdac.vsum_ref)=0.35 v(xdac.vbn)=0.35
-+ v(xdac.xbias.tail)={vdd - 0.4} v(xdac.xbias.mirror)=0.35 v(xdac.xbias.rep_gate)=0.4 v(xdac.xbias.rep_edge)=0.13
-+ v(xdac.xbias.rep_top)=0.14 v(xdac.xbias.aid_det)={vdd} v(xdac.xbias.aid)={vdd} v(xdac.xbias.started)={vdd}
-+ v(xdac.xbias.started_n)=0 v(xdac.xbias.sref_low)={vdd} v(xdac.xbias.sref_low_n)=0 v(xdac.xbias.far_below)=0
-+ v(xdac.xbias.regulated)={vdd} v(xdac.xbias.regulated_n)=0 v(xdac.xbias.hold)=0 v(xdac.xbias.hold_n)={vdd}
-+ v(xdac.xbias.release)={vdd} v(xdac.xbias.edge)=0 v(xdac.clear_n)={vdd} v(xdac.xbias.good)={vdd} v(xdac.xbias.good_n)=0
+.include nodeset_dac.inc
 
 * Code 255 from 15 ns is loaded at 20 ns and switched at 25 ns. The clock
 * then stops and the run goes on until vbn has recovered from the switching.

@@ -6,6 +6,7 @@ function_long_2ma
 .param range_sel     = 0
 .param reset_release = 5n
 .param clock_start   = 10n
+.param clock_period  = 10n
 .param clock_pulses  = 0
 .param clock_high    = 0
 .param vdd_on        = 0

@@ -3,20 +3,29 @@ function_short
 * function_short.sp   Short code pattern on both ranges
 * =============================================================================
 
+* Each run powers up from zero: both supplies ramp from 10 ns, and reset is
+* released at t0, 5 us later, once the reference loop regulates. The operating
+* point of the whole DAC with its supplies present fails at the slow corner,
+* and this start is the one the circuit meets in use. Only the time from t0
+* on is saved, and it is written from zero.
+.param t0            = 5u
+.csparam t0          = {t0}
 .param range_sel     = 1
-.param reset_release = 5n
-.param clock_start   = 10n
+.param reset_release = {t0 + 5n}
+.param clock_start   = {t0 + 10n}
+.param clock_period  = 10n
 .param clock_pulses  = 0
 .param clock_high    = 0
-.param vdd_on        = 0
-.param vddo_on       = 0
+.param vdd_on        = 10n
+.param vddo_on       = 10n
 
 .include fixture.inc
 .include laser.inc
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-* 40 ns slots from 15 ns; each code is switched 10 ns into its slot
+* 40 ns slots from t0 + 15 ns (the Makefile's --start); each code is switched
+* 10 ns into its slot
 .include ../build/patterns/function_short.inc
 
 .control
@@ -26,7 +35,10 @@ save i(vmeas) v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw
 + v(xdac.sw10) v(xdac.swb10) v(xdac.sw11) v(xdac.swb11) v(xdac.sw12) v(xdac.swb12) v(xdac.sw13)
 + v(xdac.swb13) v(xdac.sw14) v(xdac.swb14) v(xdac.sw15) v(xdac.swb15) v(xdac.sw16) v(xdac.swb16)
 + v(xdac.sw17) v(xdac.swb17) v(xdac.sw18) v(xdac.swb18)
-tran 1n 455n
+let tstop = t0 + 455n
+tran 1n $&tstop $&t0 5n
+let tshift = time - t0
+setscale tshift
 wrdata function_short_8ma.txt i(vmeas)
 wrdata function_short_gates_8ma.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw2)
 + v(xdac.swb2) v(xdac.sw3) v(xdac.swb3) v(xdac.sw4) v(xdac.swb4) v(xdac.sw5) v(xdac.swb5)
@@ -37,7 +49,9 @@ wrdata function_short_gates_8ma.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) 
 
 alterparam range_sel = 0
 reset
-tran 1n 455n
+tran 1n $&tstop $&t0 5n
+let tshift = time - t0
+setscale tshift
 wrdata function_short_2ma.txt i(vmeas)
 wrdata function_short_gates_2ma.txt v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw2)
 + v(xdac.swb2) v(xdac.sw3) v(xdac.swb3) v(xdac.sw4) v(xdac.swb4) v(xdac.sw5) v(xdac.swb5)

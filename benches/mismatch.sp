@@ -5,7 +5,10 @@ mismatch
 
 .param range_sel = 1
 
-.options klu reltol=1e-6
+* reltol is tightened because segment currents are read as differences of
+* sweep points. The KLU solver is not used: with it, most samples found no
+* operating point on the present cells.
+.options reltol=1e-6
 
 .include laser.inc
 
@@ -86,16 +89,7 @@ bswb18 swb18 0 v = {vdd} - v(sw18)
 * Analysis
 * -----------------------------------------------------------------------------
 
-* The kit's MOS models have no voltage limiting, so the 50 uA into iref sends a
-* cold Newton step far off. The bias generator's nodes and latches start near
-* their regulated values to avoid that.
-.nodeset v(iref)=0.45 v(xbias.nref)=0.12 v(xbias.ncopy)=0.12 v(xbias.pgate)={vdd - 0.56}
-+ v(xbias.pdio)={vdd - 0.12} v(xbias.pleg)={vdd - 0.12} v(xbias.sref)=0.35 v(vsum_ref)=0.35 v(vbn)=0.35
-+ v(xbias.tail)={vdd - 0.4} v(xbias.mirror)=0.35 v(xbias.rep_gate)=0.4 v(xbias.rep_edge)=0.13
-+ v(xbias.rep_top)=0.14 v(xbias.aid_det)={vdd} v(xbias.aid)={vdd} v(xbias.started)={vdd}
-+ v(xbias.started_n)=0 v(xbias.sref_low)={vdd} v(xbias.sref_low_n)=0 v(xbias.far_below)=0
-+ v(xbias.regulated)={vdd} v(xbias.regulated_n)=0 v(xbias.hold)=0 v(xbias.hold_n)={vdd}
-+ v(xbias.release)={vdd} v(xbias.edge)=0 v(clear_n)={vdd} v(xbias.good)={vdd} v(xbias.good_n)=0
+.include nodeset_static.inc
 
 .control
 save i(vmeas)

@@ -6,6 +6,7 @@ power
 .param range_sel     = 1
 .param reset_release = 5n
 .param clock_start   = 10n
+.param clock_period  = 10n
 .param clock_pulses  = 0
 .param clock_high    = 0
 .param vdd_on        = 0

@@ -7,11 +7,8 @@ range_change
 .param range_before = {1 - range_sel}
 .param change       = 100n
 .param write        = {change + 1u}
-.param clock_pulses = 300
-
-* The launch after the hold stopped at the laser diode with a too small
-* timestep under the default reltol.
-.options reltol=1e-4
+.param clock_period = 200n
+.param clock_pulses = 15
 
 .include laser.inc
 .include ../cells/bias_dac.spice
@@ -32,13 +29,15 @@ iref_source vdd   iref 50u
 
 * range_sel is the range after the change, which also sets the laser supply.
 * Code 0 is held from the operating point, and code 255 is written 1 us after
-* the change. The clock runs from then for clock_pulses cycles, long enough
-* for the hold to end and the code to be launched, and then stops.
+* the change. The clock runs from then for clock_pulses cycles of 200 ns, long
+* enough for the hold to end and the code to be launched, and then stops. A
+* 10 ns clock would launch the code at most 190 ns sooner, but its 300 edges
+* took the run past 30 minutes, since every edge costs about as much as a step.
 vrange_src  range_src 0 pwl(0 {range_before * vdd} {change} {range_before * vdd} {change + 100p} {range_sel * vdd})
 rrange      range_src range 1k
 vreset_src  reset_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rreset      reset_src rst_n 100
-vclk_src    clk_src 0 pulse(0 {vdd} {write + 5n} 50p 50p 4.95n 10n {clock_pulses})
+vclk_src    clk_src 0 pulse(0 {vdd} {write + 5n} 50p 50p 4.95n {clock_period} {clock_pulses})
 rclk        clk_src clk 50
 
 vcode code_src 0 pwl(0 0 {write} 0 {write + 100p} {vdd})
@@ -58,14 +57,7 @@ rcode7 code_src code7 100
 xdac iout idump iref code0 code1 code2 code3 code4 code5 code6 code7
 + range clk rst_n vdd vddo 0 bias_dac
 
-* bias generator near regulation, so the cold Newton step stays in range
-.nodeset v(iref)=0.45 v(xdac.xbias.nref)=0.12 v(xdac.xbias.ncopy)=0.12 v(xdac.xbias.pgate)=0.64
-+ v(xdac.xbias.pdio)=1.08 v(xdac.xbias.pleg)=1.08 v(xdac.xbias.sref)=0.35 v(xdac.vsum_ref)=0.35
-+ v(xdac.vbn)=0.35 v(xdac.xbias.tail)=0.8 v(xdac.xbias.mirror)=0.35 v(xdac.xbias.rep_gate)=0.4
-+ v(xdac.xbias.rep_edge)=0.13 v(xdac.xbias.rep_top)=0.14 v(xdac.xbias.aid_det)={vdd}
-+ v(xdac.xbias.aid)={vdd} v(xdac.xbias.started)={vdd} v(xdac.xbias.started_n)=0
-+ v(xdac.xbias.regulated)={vdd} v(xdac.xbias.regulated_n)=0 v(xdac.xbias.hold)=0
-+ v(xdac.xbias.hold_n)={vdd} v(xdac.clear_n)={vdd}
+.include nodeset_dac.inc
 
 * -----------------------------------------------------------------------------
 * Runs

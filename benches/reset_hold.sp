@@ -6,6 +6,7 @@ reset_hold
 .param range_sel     = 1
 .param reset_release = 1
 .param clock_start   = 1
+.param clock_period  = 10n
 .param clock_pulses  = 0
 .param clock_high    = 1
 .param vdd_on        = 0

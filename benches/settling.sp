@@ -5,8 +5,9 @@ settling
 
 .param range_sel     = 1
 .param reset_release = 5n
-.param clock_start   = 10n
-.param clock_pulses  = 28
+.param clock_start   = 90n
+.param clock_period  = 10n
+.param clock_pulses  = 3
 .param clock_high    = 0
 .param vdd_on        = 0
 .param vddo_on       = 0
@@ -16,24 +17,20 @@ settling
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-* bias generator near regulation, so the cold Newton step stays in range
-.nodeset v(iref)=0.45 v(xdac.xbias.nref)=0.12 v(xdac.xbias.ncopy)=0.12 v(xdac.xbias.pgate)=0.64
-+ v(xdac.xbias.pdio)=1.08 v(xdac.xbias.pleg)=1.08 v(xdac.xbias.sref)=0.35 v(xdac.vsum_ref)=0.35
-+ v(xdac.vbn)=0.35 v(xdac.xbias.tail)=0.8 v(xdac.xbias.mirror)=0.35 v(xdac.xbias.rep_gate)=0.4
-+ v(xdac.xbias.rep_edge)=0.13 v(xdac.xbias.rep_top)=0.14 v(xdac.xbias.aid_det)={vdd}
-+ v(xdac.xbias.aid)={vdd} v(xdac.xbias.started)={vdd} v(xdac.xbias.started_n)=0
-+ v(xdac.xbias.regulated)={vdd} v(xdac.xbias.regulated_n)=0 v(xdac.xbias.hold)=0
-+ v(xdac.xbias.hold_n)={vdd} v(xdac.clear_n)={vdd}
+.include nodeset_dac.inc
 
 * -----------------------------------------------------------------------------
 * Code pattern
 * -----------------------------------------------------------------------------
 
-* Codes change 10 ns before the drivers switch them on a falling clock edge,
-* and the clock stops after 28 pulses. The single step leaves a code 0 held
-* since the operating point at 105 ns. The repeated run switches code 0 at
-* 185 ns and code 255 again at 265 ns, 80 ns after the step before. Each run
-* then holds its last code for 1.1 us, which gives the settled value.
+* Codes change 10 ns before the drivers switch them on a falling clock edge.
+* The clock runs only while a step is loaded and switched, and up to the
+* rising edge after the last switch, which ends the gate preview: 3 pulses
+* from 90 ns for a single step, 19 for the repeated ones, because every clock
+* edge costs the simulator about as much as a step. The single step leaves a code 0
+* held since the operating point at 105 ns. The repeated run switches code 0
+* at 185 ns and code 255 again at 265 ns, 80 ns after the step before. Each
+* run then holds its last code for 1.1 us, which gives the settled value.
 .param step_down = 10u
 .param level     = {vdd}
 vcode0 code_src0 0 pwl(0 0 95n 0 95.1n {level} {step_down} {level} {step_down + 0.1n} 0 {step_down + 80n} 0 {step_down + 80.1n} {level})
@@ -62,6 +59,7 @@ wrdata single_2ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)
 
 * repeated steps
 alterparam step_down = 175n
+alterparam clock_pulses = 19
 reset
 tran 0.5n 1.385u 0 5n
 wrdata repeat_2ma.txt i(vmeas) v(xdac.sum) v(xdac.dmp) v(xdac.vbn)

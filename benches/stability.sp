@@ -11,6 +11,7 @@ stability
 
 .include laser.inc
 .include static_dac.inc
+.include nodeset_static.inc
 
 .control
 save v(sum) v(sum_sense) v(dmp) v(dmp_sense) v(vbn) v(vbn_leg)

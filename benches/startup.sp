@@ -6,7 +6,8 @@ startup
 .param range_sel     = 1
 .param reset_release = 5n
 .param clock_start   = 10n
-.param clock_pulses  = 5
+.param clock_period  = 500n
+.param clock_pulses  = 0
 .param clock_high    = 0
 .param vdd_on        = 0
 .param vddo_on       = 0
@@ -29,24 +30,35 @@ vcode7 code_src7 vdd 0
 .control
 save i(vmeas) v(xdac.sum) v(xdac.dmp)
 
-* full scale with both supplies present, held until vbn has settled
-tran 10n 4u
+* Full scale after both supplies ramp together from 10 ns, reset released at
+* 5 us and the code loaded, held until 9 us so that vbn has settled. Its
+* start is the power-up itself, since the operating point of the whole DAC
+* with its supplies present fails at the slow corner.
+alterparam vdd_on = 10n
+alterparam vddo_on = 10n
+alterparam reset_release = 5u
+alterparam clock_start = 5.01u
+reset
+tran 10n 9u
 wrdata startup_final.txt i(vmeas)
 
-* The later supply is up at 12 us in both orders. Reset is released 0.5 us
-* later and five clock cycles load the code.
+* The later supply is up at 5 us in both orders, 3 us after the first one.
+* Reset is released 0.5 us later, and the clock runs from then. The register
+* stays cleared until the reference loop regulates, so the clock has to run
+* through the power-up. Its period is 500 ns, which delays the launch by at
+* most that and keeps the edges few, since every edge costs as much as a step.
 alterparam vdd_on = 1u
-alterparam vddo_on = 11u
-alterparam reset_release = 12.5u
-alterparam clock_start = 12.51u
+alterparam vddo_on = 4u
+alterparam reset_release = 5.5u
+alterparam clock_start = 5.51u
 reset
-tran 10n 23u
+tran 10n 11u
 wrdata startup_vdd_first.txt i(vmeas) v(xdac.sum) v(xdac.dmp)
 
-alterparam vdd_on = 11u
+alterparam vdd_on = 4u
 alterparam vddo_on = 1u
 reset
-tran 10n 23u
+tran 10n 11u
 wrdata startup_vddo_first.txt i(vmeas) v(xdac.sum) v(xdac.dmp)
 .endc
 

@@ -163,8 +163,10 @@ xinv_lost   lost      regulated   vdd vss sg13g2_inv_1
 xmn_lost    regulated_rc lost     vss vss sg13_lv_nmos w=1u l=0.13u
 xinv_reg    regulated_n regulated_rc vdd vss sg13g2_inv_1
 xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
+* good_n sets the hold at power-up as well, so a reset released before the
+* reference loop regulates cannot launch a code onto an unsettled vbn.
 xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
-xnor_h2     hold_n    edge      hold    vdd vss sg13g2_nor2_1
+xnor_h2     hold_n    edge      good_n  hold vdd vss sg13g2_nor3_1
 
 * clear_n drives the decoder's register and every driver's reset
 xand_clr    clear_raw rst_n     hold_n  vdd vss sg13g2_and2_1

@@ -164,3 +164,31 @@ Once the revised bias generator, the line-by-line drivers and the gate preview w
 ## 36. Intermediate codes after the gate preview (function_corners)
 
 With the gate preview, the settling rows are met at every corner, but the short pattern's code error rose from 1.3 LSB to 3.9 LSB (8 mA) and 7.4 LSB (2 mA) at the typical corner, and to 4.0 LSB and 6.4 LSB at the fast corner. The worst codes are 127 after 1 (+4.0 LSB at 8 mA) and 1 after 255 (-5.6 LSB at 2 mA), each read 2 ns before the next code, 30 ns after its switch. The follower lifts the gaining side's gate towards the range's full-scale level whatever the size of the step, so a step to a middle code leaves that gate too high, and the amplifier brings it back only over tens of nanoseconds. A step down to code 1 empties `sum` the same way. The preview level has to follow the new code, or the window has to end before the gate passes the new code's level. Neither has been tried yet, so function_corners stays open.
+
+## 37. Clock edges and the CPU time of the whole-circuit benches
+
+A clean-clone CI run of the corner benches took 19,519 CPU-seconds, and the range-change runs ran into the 30-minute limit at every corner. Once the clock runs, every edge moves the 24 flip-flops of the register and the 19 driver latches with 50 ps edges, and a run of the whole circuit (about 2,900 kit transistors, 20 ms a Newton iteration on one thread) takes 50 to 60 time points a clock cycle, about 10 to 17 CPU-seconds a cycle. range_change clocked 300 cycles in each direction to launch code 255 after the hold. It now clocks every 200 ns, 15 cycles, so the code is launched at most 190 ns later than with a 10 ns clock, which the range_recovery row then carries. settling clocked 28 cycles in every run; it now clocks only while a step is loaded and switched and up to the rising edge after the last switch, 3 cycles for a single step and 19 for the repeated ones. With 2 cycles the single step settled in 58 ns instead of 18 ns, because the rising edge after the switch is what ends the gate preview (note 41).
+
+## 38. Mismatch samples without an operating point (mismatch_dnl, mismatch_inl, mismatch_full_scale)
+
+Every sample of the mismatch bench failed its operating point in the CI run. The bench used ngspice's KLU solver. Without KLU the same deck of sample 10 converges directly in 50 CPU-seconds for both ranges' sweeps, and sample 8 by source stepping. The full_scale deck with KLU fails its operating point in the same way. KLU is no longer used anywhere, and the mismatch bench keeps its tighter reltol.
+
+## 39. Laser load at the slow corner (startup, function_short)
+
+The laser was an exponential diode (is = 1e-19, n = 1.5) with 5 ohm in series and no capacitance. At the slow corner the transient stopped with a too small timestep at the diode: in the start-up runs during the `vdd` ramp, and in function_short on the 8 mA range. With a 1 pF junction capacitance in the diode model a power-up deck went through at the slow corner, but function_short then stopped at the diode 312 ns into its pattern. The laser is now a smooth law, an exponential tail below a 1.4 V knee and 5 ohm above it, with 1 pF across it, and its replica uses the same law. The start-up bench at the slow corner still stopped in the middle of the `vdd` ramp with that law, at a logic input node, until the shunt of note 43 was changed.
+
+## 40. Operating point of the whole circuit at the slow corner (function_short, startup)
+
+With both supplies present from the start, the operating point of function_short on the 8 mA range and of the start-up bench's reference run fails at the slow corner: gmin and source stepping fail, and the transient operating point stops. Shared start values of the bias generator (benches/nodeset_dac.inc) did not help there. function_short and the start-up bench's reference run now power up from zero: both supplies ramp from 10 ns, reset is released at 5 us, once the reference loop regulates (about 3.2 us at every corner), and function_short saves only what follows. A power-up of 5 us takes about 60 CPU-seconds at the typical corner, about what a converging operating point of the whole circuit takes. The start-up bench's two supply orders now hold the first supply alone for 3 us instead of 10 us.
+
+## 41. Gate preview held open by a stopped clock
+
+The register raises `up` or `down` at the rising edge that loads a new code and clears it at the next rising edge. The gate preview and the release sinks follow them, so a clock that stops low after a code change leaves the follower driving the gaining side's gate at the full-scale level. The single step of the settling testbench with the clock stopped after the switching edge settled in 58 ns instead of 18 ns. The clock has to keep running for one rising edge after each code change; the window is not yet ended by a delay of its own.
+
+## 42. Reset released before the reference loop regulates
+
+In a power-up run at the slow corner with reset released at 2.5 us, before the reference loop regulated, the range hold was not set, the code was loaded at once, and the output peaked at 9.6 mA against 8.0 mA with `vbn` still 15 mV high. The hold latch is set only by an edge of `range`, so whether it was set at power-up depended on how its latch came up. `good_n` now sets the hold as well, so the register stays cleared until the reference loop regulates and its delay has run out, whenever reset is released.
+
+## 43. Range change stopped at the hold's release (range_overshoot, range_recovery)
+
+With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the typical corner stopped with a too small timestep at 2.257 us, where the hold releases, with either laser model and with `itl4` raised to 50. The same deck runs to the end with a shunt of 100 Mohm on every node instead of 1 Gohm, or with reltol at 1e-4, and both give nearly the same output (2.22 mA and 2.21 mA peak, 2.03 mA at the end). The shared shunt is now 100 Mohm, 10 nA per volt, in every deck. The start-up bench at the slow corner, which stopped in the middle of the `vdd` ramp under 1 Gohm, then runs its three power-ups to the end.
