@@ -12,6 +12,12 @@ startup
 .param vdd_on        = 0
 .param vddo_on       = 0
 
+* At the slow corner the power-up stopped with a too small timestep in the
+* middle of the vdd ramp under the shared 1 Gohm shunt. 100 Mohm on every node
+* lets it through; it moves vsum_ref by about 9 mV, alike in the final run and
+* the runs judged against it (failure note 43).
+.options rshunt=1e8
+
 .include fixture.inc
 .include laser.inc
 .include ../cells/bias_dac.spice

@@ -37,8 +37,11 @@ xmn_copyc  pgate  iref   ncopy  vss sg13_lv_nmos w=128u  l=8u ng=16
 * The lower half carries the match, the upper half takes the drain swing.
 xmp_diode  pdio   pgate  vdd    vdd sg13_lv_pmos w=60u   l=2u ng=6   ; 47.06 uA, 7.84 uA a finger
 xmp_diodec pgate  pgate  pdio   vdd sg13_lv_pmos w=480u  l=4u ng=48
-xmp_leg    pleg   pgate  vdd    vdd sg13_lv_pmos w=160u  l=2u ng=16  ; 125.49 uA
-xmp_legc   sref   pgate  pleg   vdd sg13_lv_pmos w=1280u l=4u ng=128
+* The leg's fingers are 9.88 um, not 10 um: with whole fingers the full scale
+* came out 1.3 % to 1.5 % high on both ranges at the typical corner, so the leg
+* carries 125.49 uA less 1.2 % (failure note 44).
+xmp_leg    pleg   pgate  vdd    vdd sg13_lv_pmos w=158.08u  l=2u ng=16  ; 124.0 uA
+xmp_legc   sref   pgate  pleg   vdd sg13_lv_pmos w=1264.64u l=4u ng=128
 
 * replica feeds, self-cascoded like the diode so their currents are exact
 xmp_rep_d  rep_dl    pgate vdd    vdd sg13_lv_pmos w=10u   l=2u        ; 7.84 uA, one unit at 8 mA

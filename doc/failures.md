@@ -175,7 +175,7 @@ Every sample of the mismatch bench failed its operating point in the CI run. The
 
 ## 39. Laser load at the slow corner (startup, function_short)
 
-The laser was an exponential diode (is = 1e-19, n = 1.5) with 5 ohm in series and no capacitance. At the slow corner the transient stopped with a too small timestep at the diode: in the start-up runs during the `vdd` ramp, and in function_short on the 8 mA range. With a 1 pF junction capacitance in the diode model a power-up deck went through at the slow corner, but function_short then stopped at the diode 312 ns into its pattern. The laser is now a smooth law, an exponential tail below a 1.4 V knee and 5 ohm above it, with 1 pF across it, and its replica uses the same law. The start-up bench at the slow corner still stopped in the middle of the `vdd` ramp with that law, at a logic input node, until the shunt of note 43 was changed.
+The laser was an exponential diode (is = 1e-19, n = 1.5) with 5 ohm in series and no capacitance. At the slow corner the transient stopped with a too small timestep at the diode: in the start-up runs during the `vdd` ramp, and in function_short on the 8 mA range. With a 1 pF junction capacitance in the diode model a power-up deck went through at the slow corner, but function_short then stopped at the diode 312 ns into its pattern. The laser is now a smooth law, an exponential tail below a 1.4 V knee and 5 ohm above it, with 1 pF across it, and its replica uses the same law. The start-up bench at the slow corner still stopped in the middle of the `vdd` ramp with that law, at a logic input node (note 43).
 
 ## 40. Operating point of the whole circuit at the slow corner (function_short, startup)
 
@@ -191,4 +191,8 @@ In a power-up run at the slow corner with reset released at 2.5 us, before the r
 
 ## 43. Range change stopped at the hold's release (range_overshoot, range_recovery)
 
-With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the typical corner stopped with a too small timestep at 2.257 us, where the hold releases, with either laser model and with `itl4` raised to 50. The same deck runs to the end with a shunt of 100 Mohm on every node instead of 1 Gohm, or with reltol at 1e-4, and both give nearly the same output (2.22 mA and 2.21 mA peak, 2.03 mA at the end). The shared shunt is now 100 Mohm, 10 nA per volt, in every deck. The start-up bench at the slow corner, which stopped in the middle of the `vdd` ramp under 1 Gohm, then runs its three power-ups to the end.
+With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the typical corner stopped with a too small timestep at 2.257 us, where the hold releases, with either laser model and with `itl4` raised to 50. The same deck runs to the end with reltol at 1e-4, or with a shunt of 100 Mohm on every node instead of 1 Gohm, and both give nearly the same output (2.21 mA and 2.22 mA peak, 2.03 mA at the end). A shared 100 Mohm shunt was tried and dropped: it moved `vsum_ref` from 0.3705 V to 0.3614 V at the typical corner and `sref` 15 mV away from it in the code sweep. range_change keeps reltol at 1e-4. The start-up bench at the slow corner, which stopped in the middle of the `vdd` ramp under 1 Gohm, sets 100 Mohm for itself and then runs its three power-ups to the end; its figure is a time judged against a final value from the same deck, so the shift of `vsum_ref` enters both alike.
+
+## 44. Full scale high at the typical corner (full_scale_2ma, full_scale_8ma)
+
+With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less, which centres the typical corner and leaves the fast 2 mA figure inside its limit.
