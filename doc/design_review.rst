@@ -92,19 +92,19 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R10
      - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
      - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
-     - Fixed at typical and fast: ``vsum_ref`` 0.3705 V and 0.3866 V, headroom 163 mV and 123 mV. At slow the code sweep does not leave its first operating point within the 30 minutes a run may take, so the rows are listed.
+     - Fixed at typical and fast: ``vsum_ref`` 0.3705 V and 0.3866 V, headroom 164 mV and 125 mV (corner run of 19:04 UTC). At slow the code sweep finds no operating point, so the rows are listed. The crossings give 0.439 V and 0.434 V hot with wcs resistors, above 0.42 V; listed, not mended (doc/crossings.md).
    * - R11
      - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
      - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
-     - Open and listed: 1.6 mV at typical, 11.1 mV at fast on the 2 mA range, cause not traced.
+     - Open and listed: 1.5 mV at typical, 11.4 mV at fast on the 2 mA range, cause not traced.
    * - R12
      - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
-     - Fixed at typical and fast: 1.22 uA and 1.56 uA against 3.9 uA. Listed at slow with R10.
+     - Fixed at typical and fast: 1.21 uA and 1.54 uA against 3.9 uA. Listed at slow with R10.
    * - R13
      - A follower, enabled by ``up`` or ``down`` for half a clock before and after the switch, lifts the gaining side's cascode gate towards its full-scale level from a cascode replica. The compensation network's middle node is grounded while the follower drives the gate.
      - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - Fixed for the settling rows: 17.6 ns, 20.0 ns and 15.5 ns (8 mA single step) and 15.3 ns to 20.0 ns (repeated steps) at the three corners, overshoot 4 % to 8 % at 8 mA. It opened function_corners again (R25 and failure note 36).
+     - Fixed for the settling rows: 17.8 ns, 20.3 ns and 15.1 ns (8 mA single step) and 11.7 ns to 20.5 ns (repeated steps) at the three corners, overshoot 4 % to 8 % at 8 mA. It opened function_corners again (R25 and failure note 36). The preview ends at the rising edge after the switch, so the clock has to run one more cycle after a code change (failure note 41); that is not yet a row.
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
@@ -112,31 +112,31 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R15
      - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
      - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
-     - Open and listed at fast: ``sum`` 5.9 mV and ``dmp`` 8.2 mV (typical 2.4 mV and 4.9 mV).
+     - Open and listed at fast: ``sum`` 5.8 mV and ``dmp`` 8.3 mV (typical 2.5 mV and 5.0 mV).
    * - R16
      - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
      - Row ``gate_skew`` from ``function_short`` at every corner.
-     - Fixed at typical and fast (21.2 ps and 15.7 ps). Open and listed at slow, where function_short finds no operating point on the 8 mA range.
+     - Fixed at typical and fast (21.2 ps and 15.7 ps). function_short now powers up from zero instead of starting from an operating point; a run at slow gave 30.9 ps, but in the corner run the power-up at slow stopped with a too small timestep, so the row is listed.
    * - R17
      - Self-cascoded NMOS and PMOS mirrors keep the copying drains alike at every corner.
      - Rows ``full_scale_2ma`` and ``full_scale_8ma`` at every corner.
-     - full_scale_8ma fixed (8.118 mA, 8.001 mA, 8.153 mA). full_scale_2ma open and listed at fast (2.065 mA against 2.06 mA), with R11.
+     - Fixed: full_scale_8ma 8.024 mA, 7.908 mA and 8.058 mA, full_scale_2ma 2.008 mA, 1.978 mA and 2.041 mA at the three corners, after the leg was narrowed by 1.2 % to centre the typical corner (failure note 44).
    * - R18
      - The stability bench includes codes 0 and 255 of both ranges for both loops.
      - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
-     - Covered at typical and fast (boost loops 67.2 and 57.9 degrees, vbn loop 52.7 and 61.5 degrees). Open and listed at slow, where the stability bench reads no unity crossing.
+     - Covered at typical and fast (boost loops 67.6 and 57.5 degrees, vbn loop 52.5 and 61.3 degrees). Open and listed at slow, where the stability bench's operating points fall back to the transient operating point and the run did not finish in 30 minutes.
    * - R19
      - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
      - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.
-     - Still open: the rows are listed from earlier ``signoff sim`` runs at typical (2 mA to 8 mA 19.9 %, 8 mA to 2 mA 90 %, recovery 2.3 us to 3.0 us). The overshoot is the launch of an ordinary full-scale step after the hold.
+     - range_recovery met at typical and fast (3.28 us and 3.22 us). range_overshoot open and listed (8.9 % and 14.0 %), the launch of the held code after the hold. At slow the run stops with a too small timestep. The clock of the bench is 200 ns (failure note 37).
    * - R20
      - The reference mirrors were sized for 1.25 % of full scale at three sigma.
      - ``mismatch``, 20 samples at every corner, row ``mismatch_full_scale`` (at most 3 %), with ``mismatch_dnl`` and ``mismatch_inl``.
-     - Still open: the mismatch bench finds no operating point on the merged cells, so the rows are listed. Before the merge, 20 samples gave 2.45 % worst (failure note 20).
+     - Fixed: 20 samples at typical give full scale within 2.03 %, DNL 0.185 LSB and INL 0.215 LSB at worst. The samples had failed their operating points under the KLU solver (failure note 38).
    * - R21
      - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
      - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
-     - Partly fixed: the slow corner converges, and the long pattern runs outside CI (benches/long.toml). The whole check is still far above 9,000 CPU-seconds, because most operating points fall back to a transient operating point (failure note 35).
+     - Still open: the clock edges were the largest cost and are now few (failure note 37), and the long pattern runs outside CI (benches/long.toml). The corner run took 17,739 CPU-seconds, against 9,000: the 20 mismatch samples take about 5,900, and the runs at the slow corner that stop or time out about 3,000.
 
 3. Findings of the revised plan
 ===============================
@@ -158,7 +158,7 @@ The revised plan was read against the specification before it was built. The tab
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.
-     - Built. ``startup`` is 1.91 us at typical. Open and listed at slow (no operating point) and fast (the held run has not settled).
+     - Built, and ``good_n`` now also sets the hold at power-up (failure note 42). ``startup`` is 4.51 us at typical and 3.01 us at fast with a 500 ns clock. Open and listed at slow, where the power-up stops with a too small timestep.
    * - R24
      - The preview only raises the gaining side's gate, to a level just below its full-scale value. The losing side's gate is left to its amplifier.
      - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.
@@ -166,13 +166,13 @@ The revised plan was read against the specification before it was built. The tab
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - Fixed for the settle_repeat rows (15.3 ns to 20.0 ns). function_corners is open and listed (7.4 LSB at typical), because the preview level does not follow the new code.
+     - Fixed for the settle_repeat rows (11.7 ns to 20.5 ns). function_corners is open and listed (8.1 LSB at typical), because the preview level does not follow the new code.
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.
-     - Covered at typical and fast (idle loops 74 to 133 degrees), open at slow with R18.
+     - Covered at typical and fast (idle loops 59 to 133 degrees), open at slow with R18.
 
 4. Open findings
 ================
 
-Six findings stay open. The whole circuit's operating point is fragile: most benches reach it only through ngspice's transient operating point, and at the slow corner function_short, startup and stability still fail to find it (failure notes 21, 32 and 35). The gate preview that fixed settling leaves middle codes unsettled after 30 ns (R13, R25). The reference loop is 11 mV off at fast (R11, R17). The range change still overshoots by the ordinary full-scale step (R19, R22). The mismatch bench has no figure on the merged cells (R20), and the check is far above its CPU budget (R21). Every row that these leave unmet is listed with its best figure in the pending list.
+Seven findings stay open. The whole circuit still stops in ngspice at the slow corner: the code sweep and the stability bench find no operating point or time out, and the power-ups of function_short and the start-up bench and the range change stop with a too small timestep (failure notes 21, 32, 35, 40 and 43). The gate preview that fixed settling leaves middle codes unsettled after 30 ns (R13, R25), and it ends only at the next rising clock edge (failure note 41). The reference loop is 11 mV off at fast (R11). The range change still overshoots by the launch of the held code (R19, R22). The check is about twice its CPU budget (R21). The crossings put ``vsum_ref`` above its limit hot with wcs resistors (R10). Every row that these leave unmet is listed with its best figure in the pending list.

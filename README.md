@@ -43,20 +43,20 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/bias_dac.toml` started at 14:28 UTC on 2026-12-25 on this revision's cells, every block a schematic and the unit array extracted from its drawn layout. Where that run had not finished, a figure was read from the run's own waveforms with the bench's post command. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "No op" means that the bench found no operating point at that corner.
+The figures below come from one `signoff run signoff/bias_dac.toml -j 7` started at 19:04 UTC on 2026-12-25 on this revision's cells, every block a schematic and the unit array extracted from its drawn layout. It ended SIGNOFF OPEN: every item it did not pass is on the pending list. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep or found no operating point at that corner, "time-out" that the run had not finished after 30 minutes. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.031 mA | 2.001 mA | 2.065 mA | open |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.118 mA | 8.001 mA | 8.153 mA | met |
-| compliance_8ma | at most 1 % | | 0.107 % | | met |
-| settling_2ma | at most 40 ns | 17.3 ns | 23.7 ns | 11.1 ns | met |
-| settling_8ma | at most 40 ns | 17.6 ns | 20.0 ns | 15.5 ns | met |
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.008 mA | 1.978 mA | 2.041 mA | met |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.024 mA | 7.908 mA | 8.058 mA | met |
+| compliance_8ma | at most 1 % | | 0.108 % | | met |
+| settling_2ma | at most 40 ns | 11.3 ns | 23.1 ns | 11.1 ns | met |
+| settling_8ma | at most 40 ns | 17.8 ns | 20.3 ns | 15.1 ns | met |
 | power | at most 2.5 mW | 1.76 mW | | | met |
 | function_typical | at most 1 LSB | outside CI | | | open |
-| function_corners | at most 1 LSB | 7.39 LSB | no op | 6.39 LSB | open |
-| boost_stability | at least 45 deg | 67.2 deg | no figure | 57.9 deg | open |
-| startup | at most 10 us | 1.91 us | no op | not settled | open |
+| function_corners | at most 1 LSB | 8.09 LSB | stops | 6.42 LSB | open |
+| boost_stability | at least 45 deg | 67.6 deg | time-out | 57.5 deg | open |
+| startup | at most 10 us | 4.51 us | stops | 3.01 us | open |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
@@ -64,27 +64,32 @@ The project adds rows of its own for findings of the design review. They are jud
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | function_typical_2ma | at most 1 LSB | outside CI | | | open |
-| bias_loop_stability | at least 45 deg | 52.7 deg | no figure | 61.5 deg | open |
-| sum_regulation | at most 5 mV | 2.44 mV | no op | 5.88 mV | open |
-| dmp_regulation | at most 5 mV | 4.94 mV | no op | 8.25 mV | open |
-| reset_hold | at most 1 LSB | 0.20 LSB | 0.03 LSB | 0.05 LSB | met |
-| switch_headroom | at most 50 mV | 24.2 mV | 41.6 mV | 25.0 mV | met |
-| gate_skew | at most 50 ps | 21.2 ps | no op | 15.7 ps | open |
-| settle_repeat_8ma | at most 40 ns | 15.3 ns | 18.6 ns | 17.1 ns | met |
-| settle_repeat_2ma | at most 40 ns | 15.6 ns | 20.0 ns | 11.7 ns | met |
-| switch_drain_peak | at most 1.32 V | 1.16 V | 1.14 V | 1.23 V | met |
-| zero_code_current | at most 3.9 uA | 1.22 uA | no op | 1.56 uA | open |
-| vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | no op | 0.3866 V | open |
-| source_headroom | at least 50 mV | 163 mV | no op | 123 mV | open |
-| reference_regulation | at most 5 mV | 1.56 mV | no op | 11.1 mV | open |
-| range_overshoot, range_recovery | at most 2 %, 10 us | no figure | no figure | no figure | open |
-| mismatch_dnl, mismatch_inl, mismatch_full_scale | 0.5 LSB, 1 LSB, 3 % | no op | | | open |
+| bias_loop_stability | at least 45 deg | 52.5 deg | time-out | 61.3 deg | open |
+| sum_regulation | at most 5 mV | 2.46 mV | stops | 5.84 mV | open |
+| dmp_regulation | at most 5 mV | 4.98 mV | stops | 8.29 mV | open |
+| reset_hold | at most 1 LSB | 0.21 LSB | 0.22 LSB | 0.22 LSB | met |
+| switch_headroom | at most 50 mV | 25.0 mV | 41.6 mV | 24.2 mV | met |
+| gate_skew | at most 50 ps | 21.2 ps | stops | 15.7 ps | open |
+| settle_repeat_8ma | at most 40 ns | 15.2 ns | 18.6 ns | 16.8 ns | met |
+| settle_repeat_2ma | at most 40 ns | 15.4 ns | 20.5 ns | 11.7 ns | met |
+| switch_drain_peak | at most 1.32 V | 1.16 V | 1.14 V | 1.22 V | met |
+| zero_code_current | at most 3.9 uA | 1.21 uA | stops | 1.54 uA | open |
+| vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | stops | 0.3866 V | open |
+| source_headroom | at least 50 mV | 163.8 mV | stops | 124.7 mV | open |
+| reference_regulation | at most 5 mV | 1.53 mV | stops | 11.4 mV | open |
+| range_overshoot | at most 2 % | 8.9 % | stops | 14.0 % | open |
+| range_recovery | at most 10 us | 3.28 us | stops | 3.22 us | open |
+| mismatch_dnl | at most 0.5 LSB | 0.185 LSB | | | met |
+| mismatch_inl | at most 1 LSB | 0.215 LSB | | | met |
+| mismatch_full_scale | at most 3 % | 2.03 % | | | met |
+
+The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample solves the current of every segment on both ranges from a DC sweep, and the DNL and INL are built by summing the segment currents of each code.
 
 The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in this revision): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
-The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser-diode model: a diode with 5 ohm in series and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the 2 pF.
+The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. function_short and the start-up bench power the DAC up from zero instead of starting from an operating point, and release reset 5 us later; the other whole-circuit benches start from the operating point with both supplies present.
 
-Each run of the corner run above took, in seconds from its deck's start to its log's last write while eight runs shared the machine: settling 1032 (typical), 1042 (slow) and 566 (fast); function_short 1022, 191 (no op) and 519; stability 337, 712 and 190; startup 583, 256 (no op) and 499; full_scale 369, 372 and 153; reset_hold 147, 466 and 330; code_sweep 299 at typical and 102 at fast; compliance 175; power 212. The code sweep at the slow corner and the range-change runs took more than 20 minutes each, and each range of the long pattern about 30 minutes, which is why the long pattern runs outside CI. The whole check is far above the aim of 9,000 CPU-seconds, because most operating points of the whole circuit are reached only through ngspice's transient operating point.
+Each run of the corner run above took, in seconds from its deck's start to its last write with seven single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 609, 823, 369; function_short 558, 392 (stops), 551; range_change 688, 633 (stops), 517; stability 113, 1566 (time-out), 230; startup 431, 358 (stops), 363; full_scale 262, 358, 146; reset_hold 87, 296, 196; code_sweep 46, 947 (stops), 145; compliance 174 (slow only); power 196 (typical only); the 20 mismatch samples 5927 together, about 300 each; the circuit fault's code sweep 625. The whole run took 17,739 CPU-seconds and 56 minutes on seven cores, against an aim of 9,000 CPU-seconds. The mismatch samples, the time-out and the runs that stop at the slow corner make up most of the excess. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

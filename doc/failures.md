@@ -179,7 +179,7 @@ The laser was an exponential diode (is = 1e-19, n = 1.5) with 5 ohm in series an
 
 ## 40. Operating point of the whole circuit at the slow corner (function_short, startup)
 
-With both supplies present from the start, the operating point of function_short on the 8 mA range and of the start-up bench's reference run fails at the slow corner: gmin and source stepping fail, and the transient operating point stops. Shared start values of the bias generator (benches/nodeset_dac.inc) did not help there. function_short and the start-up bench's reference run now power up from zero: both supplies ramp from 10 ns, reset is released at 5 us, once the reference loop regulates (about 3.2 us at every corner), and function_short saves only what follows. A power-up of 5 us takes about 60 CPU-seconds at the typical corner, about what a converging operating point of the whole circuit takes. The start-up bench's two supply orders now hold the first supply alone for 3 us instead of 10 us.
+With both supplies present from the start, the operating point of function_short on the 8 mA range and of the start-up bench's reference run fails at the slow corner: gmin and source stepping fail, and the transient operating point stops. Shared start values of the bias generator (benches/nodeset_dac.inc) did not help there. function_short and the start-up bench's reference run now power up from zero: both supplies ramp from 10 ns, reset is released at 5 us, once the reference loop regulates (about 3.2 us at every corner), and function_short saves only what follows. A power-up of 5 us takes about 60 CPU-seconds at the typical corner, about what a converging operating point of the whole circuit takes. The start-up bench's two supply orders now hold the first supply alone for 3 us instead of 10 us. A `signoff sim` of function_short at the slow corner with this start ran to the end (gate_skew 30.9 ps, code error 7.3 LSB). In the corner run of 19:04 UTC, after the leg of note 44 was narrowed, the same power-up at the slow corner stopped at 0.81 us with a too small timestep, and the start-up bench's at 6.11 us, so the slow corner of both benches is still open. The stops move with small changes of the circuit, which points at the convergence of the kit's transistors near threshold at -40 C during the ramp rather than at one node.
 
 ## 41. Gate preview held open by a stopped clock
 
@@ -195,4 +195,4 @@ With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the ty
 
 ## 44. Full scale high at the typical corner (full_scale_2ma, full_scale_8ma)
 
-With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less, which centres the typical corner and leaves the fast 2 mA figure inside its limit.
+With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less. The corner run of 19:04 UTC then gives 8.024 mA, 7.908 mA and 8.058 mA (8 mA range) and 2.008 mA, 1.978 mA and 2.041 mA (2 mA range) at the typical, slow and fast corners.
