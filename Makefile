@@ -15,7 +15,7 @@ endif
 endif
 export PDK_ROOT
 
-.PHONY: all decoder patterns layout test check typical typical-long run-typical crossings size clean
+.PHONY: all decoder patterns layout test check typical typical-long run-typical crossings size nodesets clean
 
 all: decoder patterns layout
 
@@ -116,6 +116,13 @@ crossings: all
 # Unit-cell sizing, a few minutes of ngspice, rewrites tools/size_unit_cell_samples.csv
 size:
 	$(PYTHON) tools/size_unit_cell.py
+
+# Start values of the mismatch testbench, from its first sample at the typical
+# corner. Rewrites benches/nodeset_mismatch.inc, which is committed.
+nodesets: all
+	signoff sim signoff/bias_dac.toml mismatch --corner typ --samples 2 -j 2 --out $(BUILD)/nodesets
+	$(PYTHON) tools/nodeset.py $(BUILD)/nodesets/spec/mismatch/typ_sample_1/run.log \
+		benches/nodeset_mismatch.inc --source "the mismatch testbench at the typical corner, sample 1"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -102,12 +102,28 @@ def segment_lines(code):
     return [bool(code >> bit & 1) for bit in range(4)] + [code >> 4 > index for index in range(15)]
 
 
-def segment_currents(steps):
-    """Currents of the segments from the sweep: all on, each segment off in turn, all off."""
-    if len(steps) != len(SEGMENT_WEIGHTS) + 2:
-        raise MeasureError(f"{len(steps)} sweep points, expected {len(SEGMENT_WEIGHTS) + 2}")
-    full = steps[0]
-    return [full - step for step in steps[1:-1]], steps[-1], full
+def segment_currents(levels):
+    """Currents of the segments from the states: segments 0 to n - 1 on the dump in state n."""
+    if len(levels) != len(SEGMENT_WEIGHTS) + 1:
+        raise MeasureError(f"{len(levels)} states, expected {len(SEGMENT_WEIGHTS) + 1}")
+    segments = [levels[index] - levels[index + 1] for index in range(len(SEGMENT_WEIGHTS))]
+    return segments, levels[-1], levels[0]
+
+
+def state_levels(time, current, state, selected, window, min_hold):
+    """Settled current of every state, from the end of its last hold among the selected samples."""
+    levels = []
+    for number in range(len(SEGMENT_WEIGHTS) + 1):
+        held = np.flatnonzero(selected & (np.abs(state - number) < 0.01))
+        if held.size == 0:
+            raise MeasureError(f"state {number} is never held")
+        breaks = np.flatnonzero(np.diff(held) > 1)
+        first = held[breaks[-1] + 1] if breaks.size else held[0]
+        start, stop = time[first], time[held[-1]]
+        if stop - start < min_hold:
+            raise MeasureError(f"state {number} is held {stop - start:g} s, less than {min_hold:g} s")
+        levels.append(window_mean(time, current, stop - window, stop))
+    return levels
 
 
 def code_currents(zero, segments):
@@ -565,15 +581,16 @@ def command_mismatch(args):
         nominals = [float(field) for field in args.full_scale.split(",")]
     except ValueError:
         raise MeasureError(f"bad full-scale list {args.full_scale!r}")
-    if len(nominals) != len(args.files):
-        raise MeasureError("one full scale a file")
+    labels = args.labels.split(",")
+    if len(labels) != 2 or len(nominals) != 2:
+        raise MeasureError("two labels and two full scales, the high range first")
+    time, (current, state, range_flag) = read_wrdata(run_file(args.file), 3)
+    high = range_flag > 0.5 * np.max(range_flag)
     worst = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "segment_error_lsb": 0.0, "fs_error_pct": 0.0}
     table = []
-    for label, name, nominal in zip(args.labels.split(","), args.files, nominals):
-        axis, (current,) = read_wrdata(run_file(name), 1)
-        if not np.array_equal(axis, np.arange(len(axis))):
-            raise MeasureError(f"{name}: sweep points are not 0, 1, 2 and so on")
-        segments, zero, full = segment_currents(current)
+    for label, selected, nominal in zip(labels, (high, ~high), nominals):
+        levels = state_levels(time, current, state, selected, args.window, args.min_hold)
+        segments, zero, full = segment_currents(levels)
         dnl, inl, lsb = linearity(code_currents(zero, segments))
         errors = segment_errors(segments, lsb)
         figures = {
@@ -667,7 +684,9 @@ def main(argv=None):
     mismatch.add_argument("--labels", required=True)
     mismatch.add_argument("--full-scale", required=True, help="nominal full scale of each file in A")
     mismatch.add_argument("--segments", default="mismatch_segments.txt")
-    mismatch.add_argument("files", nargs="+")
+    mismatch.add_argument("--window", type=float, default=100e-9, help="end of each hold that is averaged")
+    mismatch.add_argument("--min-hold", type=float, default=300e-9)
+    mismatch.add_argument("file", help="current, state and range flag")
 
     power_parser = commands.add_parser("power")
     power_parser.add_argument("--start", type=float, required=True)

@@ -3,24 +3,28 @@ mismatch
 * mismatch.sp   Segment currents of one mismatch sample
 * =============================================================================
 
-.param range_sel = 1
+.param hold   = 500n
+.param ramp   = 20n
+.param change = {19 * hold + 1.5u}
+.param up     = {change + 3u}
+.param stop   = {up + 18 * hold + 1u}
+.csparam stop = {stop}
 
-* reltol is tightened because segment currents are read as differences of
-* sweep points. The KLU solver is not used: with it, most samples found no
-* operating point on the present cells.
-.options reltol=1e-6
-
-.include laser.inc
+.options reltol=1e-4
 
 * -----------------------------------------------------------------------------
-* Supplies and reference
+* Supplies, reference and output pin
 * -----------------------------------------------------------------------------
 
-vdd_supply  vdd   0 {vdd}
-vddo_supply vddo  0 {vddo}
-vidump      vddo  idump 0
-iref_source vdd   iref 50u
-vrange      range 0 {range_sel * vdd}
+* The pin is held at 1.5 V, the laser's pin voltage at full scale, so that the
+* array alone sets the currents.
+vdd_supply  vdd       0 {vdd}
+vddo_supply vddo      0 {vddo}
+vidump      vddo      idump 0
+iref_source vdd       iref 50u
+vpin        laser_pin 0 1.5
+vmeas       laser_pin iout 0
+vrange      range     0 pwl(0 {vdd} {change} {vdd} {change + 1n} 0)
 
 * -----------------------------------------------------------------------------
 * Analog blocks, loops closed
@@ -38,69 +42,106 @@ xarray sum dmp vbn
 + 0 unit_array
 
 * -----------------------------------------------------------------------------
-* Static switch lines, one step a point
+* Switch lines
 * -----------------------------------------------------------------------------
 
-* Step 0 turns every segment on, step k + 1 moves segment k to the dump side
-* and step 20 turns every segment off. The steps are points of one DC sweep
-* because each point then starts from the last solution, which is several
-* times faster than a separate operating point each.
-vstep step 0 0
-bsw0   sw0   0 v = {vdd} * (abs(v(step) -  1) > 0.5) * (v(step) < 19.5)
-bsw1   sw1   0 v = {vdd} * (abs(v(step) -  2) > 0.5) * (v(step) < 19.5)
-bsw2   sw2   0 v = {vdd} * (abs(v(step) -  3) > 0.5) * (v(step) < 19.5)
-bsw3   sw3   0 v = {vdd} * (abs(v(step) -  4) > 0.5) * (v(step) < 19.5)
-bsw4   sw4   0 v = {vdd} * (abs(v(step) -  5) > 0.5) * (v(step) < 19.5)
-bsw5   sw5   0 v = {vdd} * (abs(v(step) -  6) > 0.5) * (v(step) < 19.5)
-bsw6   sw6   0 v = {vdd} * (abs(v(step) -  7) > 0.5) * (v(step) < 19.5)
-bsw7   sw7   0 v = {vdd} * (abs(v(step) -  8) > 0.5) * (v(step) < 19.5)
-bsw8   sw8   0 v = {vdd} * (abs(v(step) -  9) > 0.5) * (v(step) < 19.5)
-bsw9   sw9   0 v = {vdd} * (abs(v(step) - 10) > 0.5) * (v(step) < 19.5)
-bsw10  sw10  0 v = {vdd} * (abs(v(step) - 11) > 0.5) * (v(step) < 19.5)
-bsw11  sw11  0 v = {vdd} * (abs(v(step) - 12) > 0.5) * (v(step) < 19.5)
-bsw12  sw12  0 v = {vdd} * (abs(v(step) - 13) > 0.5) * (v(step) < 19.5)
-bsw13  sw13  0 v = {vdd} * (abs(v(step) - 14) > 0.5) * (v(step) < 19.5)
-bsw14  sw14  0 v = {vdd} * (abs(v(step) - 15) > 0.5) * (v(step) < 19.5)
-bsw15  sw15  0 v = {vdd} * (abs(v(step) - 16) > 0.5) * (v(step) < 19.5)
-bsw16  sw16  0 v = {vdd} * (abs(v(step) - 17) > 0.5) * (v(step) < 19.5)
-bsw17  sw17  0 v = {vdd} * (abs(v(step) - 18) > 0.5) * (v(step) < 19.5)
-bsw18  sw18  0 v = {vdd} * (abs(v(step) - 19) > 0.5) * (v(step) < 19.5)
-bswb0  swb0  0 v = {vdd} - v(sw0)
-bswb1  swb1  0 v = {vdd} - v(sw1)
-bswb2  swb2  0 v = {vdd} - v(sw2)
-bswb3  swb3  0 v = {vdd} - v(sw3)
-bswb4  swb4  0 v = {vdd} - v(sw4)
-bswb5  swb5  0 v = {vdd} - v(sw5)
-bswb6  swb6  0 v = {vdd} - v(sw6)
-bswb7  swb7  0 v = {vdd} - v(sw7)
-bswb8  swb8  0 v = {vdd} - v(sw8)
-bswb9  swb9  0 v = {vdd} - v(sw9)
-bswb10 swb10 0 v = {vdd} - v(sw10)
-bswb11 swb11 0 v = {vdd} - v(sw11)
-bswb12 swb12 0 v = {vdd} - v(sw12)
-bswb13 swb13 0 v = {vdd} - v(sw13)
-bswb14 swb14 0 v = {vdd} - v(sw14)
-bswb15 swb15 0 v = {vdd} - v(sw15)
-bswb16 swb16 0 v = {vdd} - v(sw16)
-bswb17 swb17 0 v = {vdd} - v(sw17)
-bswb18 swb18 0 v = {vdd} - v(sw18)
+* In state n the segments 0 to n - 1 are steered to the dump, so state 0 is
+* full scale and state 19 is code 0, and segment k is the difference of
+* states k and k + 1. The states are held in one transient because a dc
+* sweep or an operating point a state lost Newton convergence whenever one
+* side's amplifier had to leave its idle level (failure note 45). The 8 mA
+* range runs from the operating point, then the range changes at code 0 and
+* the 2 mA range runs the states back to full scale from 3 us later.
+vstate state 0 pwl(0 0
++ { 1 * hold}  0 { 1 * hold + ramp}  1
++ { 2 * hold}  1 { 2 * hold + ramp}  2
++ { 3 * hold}  2 { 3 * hold + ramp}  3
++ { 4 * hold}  3 { 4 * hold + ramp}  4
++ { 5 * hold}  4 { 5 * hold + ramp}  5
++ { 6 * hold}  5 { 6 * hold + ramp}  6
++ { 7 * hold}  6 { 7 * hold + ramp}  7
++ { 8 * hold}  7 { 8 * hold + ramp}  8
++ { 9 * hold}  8 { 9 * hold + ramp}  9
++ {10 * hold}  9 {10 * hold + ramp} 10
++ {11 * hold} 10 {11 * hold + ramp} 11
++ {12 * hold} 11 {12 * hold + ramp} 12
++ {13 * hold} 12 {13 * hold + ramp} 13
++ {14 * hold} 13 {14 * hold + ramp} 14
++ {15 * hold} 14 {15 * hold + ramp} 15
++ {16 * hold} 15 {16 * hold + ramp} 16
++ {17 * hold} 16 {17 * hold + ramp} 17
++ {18 * hold} 17 {18 * hold + ramp} 18
++ {19 * hold} 18 {19 * hold + ramp} 19
++ {up +  0 * hold} 19 {up +  0 * hold + ramp} 18
++ {up +  1 * hold} 18 {up +  1 * hold + ramp} 17
++ {up +  2 * hold} 17 {up +  2 * hold + ramp} 16
++ {up +  3 * hold} 16 {up +  3 * hold + ramp} 15
++ {up +  4 * hold} 15 {up +  4 * hold + ramp} 14
++ {up +  5 * hold} 14 {up +  5 * hold + ramp} 13
++ {up +  6 * hold} 13 {up +  6 * hold + ramp} 12
++ {up +  7 * hold} 12 {up +  7 * hold + ramp} 11
++ {up +  8 * hold} 11 {up +  8 * hold + ramp} 10
++ {up +  9 * hold} 10 {up +  9 * hold + ramp}  9
++ {up + 10 * hold}  9 {up + 10 * hold + ramp}  8
++ {up + 11 * hold}  8 {up + 11 * hold + ramp}  7
++ {up + 12 * hold}  7 {up + 12 * hold + ramp}  6
++ {up + 13 * hold}  6 {up + 13 * hold + ramp}  5
++ {up + 14 * hold}  5 {up + 14 * hold + ramp}  4
++ {up + 15 * hold}  4 {up + 15 * hold + ramp}  3
++ {up + 16 * hold}  3 {up + 16 * hold + ramp}  2
++ {up + 17 * hold}  2 {up + 17 * hold + ramp}  1
++ {up + 18 * hold}  1 {up + 18 * hold + ramp}  0)
+
+bsw0   sw0   0 v = {vdd} * (1 - min(1, max(0, v(state) -  0)))
+bsw1   sw1   0 v = {vdd} * (1 - min(1, max(0, v(state) -  1)))
+bsw2   sw2   0 v = {vdd} * (1 - min(1, max(0, v(state) -  2)))
+bsw3   sw3   0 v = {vdd} * (1 - min(1, max(0, v(state) -  3)))
+bsw4   sw4   0 v = {vdd} * (1 - min(1, max(0, v(state) -  4)))
+bsw5   sw5   0 v = {vdd} * (1 - min(1, max(0, v(state) -  5)))
+bsw6   sw6   0 v = {vdd} * (1 - min(1, max(0, v(state) -  6)))
+bsw7   sw7   0 v = {vdd} * (1 - min(1, max(0, v(state) -  7)))
+bsw8   sw8   0 v = {vdd} * (1 - min(1, max(0, v(state) -  8)))
+bsw9   sw9   0 v = {vdd} * (1 - min(1, max(0, v(state) -  9)))
+bsw10  sw10  0 v = {vdd} * (1 - min(1, max(0, v(state) - 10)))
+bsw11  sw11  0 v = {vdd} * (1 - min(1, max(0, v(state) - 11)))
+bsw12  sw12  0 v = {vdd} * (1 - min(1, max(0, v(state) - 12)))
+bsw13  sw13  0 v = {vdd} * (1 - min(1, max(0, v(state) - 13)))
+bsw14  sw14  0 v = {vdd} * (1 - min(1, max(0, v(state) - 14)))
+bsw15  sw15  0 v = {vdd} * (1 - min(1, max(0, v(state) - 15)))
+bsw16  sw16  0 v = {vdd} * (1 - min(1, max(0, v(state) - 16)))
+bsw17  sw17  0 v = {vdd} * (1 - min(1, max(0, v(state) - 17)))
+bsw18  sw18  0 v = {vdd} * (1 - min(1, max(0, v(state) - 18)))
+
+bswb0   swb0   0 v = {vdd} - v(sw0)
+bswb1   swb1   0 v = {vdd} - v(sw1)
+bswb2   swb2   0 v = {vdd} - v(sw2)
+bswb3   swb3   0 v = {vdd} - v(sw3)
+bswb4   swb4   0 v = {vdd} - v(sw4)
+bswb5   swb5   0 v = {vdd} - v(sw5)
+bswb6   swb6   0 v = {vdd} - v(sw6)
+bswb7   swb7   0 v = {vdd} - v(sw7)
+bswb8   swb8   0 v = {vdd} - v(sw8)
+bswb9   swb9   0 v = {vdd} - v(sw9)
+bswb10  swb10  0 v = {vdd} - v(sw10)
+bswb11  swb11  0 v = {vdd} - v(sw11)
+bswb12  swb12  0 v = {vdd} - v(sw12)
+bswb13  swb13  0 v = {vdd} - v(sw13)
+bswb14  swb14  0 v = {vdd} - v(sw14)
+bswb15  swb15  0 v = {vdd} - v(sw15)
+bswb16  swb16  0 v = {vdd} - v(sw16)
+bswb17  swb17  0 v = {vdd} - v(sw17)
+bswb18  swb18  0 v = {vdd} - v(sw18)
 
 * -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
 
-.include nodeset_static.inc
+.include nodeset_mismatch.inc
 
 .control
-save i(vmeas)
-dc vstep 0 20 1
-wrdata mismatch_8ma.txt i(vmeas)
-
-* the range flag and the laser replica are altered, not re-parsed, to save the reset
-alter vrange dc=0
-alter irep_source dc=2m
-dc vstep 0 20 1
-wrdata mismatch_2ma.txt i(vmeas)
+save i(vmeas) v(state) v(range)
+tran 2n $&stop 0 100n
+wrdata mismatch.txt i(vmeas) v(state) v(range)
 .endc
 
 .end

@@ -645,10 +645,9 @@ def test_window_outside_run_fails():
 UNIT = 31.37e-6
 
 
-def sweep_steps(segments, zero=2e-6):
-    """Sweep points as the mismatch deck writes them: all on, each segment off, all off."""
-    full = zero + sum(segments)
-    return [full] + [full - segment for segment in segments] + [zero]
+def state_steps(segments, zero=2e-6):
+    """Settled current of each state: segments 0 to n - 1 on the dump in state n."""
+    return [zero + sum(segments[number:]) for number in range(len(segments) + 1)]
 
 
 def ideal_segments():
@@ -662,7 +661,7 @@ def test_segment_lines_follow_the_decoder():
 
 
 def test_ideal_array_is_linear():
-    segments, zero, full = measure.segment_currents(sweep_steps(ideal_segments()))
+    segments, zero, full = measure.segment_currents(state_steps(ideal_segments()))
     dnl, inl, lsb = measure.linearity(measure.code_currents(zero, segments))
     assert lsb == pytest.approx(UNIT, rel=1e-12)
     assert np.max(np.abs(dnl)) == pytest.approx(0.0, abs=1e-9)
@@ -675,7 +674,7 @@ def test_single_segment_error_gives_exact_dnl_and_inl(sign):
     # segment 4 (codes 16 and up) carries 16 + 0.5 sign units
     segments = ideal_segments()
     segments[4] += sign * 0.5 * UNIT
-    parts, zero, full = measure.segment_currents(sweep_steps(segments))
+    parts, zero, full = measure.segment_currents(state_steps(segments))
     dnl, inl, lsb = measure.linearity(measure.code_currents(zero, parts))
     total = 255 + sign * 0.5
     assert lsb == pytest.approx(UNIT * total / 255, rel=1e-12)
@@ -694,18 +693,49 @@ def test_linearity_needs_a_rising_full_scale():
         measure.linearity([1e-3] * 256)
 
 
-def test_segment_currents_need_21_points():
+def test_segment_currents_need_20_states():
     with pytest.raises(measure.MeasureError):
-        measure.segment_currents(sweep_steps(ideal_segments())[:-1])
+        measure.segment_currents(state_steps(ideal_segments())[:-1])
 
 
-def write_steps(path, steps):
-    write_wrdata(path, np.arange(len(steps), dtype=float), np.array(steps))
+HOLD = 500e-9
 
 
-def run_mismatch(tmp_path, monkeypatch, files):
+def transient(levels_high, levels_low, glitch=True):
+    """The deck's states in time: the high range, then the low one, each state held 500 ns.
+
+    Before the low range's holds the state runs through every number for 1 ns,
+    as the step to full scale does, so only the last hold of a state may count.
+    """
+    time, current, state, flag = [], [], [], []
+    now = 0.0
+
+    def hold(number, value, high, length=HOLD):
+        nonlocal now
+        for fraction in np.linspace(0.0, 1.0, 11):
+            time.append(now + fraction * length)
+            current.append(value)
+            state.append(float(number))
+            flag.append(1.2 if high else 0.0)
+        now += length + 1e-9
+
+    for number, value in enumerate(levels_high):
+        hold(number, value, True)
+    if glitch:
+        for number in range(len(levels_low) - 1, -1, -1):
+            hold(number, 5e-3, False, 1e-9)
+    for number, value in enumerate(levels_low):
+        hold(number, value, False)
+    return [np.array(signal) for signal in (time, current, state, flag)]
+
+
+def write_transient(path, signals):
+    write_wrdata(path, signals[0], *signals[1:])
+
+
+def run_mismatch(tmp_path, monkeypatch, name="mismatch.txt"):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return measure.main(["mismatch", "--labels", "8ma,2ma", "--full-scale", "8e-3,2e-3"] + files)
+    return measure.main(["mismatch", "--labels", "8ma,2ma", "--full-scale", "8e-3,2e-3", name])
 
 
 @pytest.mark.parametrize("bad_range_first", [True, False])
@@ -714,42 +744,66 @@ def test_mismatch_worst_of_both_ranges(tmp_path, monkeypatch, capsys, bad_range_
     bad = ideal_segments()
     bad[4] += 0.5 * UNIT
     ranges = [(bad, 1.01), (good, 1.02)] if bad_range_first else [(good, 1.02), (bad, 1.01)]
-    for name, (segments, gain), nominal in zip(("a.txt", "b.txt"), ranges, (8e-3, 2e-3)):
+    levels = []
+    for (segments, gain), nominal in zip(ranges, (8e-3, 2e-3)):
         scale = nominal / (255 * UNIT) * gain
-        write_steps(tmp_path / name, [step * scale for step in sweep_steps(segments, zero=0.0)])
-    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) == 0
+        levels.append([step * scale for step in state_steps(segments, zero=0.0)])
+    write_transient(tmp_path / "mismatch.txt", transient(*levels))
+    assert run_mismatch(tmp_path, monkeypatch) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_lsb"]) == pytest.approx(127 / 255.5, abs=1e-5)
     assert float(printed["inl_lsb"]) == pytest.approx(119.5 / 255.5, abs=1e-5)
     assert float(printed["segment_error_lsb"]) == pytest.approx(119.5 / 255.5, abs=1e-5)
     # the range with the ideal segments has the larger gain error, 2 %
     assert float(printed["fs_error_pct"]) == pytest.approx(2.0, abs=1e-4)
+    bad_label, good_label = ("8ma", "2ma") if bad_range_first else ("2ma", "8ma")
+    assert float(printed[f"dnl_{bad_label}_lsb"]) == pytest.approx(127 / 255.5, abs=1e-5)
+    assert float(printed[f"dnl_{good_label}_lsb"]) == pytest.approx(0.0, abs=1e-6)
     assert float(printed["segment_4_8ma_ua"]) > 0
     table = (tmp_path / "mismatch_segments.txt").read_text().splitlines()
     assert len(table) == 20
 
 
 def test_mismatch_full_scale_error_is_a_magnitude(tmp_path, monkeypatch, capsys):
-    for name, nominal in (("a.txt", 8e-3), ("b.txt", 2e-3)):
+    levels = []
+    for nominal in (8e-3, 2e-3):
         scale = nominal / (255 * UNIT) * 0.97
-        write_steps(tmp_path / name, [step * scale for step in sweep_steps(ideal_segments(), zero=0.0)])
-    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) == 0
+        levels.append([step * scale for step in state_steps(ideal_segments(), zero=0.0)])
+    write_transient(tmp_path / "mismatch.txt", transient(*levels))
+    assert run_mismatch(tmp_path, monkeypatch) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["fs_error_pct"]) == pytest.approx(3.0, abs=1e-4)
 
 
+def test_mismatch_reads_the_last_hold_of_a_state(tmp_path, monkeypatch, capsys):
+    # the 1 ns pass through every state carries 5 mA; it must not be read
+    levels = [[step * 8e-3 / (255 * UNIT) for step in state_steps(ideal_segments(), zero=0.0)],
+              [step * 2e-3 / (255 * UNIT) for step in state_steps(ideal_segments(), zero=0.0)]]
+    write_transient(tmp_path / "mismatch.txt", transient(*levels))
+    assert run_mismatch(tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["segment_0_2ma_ua"]) == pytest.approx(2e3 / 255, rel=1e-5)
+    assert float(printed["fs_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_mismatch_missing_file_fails(tmp_path, monkeypatch):
-    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
-    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
+    assert run_mismatch(tmp_path, monkeypatch) != 0
 
 
 def test_mismatch_garbled_file_fails(tmp_path, monkeypatch):
-    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
-    (tmp_path / "b.txt").write_text("0 1e-3\n1 nan-ish\n")
-    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
+    (tmp_path / "mismatch.txt").write_text("0 1e-3 0 0 0 1.2\n1e-9 nan-ish 1e-9 0 1e-9 1.2\n")
+    assert run_mismatch(tmp_path, monkeypatch) != 0
 
 
-def test_mismatch_short_sweep_fails(tmp_path, monkeypatch):
-    write_steps(tmp_path / "a.txt", sweep_steps(ideal_segments()))
-    write_steps(tmp_path / "b.txt", sweep_steps(ideal_segments())[:15])
-    assert run_mismatch(tmp_path, monkeypatch, ["a.txt", "b.txt"]) != 0
+def test_mismatch_missing_state_fails(tmp_path, monkeypatch):
+    levels = state_steps(ideal_segments())
+    write_transient(tmp_path / "mismatch.txt", transient(levels, levels[:15], glitch=False))
+    assert run_mismatch(tmp_path, monkeypatch) != 0
+
+
+def test_mismatch_short_hold_fails(tmp_path, monkeypatch):
+    levels = state_steps(ideal_segments())
+    signals = transient(levels, levels, glitch=False)
+    signals[0] = signals[0] * 0.5
+    write_transient(tmp_path / "mismatch.txt", signals)
+    assert run_mismatch(tmp_path, monkeypatch) != 0

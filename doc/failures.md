@@ -196,3 +196,7 @@ With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the ty
 ## 44. Full scale high at the typical corner (full_scale_2ma, full_scale_8ma)
 
 With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less. The corner run of 19:04 UTC then gives 8.024 mA, 7.908 mA and 8.058 mA (8 mA range) and 2.008 mA, 1.978 mA and 2.041 mA (2 mA range) at the typical, slow and fast corners.
+
+## 60. Operating points and sweep points of the mismatch testbench (mismatch_dnl, mismatch_inl, mismatch_full_scale)
+
+Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating point failed Newton from the partial start values and went through gmin stepping, source stepping and the transient operating point (about 100 CPU-seconds), and the dc sweep of the segments lost convergence at two or three points a range, each of which repeated the same fallbacks. A sweep with ramped switch lines in tenth steps, and one with 500 iterations a point, lost convergence as well, and so did a separate operating point a state started from the full-scale solution: each failure came where one side's amplifier had to leave its idle level. Start values of every node, taken from one solved sample, let the operating point of other samples and of the nominal circuit converge in about 3 CPU-seconds. The states are now held in one transient (500 ns each, the range changed at code 0 and given 3 us), which cannot lose convergence in this way, and a sample takes about 44 CPU-seconds. The figures of the first two samples agree with the dc sweep's within 0.01 LSB and 0.004 % of full scale.
