@@ -117,11 +117,21 @@ crossings: all
 size:
 	$(PYTHON) tools/size_unit_cell.py
 
-# Start values of the mismatch testbench, from its first sample at the typical
-# corner. Rewrites benches/nodeset_mismatch.inc, which is committed.
+# Start values of every node, from the operating points of full_scale at the
+# three corners and of the mismatch testbench's first sample. Rewrites
+# benches/nodeset_dac.inc and benches/nodeset_mismatch.inc, which are committed.
+NODESET_RUNS := $(BUILD)/nodesets/dac/spec/full_scale
 nodesets: all
-	signoff sim signoff/bias_dac.toml mismatch --corner typ --samples 2 -j 2 --out $(BUILD)/nodesets
-	$(PYTHON) tools/nodeset.py $(BUILD)/nodesets/spec/mismatch/typ_sample_1/run.log \
+	signoff sim signoff/bias_dac.toml full_scale --corner typ,slow,fast -j 3 --out $(BUILD)/nodesets/dac
+	$(PYTHON) tools/nodeset.py "$(NODESET_RUNS)/typ/run.log#1" benches/nodeset_dac.inc \
+		--source "full_scale at the three corners, both ranges" --per-line 2 --keep "xdac\.|iref$$" \
+		--when "vdd < 1.14 && range_sel > 0.5" "$(NODESET_RUNS)/slow/run.log#1" \
+		--when "vdd < 1.14"                    "$(NODESET_RUNS)/slow/run.log#2" \
+		--when "vdd > 1.26 && range_sel > 0.5" "$(NODESET_RUNS)/fast/run.log#1" \
+		--when "vdd > 1.26"                    "$(NODESET_RUNS)/fast/run.log#2" \
+		--when "range_sel < 0.5"               "$(NODESET_RUNS)/typ/run.log#2"
+	signoff sim signoff/bias_dac.toml mismatch --corner typ --samples 2 -j 2 --out $(BUILD)/nodesets/mismatch
+	$(PYTHON) tools/nodeset.py $(BUILD)/nodesets/mismatch/spec/mismatch/typ_sample_1/run.log \
 		benches/nodeset_mismatch.inc --source "the mismatch testbench at the typical corner, sample 1"
 
 test:

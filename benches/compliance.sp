@@ -16,6 +16,8 @@ compliance
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
+.include nodeset_dac.inc
+
 * Pin held at 3.0 V, then at 0.8 V, each for 2 us so vbn settles
 vpin   pin 0 pwl(0 3.0 2u 3.0 2.02u 0.8)
 vmeas  pin iout 0

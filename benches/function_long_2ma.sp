@@ -21,6 +21,8 @@ function_long_2ma
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
+.include nodeset_dac.inc
+
 .control
 save i(vmeas)
 tran 1n 2.6u

@@ -17,6 +17,8 @@ power
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
+.include nodeset_dac.inc
+
 * code 128 throughout
 vcode0 code_src0 0 0
 vcode1 code_src1 0 0

@@ -200,3 +200,7 @@ With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 
 ## 60. Operating points and sweep points of the mismatch testbench (mismatch_dnl, mismatch_inl, mismatch_full_scale)
 
 Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating point failed Newton from the partial start values and went through gmin stepping, source stepping and the transient operating point (about 100 CPU-seconds), and the dc sweep of the segments lost convergence at two or three points a range, each of which repeated the same fallbacks. A sweep with ramped switch lines in tenth steps, and one with 500 iterations a point, lost convergence as well, and so did a separate operating point a state started from the full-scale solution: each failure came where one side's amplifier had to leave its idle level. Start values of every node, taken from one solved sample, let the operating point of other samples and of the nominal circuit converge in about 3 CPU-seconds. The states are now held in one transient (500 ns each, the range changed at code 0 and given 3 us), which cannot lose convergence in this way, and a sample takes about 44 CPU-seconds. The figures of the first two samples agree with the dc sweep's within 0.01 LSB and 0.004 % of full scale.
+
+## 61. Operating points of the whole circuit through gmin and source stepping (CPU time)
+
+Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes.
