@@ -17,8 +17,6 @@ reset_hold
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-.include nodeset_dac.inc
-
 * code 255 at the inputs
 vcode0 code_src0 vdd 0
 vcode1 code_src1 vdd 0
