@@ -1,19 +1,132 @@
 * =============================================================================
-* nodeset_static.inc   Start values of the bias generator, static testbench
+* nodeset_static.inc   Start values of the static testbench
 * =============================================================================
 
-* The kit's transistor models have no voltage limiting, so a cold Newton step
-* with 50 uA into iref leaves their range. These start values put the bias
-* generator near regulation, with its flags in their regulated states. The
-* nodes near vdd are given relative to vdd, which is 1.08 V at the slow
-* corner. nodeset_dac.inc holds the same values for the whole DAC.
-.nodeset v(iref)=0.45 v(xbias.nref)=0.12 v(xbias.ncopy)=0.12
-+ v(xbias.pgate)={vdd - 0.56} v(xbias.pdio)={vdd - 0.12} v(xbias.pleg)={vdd - 0.12}
-+ v(xbias.sref)=0.35 v(vsum_ref)=0.35 v(vbn)=0.35 v(xbias.tail)={vdd - 0.4}
-+ v(xbias.mirror)=0.35 v(xbias.rep_gate)=0.4 v(xbias.rep_edge)=0.13
-+ v(xbias.rep_top)=0.14 v(xbias.aid_det)={vdd} v(xbias.aid)={vdd}
-+ v(xbias.started)={vdd} v(xbias.started_n)=0 v(xbias.sref_low)={vdd}
-+ v(xbias.sref_low_n)=0 v(xbias.far_below)=0 v(xbias.regulated)={vdd}
-+ v(xbias.regulated_n)=0 v(xbias.hold)=0 v(xbias.hold_n)={vdd}
-+ v(xbias.release)={vdd} v(xbias.edge)=0 v(clear_n)={vdd}
-+ v(xbias.good)={vdd} v(xbias.good_n)=0
+* The kit's transistors have no voltage limiting, so a cold Newton step with
+* 50 uA into iref leaves their range, and at -40 C gmin and source stepping
+* fail as well. Every node of the analog blocks therefore gets a start value
+* near its settled value at code 0. Values that move with the corner are
+* written as a line in shift = vdd - 1.2 V, fitted to the slow, typical and
+* fast corners. Nodes left floating between off devices (the preview pass
+* nodes, the inner nodes of the standard cells) get none.
+.param shift = {vdd - 1.2}
+
+* Bias generator
+.nodeset
++ v(clear_n)                 = {vdd}
++ v(ibias_dump)              = {1.98 + 2.83 * shift}
++ v(ibias_main)              = {1.98 + 2.83 * shift}
++ v(iref)                    = {0.43 - 0.27 * shift}
++ v(pd)                      = 0.01
++ v(vbn)                     = {range_sel > 0.5 ? 0.36 - 0.41 * shift : 0.25 - 0.64 * shift}
++ v(vfl)                     = {1.66 - 2.42 * shift}
++ v(vsum_ref)                = {0.38 + 0.07 * shift}
++ v(xbias.aid)               = {vdd}
++ v(xbias.aid_det)           = {1.19 + 1.03 * shift}
++ v(xbias.bias_good)         = {vdd}
++ v(xbias.clear_raw)         = {vdd}
++ v(xbias.edge)              = 0
++ v(xbias.far_below)         = 0
++ v(xbias.good)              = {1.17 + 0.98 * shift}
++ v(xbias.good_n)            = 0
++ v(xbias.hold)              = 0
++ v(xbias.hold_n)            = {vdd}
++ v(xbias.lost)              = 0
++ v(xbias.mirror)            = {range_sel > 0.5 ? 0.37 - 0.28 * shift : 0.25 - 0.64 * shift}
++ v(xbias.mirror_extra)      = {range_sel > 0.5 ? 0 : 0.25 - 0.64 * shift}
++ v(xbias.nbias)             = {0.81 - 0.75 * shift}
++ v(xbias.ncopy)             = {0.13 + 0.23 * shift}
++ v(xbias.nref)              = {0.12 + 0.2 * shift}
++ v(xbias.pdio)              = {1.08 + 0.86 * shift}
++ v(xbias.pfloor)            = {2.38 + 3.34 * shift}
++ v(xbias.pgate)             = {0.65 + 1.57 * shift}
++ v(xbias.pleg)              = {1.08 + 0.86 * shift}
++ v(xbias.range_b)           = {range_sel > 0.5 ? 0 : vdd}
++ v(xbias.range_d)           = {range_sel > 0.5 ? vdd : 0}
++ v(xbias.range_n)           = {range_sel > 0.5 ? 0 : vdd}
++ v(xbias.range_rc)          = {range_sel > 0.5 ? 0 : vdd}
++ v(xbias.regulated)         = {vdd}
++ v(xbias.regulated_n)       = 0
++ v(xbias.regulated_rc)      = {vdd}
++ v(xbias.release)           = {vdd}
++ v(xbias.rep_dl)            = {1.08 + 0.86 * shift}
++ v(xbias.rep_edge)          = {0.13 + 0.19 * shift}
++ v(xbias.rep_gate)          = {0.4 - 0.4 * shift}
++ v(xbias.rep_l)             = {1.08 + 0.86 * shift}
++ v(xbias.rep_top)           = {0.14 + 0.2 * shift}
++ v(xbias.sref)              = {range_sel > 0.5 ? 0.38 + 0.07 * shift : 0.37 + 0.02 * shift}
++ v(xbias.sref_low)          = {vdd}
++ v(xbias.sref_low_n)        = 0
++ v(xbias.started)           = {vdd}
++ v(xbias.started_n)         = 0
++ v(xbias.tail)              = {range_sel > 0.5 ? 0.94 - 0.36 * shift : 0.94 - 0.38 * shift}
++ v(xbias.win_hi)            = {range_sel > 0.5 ? 1.11 + 0.79 * shift : 1.1 + 0.72 * shift}
++ v(xbias.win_lo)            = {range_sel > 0.5 ? 0.07 + 0.05 * shift : 0.07 + 0.03 * shift}
+
+* Output cascode and array nodes
+.nodeset
++ v(dmp)                     = {0.38 + 0.08 * shift}
++ v(gate_dump)               = {range_sel > 0.5 ? 1.56 - 0.39 * shift : 1.29 - 0.65 * shift}
++ v(gate_main)               = {range_sel > 0.5 ? 0.91 - 1.15 * shift : 0.86 - 1.22 * shift}
++ v(iout)                    = {range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift}
++ v(sum)                     = {range_sel > 0.5 ? 0.39 + 0.08 * shift : 0.41 + 0.06 * shift}
++ v(xcascode.clk_n)          = {vdd}
++ v(xcascode.comp_dump)      = 0
++ v(xcascode.comp_main)      = 0
++ v(xcascode.floor_mid)      = {0.98 - 1.08 * shift}
++ v(xcascode.nand_dmp)       = 0
++ v(xcascode.nand_sum)       = 0
++ v(xcascode.ota_bias)       = {range_sel > 0.5 ? 0.69 + 1.49 * shift : 0.81 + 1.66 * shift}
++ v(xcascode.ota_mirror)     = {range_sel > 0.5 ? 0.31 - 0.62 * shift : 0.24 - 0.76 * shift}
++ v(xcascode.ota_out)        = {range_sel > 0.5 ? 0.32 - 0.69 * shift : 0.24 - 0.86 * shift}
++ v(xcascode.ota_tail)       = {range_sel > 0.5 ? 0.88 - 0.26 * shift : 0.8 - 0.39 * shift}
++ v(xcascode.preview_dump_n) = {vdd}
++ v(xcascode.preview_main_n) = {vdd}
++ v(xcascode.pv_foot)        = {0.38 + 0.06 * shift}
++ v(xcascode.pv_gate)        = {range_sel > 0.5 ? 1.61 - 0.13 * shift : 1.32 - 0.55 * shift}
++ v(xcascode.pv_leg)         = {range_sel > 0.5 ? 0.75 - 1.36 * shift : 0.85 - 1.23 * shift}
++ v(xcascode.pv_mirror)      = {range_sel > 0.5 ? 1.83 + 2.8 * shift : 2.25 + 3.27 * shift}
++ v(xcascode.release_dmp)    = 0
++ v(xcascode.release_dmp_n)  = {vdd}
++ v(xcascode.release_sum)    = 0
++ v(xcascode.release_sum_n)  = {vdd}
++ v(xcascode.shift_dump)     = 0
++ v(xcascode.shift_dump_n)   = {vddo}
++ v(xcascode.shift_main)     = 0
++ v(xcascode.shift_main_n)   = {vddo}
++ v(xcascode.sink_dmp)       = {range_sel > 0.5 ? 0.07 + 0.43 * shift : 0.07 + 0.44 * shift}
++ v(xcascode.sink_sum)       = {range_sel > 0.5 ? 0.08 + 0.4 * shift : 0.09 + 0.39 * shift}
++ v(xcascode.vpv)            = {range_sel > 0.5 ? 2.48 - 1.13 * shift : 2.1 - 1.71 * shift}
+
+* Boost amplifiers
+.nodeset
++ v(xota_dump.ax)            = {0.67 - 0.88 * shift}
++ v(xota_dump.bx)            = {3.06 + 2.47 * shift}
++ v(xota_dump.db)            = {1.98 + 2.91 * shift}
++ v(xota_dump.fa)            = {0.61 - 1.39 * shift}
++ v(xota_dump.fb)            = {0.61 - 1.37 * shift}
++ v(xota_dump.pa)            = {2.8 + 1.69 * shift}
++ v(xota_dump.pb)            = {2.8 + 1.71 * shift}
++ v(xota_dump.sa)            = {1.67 - 0.32 * shift}
++ v(xota_dump.sb)            = {1.67 - 0.32 * shift}
++ v(xota_dump.tail)          = {2.01 - 1.39 * shift}
++ v(xota_dump.tailx)         = {1.08 - 1.1 * shift}
++ v(xota_dump.vbn)           = {0.96 - 0.52 * shift}
++ v(xota_dump.vcl)           = {1.13 - 0.38 * shift}
++ v(xota_dump.vcn)           = {1.73 - 2.3 * shift}
++ v(xota_dump.vcp)           = {1.26 + 1.77 * shift}
++ v(xota_main.ax)            = {range_sel > 0.5 ? 0.66 - 0.88 * shift : 0.65 - 0.88 * shift}
++ v(xota_main.bx)            = {range_sel > 0.5 ? 3.08 + 2.44 * shift : 3.12 + 2.37 * shift}
++ v(xota_main.db)            = {range_sel > 0.5 ? 1.98 + 2.91 * shift : 1.99 + 2.92 * shift}
++ v(xota_main.fa)            = {range_sel > 0.5 ? 0.6 - 1.4 * shift : 0.59 - 1.41 * shift}
++ v(xota_main.fb)            = {0.61 - 1.37 * shift}
++ v(xota_main.pa)            = {2.8 + 1.69 * shift}
++ v(xota_main.pb)            = {range_sel > 0.5 ? 2.8 + 1.71 * shift : 2.8 + 1.7 * shift}
++ v(xota_main.sa)            = {range_sel > 0.5 ? 1.68 - 0.33 * shift : 1.69 - 0.35 * shift}
++ v(xota_main.sb)            = {range_sel > 0.5 ? 1.67 - 0.32 * shift : 1.68 - 0.31 * shift}
++ v(xota_main.tail)          = {range_sel > 0.5 ? 2.02 - 1.39 * shift : 2.03 - 1.4 * shift}
++ v(xota_main.tailx)         = {1.08 - 1.1 * shift}
++ v(xota_main.vbn)           = {0.96 - 0.52 * shift}
++ v(xota_main.vcl)           = {1.13 - 0.38 * shift}
++ v(xota_main.vcn)           = {1.73 - 2.3 * shift}
++ v(xota_main.vcp)           = {1.26 + 1.77 * shift}
