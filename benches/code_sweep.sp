@@ -37,15 +37,6 @@ xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 
 .control
 
-* A point that falls back to a transient operating point needs the loop
-* breaks small, or the amplifiers' inputs stay at zero through it.
-alter lbreak_main = 1e-9
-alter lbreak_dump = 1e-9
-alter lbreak_bias = 1e-9
-alter cbreak_main = 1e-15
-alter cbreak_dump = 1e-15
-alter cbreak_bias = 1e-15
-
 echo "# range code iout sum dmp vsum_ref" > code_sweep.txt
 echo "# range code vsum_ref sref vds_on i_on vds_lo1 i_lo1 vds_lo2 i_lo2" > code_sweep_bias.txt
 foreach range 1 0

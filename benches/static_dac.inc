@@ -2,9 +2,7 @@
 * static_dac.inc   Analog blocks of the DAC with static switch lines
 * =============================================================================
 
-* A deck sets range_sel, code, ac_main, ac_dump and ac_bias. The inductors close each
-* loop at DC, so the operating point is that of the closed loop, and the
-* capacitors inject at the amplifier inputs above a few hertz.
+* A deck sets range_sel, code, ac_main, ac_dump and ac_bias.
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -76,15 +74,15 @@ bswb17  swb17  0 v = v(vdd) - v(sw17)
 bswb18  swb18  0 v = v(vdd) - v(sw18)
 
 * -----------------------------------------------------------------------------
-* Loop breaks
+* Loop injection
 * -----------------------------------------------------------------------------
 
-lbreak_main sum sum_sense 1e6
-cbreak_main sum_sense inject_main 1
-vinject_main inject_main 0 dc 0 ac {ac_main}
-lbreak_dump dmp dmp_sense 1e6
-cbreak_dump dmp_sense inject_dump 1
-vinject_dump inject_dump 0 dc 0 ac {ac_dump}
-lbreak_bias vbn vbn_leg 1e6
-cbreak_bias vbn_leg inject_bias 1
-vinject_bias inject_bias 0 dc 0 ac {ac_bias}
+* Each loop carries its test signal on a 0 V source in series, so every loop
+* stays closed at DC and in a transient operating point. An inductor break
+* left the loops open whenever the operating point fell back to a transient
+* one. Each source sits where the load is the higher impedance: an amplifier
+* gate behind sum and dmp, and the leg's 6 pF of gates behind vbn, which the
+* array's 100 pF holds.
+vinject_main sum_sense sum dc 0 ac {ac_main}
+vinject_dump dmp_sense dmp dc 0 ac {ac_dump}
+vinject_bias vbn_leg   vbn dc 0 ac {ac_bias}

@@ -196,3 +196,19 @@ With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the ty
 ## 44. Full scale high at the typical corner (full_scale_2ma, full_scale_8ma)
 
 With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less. The corner run of 19:04 UTC then gives 8.024 mA, 7.908 mA and 8.058 mA (8 mA range) and 2.008 mA, 1.978 mA and 2.041 mA (2 mA range) at the typical, slow and fast corners.
+
+## 50. Offset of the reference loop on the 2 mA range at the fast corner (reference_regulation)
+
+At the fast corner `sref` sat 11.4 mV below `vsum_ref` at every code of the 2 mA range. The start-up aid is not the cause: its switch leaks 0.8 nA into `vbn` at 125 C, which the amplifier (73 uS) turns into about 10 uV. The cause is the amplifier's load. Its diode has the density of a unit source on the 8 mA range, so on the 2 mA range `vbn` sat at 0.166 V against 0.343 V on the diode, and the output load ran near triode with 4.5 uA against 5.3 uA in the diode. A single load four times wider put the diode at 0.153 V on the 2 mA range (2.0 mV), and eight times wider put it at 0.088 V, below `vbn` (13 mV the other way), so one fixed size cannot follow both ranges. Each load and each window device now gets three more fingers on the 2 mA range, switched at their common gate by `range_n`, so the diode keeps the density of a unit source on either range. The code sweep then gives the offsets below.
+
+| Corner | 8 mA range | 2 mA range |
+|---|---|---|
+| typ | 1.53 mV | 0.80 mV |
+| slow | 1.90 mV | 1.40 mV |
+| fast | 2.00 mV | 0.49 mV |
+
+## 51. Operating points of the static testbench at -40 C (code_sweep, stability)
+
+At the slow corner the first point of the code sweep failed Newton, gmin stepping and source stepping, and fell back to a transient operating point of about 40 CPU-seconds. Most later codes failed the same way from the point before, so the sweep ran past 25 minutes. The temperature is what matters: tt transistors at -40 C fail in the same way, and ss transistors at 27 C converge by source stepping. Newton's first step from the old start values threw every node to NaN. The start values covered only the bias generator, and the loops of the boost amplifiers were left to find their own way. With both amplifiers replaced by fixed gate voltages, gmin stepping converges at -40 C, and replacing only the dump amplifier is enough, so the stepping loses the solution in the dump loop at full current.
+
+Every node of the bias generator, the output cascode and both amplifiers now has a start value, written as a line in `vdd` fitted to the slow, typical and fast corners. The first point of each range then converges by Newton alone at the slow corner, and the whole sweep takes 145 s at slow, 45 s at typical and 87 s at fast, with three transient fallbacks in 512 points at slow. Nodes that float between off devices get no start value. Among them are the preview pass nodes of the output cascode (`pass_main`, `lift_main` and their dump twins), which sit at 1.2 V at slow, 0.001 V at typical and 0.51 V at fast, held only by leakage and the shunt.
