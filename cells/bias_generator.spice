@@ -109,16 +109,18 @@ xmn_rng    range_n range vss vss  sg13_lv_nmos w=0.5u l=0.13u
 * offset grows with the drain difference of the two loads, so the load diode
 * is kept at the density of a unit source and its drain follows vbn. On the
 * 2 mA range three more fingers join each load and each window device.
-xmp_in_ref mirror sref     tail vdd sg13_lv_pmos w=40u l=2u       ; long, drains differ by up to 0.2 V
-xmp_in_sum vbn    vsum_ref tail vdd sg13_lv_pmos w=40u l=2u
-xmn_load_d mirror mirror   vss  vss sg13_lv_nmos w=3u  l=4u       ; unit-source density at 8 mA
-xmn_load   vbn    mirror   vss  vss sg13_lv_nmos w=3u  l=4u
-xmn_load_d_extra mirror mirror_extra vss vss sg13_lv_nmos w=9u  l=4u ng=3  ; quarter density at 2 mA
-xmn_load_extra vbn   mirror_extra vss vss sg13_lv_nmos w=9u  l=4u ng=3
+xmp_in_ref       mirror sref         tail vdd sg13_lv_pmos w=40u l=2u        ; long, drains differ by up to 0.2 V
+xmp_in_sum       vbn    vsum_ref     tail vdd sg13_lv_pmos w=40u l=2u
+xmn_load_d       mirror mirror       vss  vss sg13_lv_nmos w=3u  l=4u        ; unit-source density at 8 mA
+xmn_load         vbn    mirror       vss  vss sg13_lv_nmos w=3u  l=4u        ; matches the diode
+xmn_load_d_extra mirror mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3   ; quarter density at 2 mA
+xmn_load_extra   vbn    mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3
 
-* range_n passes the diode's gate to the extra fingers, range grounds them
-xmn_extra_on  mirror_extra range_n mirror vss sg13_lv_nmos w=1u l=1u    ; long, leaks little from the diode hot
-xmn_extra_off mirror_extra range   vss    vss sg13_lv_nmos w=1u l=1u
+* range_n passes the diode's gate to the extra fingers, range grounds them.
+* The loads are 4 um long, not 8 um, because the extra fingers put four times
+* the gate area on mirror and its pole limited the vbn loop on the 2 mA range.
+xmn_extra_on     mirror_extra range_n mirror vss sg13_lv_nmos w=1u l=1u      ; long, leaks little from the diode hot
+xmn_extra_off    mirror_extra range   vss    vss sg13_lv_nmos w=1u l=1u      ; only discharges gates
 
 xc_vbn     vbn   vss   cap_cmim w=30u l=30u                      ; holds vbn against switching kick
 xw_vbn     vbn   vss   cparasitic c=50f
@@ -150,10 +152,10 @@ xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=1u l=1u          ; long, leak
 * Window on the amplifier's input pair: the in_ref half of the tail is copied
 * from the load diode and compared with a quarter and three quarters of the
 * tail. Both flags read regulated within about 30 mV of balance.
-xmn_win_lo win_lo mirror vss vss sg13_lv_nmos w=3u  l=4u       ; low once sref is not far above
-xmn_win_hi win_hi mirror vss vss sg13_lv_nmos w=3u  l=4u       ; low once sref is far below
-xmn_win_lo_extra win_lo mirror_extra vss vss sg13_lv_nmos w=9u  l=4u ng=3
-xmn_win_hi_extra win_hi mirror_extra vss vss sg13_lv_nmos w=9u  l=4u ng=3
+xmn_win_lo       win_lo mirror       vss vss sg13_lv_nmos w=3u l=4u       ; low once sref is not far above
+xmn_win_hi       win_hi mirror       vss vss sg13_lv_nmos w=3u l=4u       ; low once sref is far below
+xmn_win_lo_extra win_lo mirror_extra vss vss sg13_lv_nmos w=9u l=4u ng=3  ; follow the load on the 2 mA range
+xmn_win_hi_extra win_hi mirror_extra vss vss sg13_lv_nmos w=9u l=4u ng=3
 xinv_hi     far_below win_hi   vdd vss sg13g2_inv_1
 xnor_reg    regulated far_below win_lo vdd vss sg13g2_nor2_1
 
