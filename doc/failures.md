@@ -207,6 +207,8 @@ At the fast corner `sref` sat 11.4 mV below `vsum_ref` at every code of the 2 mA
 | slow | 1.42 mV | 0.64 mV |
 | fast | 1.50 mV | 1.45 mV |
 
+Full scale is then 8.025 mA and 2.007 mA at the typical corner, and 8.059 mA and 2.034 mA at the fast corner, where the 2 mA range read 2.041 mA before.
+
 ## 51. Operating points of the static testbench at -40 C (code_sweep, stability)
 
 At the slow corner the first point of the code sweep failed Newton, gmin stepping and source stepping, and fell back to a transient operating point of about 40 CPU-seconds. Most later codes failed the same way from the point before, so the sweep ran past 25 minutes. The temperature is what matters: tt transistors at -40 C fail in the same way, and ss transistors at 27 C converge by source stepping. Newton's first step from the old start values threw every node to NaN. The start values covered only the bias generator, and the loops of the boost amplifiers were left to find their own way. With both amplifiers replaced by fixed gate voltages, gmin stepping converges at -40 C, and replacing only the dump amplifier is enough, so the stepping loses the solution in the dump loop at full current.
