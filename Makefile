@@ -60,10 +60,10 @@ $(BUILD)/patterns/settling.inc: benches/code_pattern.py
 	mkdir -p $(@D)
 	$(PYTHON) benches/code_pattern.py --codes 0,255,0,255 --start 15e-9 --period 80e-9 --output $@
 
-# from t0 + 15 ns, after the 5 us power-up of function_short.sp
+# from t0 + 15 ns of function_short.sp
 $(BUILD)/patterns/function_short.inc: benches/code_pattern.py Makefile
 	mkdir -p $(@D)
-	$(PYTHON) benches/code_pattern.py --codes 0,255,1,127,128,64,15,16,240,254 --start 5.015e-6 --period 40e-9 --output $@
+	$(PYTHON) benches/code_pattern.py --codes 0,255,1,127,128,64,15,16,240,254 --start 35e-9 --period 40e-9 --output $@
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

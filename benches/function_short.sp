@@ -3,12 +3,10 @@ function_short
 * function_short.sp   Short code pattern on both ranges
 * =============================================================================
 
-* Each run powers up from zero: both supplies ramp from 10 ns, and reset is
-* released at t0, 5 us later, once the reference loop regulates. The operating
-* point of the whole DAC with its supplies present fails at the slow corner,
-* and this start is the one the circuit meets in use. Only the time from t0
-* on is saved, and it is written from zero.
-.param t0            = 5u
+* Each run starts from the operating point with reset asserted, and reset is
+* released at t0 + 5 ns. Only the time from t0 on is saved, and it is written
+* from zero.
+.param t0            = 20n
 .csparam t0          = {t0}
 .param range_sel     = 1
 .param reset_release = {t0 + 5n}
@@ -16,13 +14,15 @@ function_short
 .param clock_period  = 10n
 .param clock_pulses  = 0
 .param clock_high    = 0
-.param vdd_on        = 10n
-.param vddo_on       = 10n
+.param vdd_on        = 0
+.param vddo_on       = 0
 
 .include fixture.inc
 .include laser.inc
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
+
+.include nodeset_dac.inc
 
 * 40 ns slots from t0 + 15 ns (the Makefile's --start); each code is switched
 * 10 ns into its slot
