@@ -228,3 +228,34 @@ The stability testbench broke each loop with 1 MH and 1 F. Whenever an operating
 ## 52. Phase margin of the vbn loop after the range-switched loads (bias_loop_stability)
 
 The three extra fingers of each load and window device put four times the gate area on the amplifier's `mirror` node on the 2 mA range and lower the mirror pole by the same factor. With 6 um / 8 um fingers the stability testbench gave 47.2 degrees (2 mA) and 51.2 degrees (8 mA) at the typical corner and 42.3 and 45.5 degrees at the slow corner. The loads and window devices are now 3 um / 4 um a finger, the same density at a quarter of the gate area, and the typical corner gives 56.3 and 58.7 degrees. Both amplifier loads still see the same drain voltage, so the shorter length costs no systematic offset, and the random offset of the load pair rises from about 0.6 mV to 1.1 mV at one sigma.
+
+## 55. Range edge detector during the 2 mA power-up (gate_skew, function_corners)
+
+At the slow corner the 2 mA run of function_short stopped 0.81 us into its power-up with a too small timestep at `range`. On the 2 mA range the edge detector fires during the supply ramp, because `range_b` rises with `vdd` while its delayed copy `range_rc` starts at 0 V. The detector's output `edge` falls at 0.81 us, when `range_rc` reaches the threshold of `xinv_rd2` with `vdd` at 0.86 V. That fall lies on no source corner, the step control ran into it with steps of 2.4 ns, and Newton failed there and at every shorter retry down to 6e-21 s (note 56 gives the reason). The 8 mA run has no such pulse, since `range` is high from the start, which is why its power-up went through.
+
+The 2 mA power-up alone, to 5 us, was then run with four settings. The 8 mA power-up takes 80 CPU-seconds with the default settings.
+
+| Setting             | 2 mA power-up | CPU-seconds |
+|---------------------|---------------|-------------|
+| default             | stops 0.81 us | 58          |
+| reltol 1e-4         | runs through  | 135         |
+| maximum step 1 ns   | runs through  | 255         |
+| maximum step 2.5 ns | runs through  | 122         |
+| trtol 1             | runs through  | 100         |
+
+With trtol=1 on both ranges the whole bench ran to the end at the slow corner: gate spread 31.4 ps, code error 6.32 LSB (2.81 LSB at 8 mA), in 1,086 CPU-seconds, because the tighter step control also nearly doubles the time points of the code pattern (4,153 against 2,275 at 8 mA). function_short now sets trtol=1 for the 2 mA run alone, which shortens the steps as `range_d` starts to fall. This is a workaround for a stop that is not fully understood, since the same setting did not carry range_change through the hold's release (note 56).
+
+## 56. Hold release at the slow corner (startup, range_overshoot, range_recovery)
+
+At the slow corner the start-up bench stopped at 6.11 us (`vdd` first) and 7.80 us (`vddo` first), and range_change at 2.387 us (8 mA to 2 mA) and 3.396 us (2 mA to 8 mA). The three stops that were traced (both runs of range_change and the `vdd`-first run) fall on the release of the range-change hold, and the `vddo`-first stop, with the code still held, looks the same. `regulated_rc` crosses the threshold of `xinv_reg` over some 60 ns, `release` then rises over a few nanoseconds, and the hold latch flips and lets `clear_n` rise. None of this lies on a source corner. At the last accepted point `release` stood between 0.03 V and 0.47 V. The following were tried on the 8 mA to 2 mA run, which keeps its reltol of 1e-4, and all stopped at the same release:
+
+1. trtol 1, with and without reltol 1e-4 (2.380 us and 2.384 us)
+2. a maximum step of 2 ns (2.388 us, with every step up to `release` at 0.47 V accepted at 2 ns)
+3. itl4 100 (2.387 us)
+4. chgtol 1e-18, on the start-up run (6.120 us, with the steps cut to 1.6 ns as `release` rose)
+
+The node named in each message is not the cause. It is the first node in the deck's list that fails the convergence test once the whole solution has failed: `laser_pin` in range_change, which includes the laser ahead of the supplies, and `iref` or `range` in the decks built on the fixture. The laser law plays no part. The latch cells themselves are not at fault either. Driven alone by the same ramp at the slow corner, with `clear_n` loading the decoder and seven drivers, they flip with 10 ns steps.
+
+The stop does not recover because ngspice retries a failed or rejected step from the last iterate without restoring the accepted solution. The built-in devices predict their voltages from their accepted states, but the kit's OSDI transistors take their operating point from that iterate. Once a step across the flip has failed, or has converged onto the flipped latch and been rejected, every shorter retry starts from the wrong side of the flip. The clock edges seldom stop the runs, because each edge is a source corner and the first steps after it are a few picoseconds.
+
+A release taken at a rising edge of `clk` puts the flip right after a source corner. A flip-flop (sg13g2_dfrbpq_1) between `release` and `xnor_h1`, with `edge` on its reset, does this, and it also takes `clear_n` away in step with the clock, so the register and the drivers can no longer leave reset close to a clock edge. The change belongs to the bias generator and has not been made. In a local copy, the 8 mA to 2 mA run of range_change at the slow corner then ran to the end in 289 CPU-seconds: `clear_n` rose at 2.506 us, just after the clock edge at 2.505 us, code 255 was launched at 2.705 us, and the output peaked at 2.224 mA and held 1.978 mA. The `vdd`-first run of the start-up bench released the hold at 6.511 us and reached full scale (7.99 mA at 7.02 us), but then stopped at the clock edge of 8.01 us, where the code did not change. The 2 mA to 8 mA run of range_change with the same change stopped at 3.401 us, as `release` rose into the flip-flop. The release is therefore the usual trigger but not the only one, and at the slow corner a logic transition that lies on no source corner can end a run wherever it falls. A real cure needs the retry to start from the accepted solution, which the benches cannot set.
