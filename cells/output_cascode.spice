@@ -38,52 +38,96 @@ xmn_alive_sum sum vbn vss vss sg13_lv_nmos w=1.02u l=3.26u        ; unit source 
 xmn_alive_dmp dmp vbn vss vss sg13_lv_nmos w=1.02u l=3.26u
 
 * -----------------------------------------------------------------------------
+* Step windows
+* -----------------------------------------------------------------------------
+
+* The register raises up or down at the rising edge that loads a new code and
+* the drivers switch it at the falling edge half a clock later. The window of
+* a step opens at that falling edge, and it closes at the next rising edge or
+* about 6 ns after the fall (4 ns at the fast corner), whichever comes first.
+* Nothing acts before the switch, because the output must hold the old code
+* up to the edge. The timed end also closes the window when the clock stops
+* low after a code change.
+
+* clk and a delayed copy of it
+xmp_clk_n        clk_n         clk           vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_clk_n        clk_n         clk           vss       vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_delay_in     delay_in      clk_n         vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_delay_in     delay_in      clk_n         vss       vss sg13_lv_nmos w=0.3u l=0.13u
+xr_delay         delay_in      delay_rc      vss       rhigh w=0.5u l=30u              ; about 80 kohm
+xc_delay         delay_rc      vss           cap_cmim  w=8u l=8u                       ; about 95 fF
+xmp_delay_fast   delay_rc      clk_n         vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ; full charge within a short clk high
+xmp_late_n       clk_late_n    delay_rc      vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_late_n       clk_late_n    delay_rc      vss       vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_late         clk_late      clk_late_n    vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_late         clk_late      clk_late_n    vss       vss sg13_lv_nmos w=0.3u l=0.13u
+
+* window of a step up, clk low, clk_late high and up held
+xmp_up_dir       window_up_n   up            vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_up_clk       window_up_n   clk_n         vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_up_late      window_up_n   clk_late      vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_up_dir       window_up_n   up            nand_up_a vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_up_clk       nand_up_a     clk_n         nand_up_b vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_up_late      nand_up_b     clk_late      vss       vss sg13_lv_nmos w=0.9u l=0.13u
+xmp_up_out       window_up     window_up_n   vdd       vdd sg13_lv_pmos w=2u   l=0.13u
+xmn_up_out       window_up     window_up_n   vss       vss sg13_lv_nmos w=1u   l=0.13u
+
+* window of a step down
+xmp_down_dir     window_down_n down          vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_down_clk     window_down_n clk_n         vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_down_late    window_down_n clk_late      vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_down_dir     window_down_n down          nand_dn_a vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_down_clk     nand_dn_a     clk_n         nand_dn_b vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_down_late    nand_dn_b     clk_late      vss       vss sg13_lv_nmos w=0.9u l=0.13u
+xmp_down_out     window_down   window_down_n vdd       vdd sg13_lv_pmos w=2u   l=0.13u
+xmn_down_out     window_down   window_down_n vss       vss sg13_lv_nmos w=1u   l=0.13u
+
+* -----------------------------------------------------------------------------
 * Release sinks
 * -----------------------------------------------------------------------------
 
-* The side that loses cells is lifted by its cascode for a moment, and the
-* few cells left would need tens of ns to pull it back. For the 5 ns after
-* the drivers switch (clk low while up or down is held) an hv diode pulls the
-* node down to about one hv threshold. At rest the enable is low, so nothing
-* but the cascode and the array conducts from sum or dmp.
+* The side that loses cells is lifted by its cascode until its amplifier has
+* pulled the gate down, and the few cells left would need tens of ns to pull
+* it back. An lv diode pulls the node towards one lv threshold, close to
+* vsum_ref. Its enable is the window of the step stretched by about 5 ns
+* (3 ns at the fast corner, 10 ns at the slow one), because the cascode goes
+* on feeding the node for most of the window. At rest the enable is low, so nothing but the
+* cascode and the array conducts from sum or dmp.
 
-* enables, clk low and the step's direction held
-xmp_clk_n      clk_n         clk           vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
-xmn_clk_n      clk_n         clk           vss      vss sg13_lv_nmos w=0.3u l=0.13u
+* sum after a step down
+xmp_sum_set      hold_sum      window_down_n vdd       vdd sg13_lv_pmos w=1u   l=0.13u
+xr_sum_hold      hold_sum      vss           vss       rhigh w=0.5u l=20u              ; about 55 kohm
+xc_sum_hold      hold_sum      vss           cap_cmim  w=8u l=8u
+xmp_sum_hold     hold_sum_n    hold_sum      vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_sum_hold     hold_sum_n    hold_sum      vss       vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_sum_en       release_sum   hold_sum_n    vdd       vdd sg13_lv_pmos w=2u   l=0.13u
+xmn_sum_en       release_sum   hold_sum_n    vss       vss sg13_lv_nmos w=1u   l=0.13u
+xmn_release_sum  sum           sum           sink_sum  vss sg13_lv_nmos w=4u   l=0.5u  ; 0.2 mA at 0.6 V, 80 uA at 0.4 V
+xmn_switch_sum   sink_sum      release_sum   vss       vss sg13_lv_nmos w=20u  l=0.13u ng=4
 
-xmp_sum_down   release_sum_n down          vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
-xmp_sum_clk    release_sum_n clk_n         vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
-xmn_sum_down   release_sum_n down          nand_sum vss sg13_lv_nmos w=0.6u l=0.13u
-xmn_sum_clk    nand_sum      clk_n         vss      vss sg13_lv_nmos w=0.6u l=0.13u
-xmp_sum_en     release_sum   release_sum_n vdd      vdd sg13_lv_pmos w=1u   l=0.13u
-xmn_sum_en     release_sum   release_sum_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
-
-xmp_dmp_up     release_dmp_n up            vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
-xmp_dmp_clk    release_dmp_n clk_n         vdd      vdd sg13_lv_pmos w=0.5u l=0.13u
-xmn_dmp_up     release_dmp_n up            nand_dmp vss sg13_lv_nmos w=0.6u l=0.13u
-xmn_dmp_clk    nand_dmp      clk_n         vss      vss sg13_lv_nmos w=0.6u l=0.13u
-xmp_dmp_en     release_dmp   release_dmp_n vdd      vdd sg13_lv_pmos w=1u   l=0.13u
-xmn_dmp_en     release_dmp   release_dmp_n vss      vss sg13_lv_nmos w=0.5u l=0.13u
-
-* sinks
-xmh_release_sum  sum   sum         sink_sum vss sg13_hv_nmos w=20u l=0.45u ng=2 ; hv threshold, weak at vsum_ref
-xmn_switch_sum   sink_sum release_sum vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmh_release_dmp  dmp   dmp         sink_dmp vss sg13_hv_nmos w=20u l=0.45u ng=2
-xmn_switch_dmp   sink_dmp release_dmp vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* dmp after a step up
+xmp_dmp_set      hold_dmp      window_up_n   vdd       vdd sg13_lv_pmos w=1u   l=0.13u
+xr_dmp_hold      hold_dmp      vss           vss       rhigh w=0.5u l=20u
+xc_dmp_hold      hold_dmp      vss           cap_cmim  w=8u l=8u
+xmp_dmp_hold     hold_dmp_n    hold_dmp      vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_dmp_hold     hold_dmp_n    hold_dmp      vss       vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_dmp_en       release_dmp   hold_dmp_n    vdd       vdd sg13_lv_pmos w=2u   l=0.13u
+xmn_dmp_en       release_dmp   hold_dmp_n    vss       vss sg13_lv_nmos w=1u   l=0.13u
+xmn_release_dmp  dmp           dmp           sink_dmp  vss sg13_lv_nmos w=4u   l=0.5u
+xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l=0.13u ng=4
 
 * -----------------------------------------------------------------------------
 * Gate preview
 * -----------------------------------------------------------------------------
 
-* The register raises up or down half a clock before the drivers switch the
-* code and holds it for half a clock after. For that whole clock a follower
-* raises the gate of the side that gains current, so its cascode carries the
-* new current as the cells switch and sum or dmp does not collapse. The
-* follower only sources current, and its gate vpv sits one follower VGS above
-* a cascode replica at full-scale density, so it stops short of the
-* full-scale gate voltage of the selected range and never pulls a gate down.
-* The losing side's gate is left to its amplifier, which lowers it after the
-* switch.
+* For the window of a step a follower raises the gate of the side that gains
+* current, so its cascode takes the new current within a few ns of the switch
+* and sum or dmp is not left low. The follower only sources current, and its
+* gate vpv sits one follower VGS above a cascode replica at about 0.6 times
+* the full-scale density, so it stops short of the full-scale gate voltage of
+* the selected range and never pulls a gate down. The amplifier takes the
+* gate from there to the level of the new code. The losing side's gate is
+* left to its amplifier, which has a falling slew boost for it.
 
 * replica current
 xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range
@@ -93,7 +137,7 @@ xmq_pv_out     vpv       pv_mirror vddo     vddo sg13_hv_pmos w=4u    l=2u
 
 * replica stack
 xmh_pv_follow  vpv       vpv       pv_gate  vss  sg13_hv_nmos w=100u  l=0.45u ng=10 ; 10 x preview follower, its density near the end of the window
-xmh_pv_cas     pv_gate   pv_gate   pv_foot  vss  sg13_hv_nmos w=0.39u l=0.45u   ; cascode / 510
+xmh_pv_cas     pv_gate   pv_gate   pv_foot  vss  sg13_hv_nmos w=0.8u  l=0.45u   ; cascode / 250, 0.6 x full-scale density
 xc_vpv         vpv       vss       cap_cmim w=26u l=26u                   ; holds vpv as the followers turn on
 
 * replica foot held at vsum_ref
@@ -112,22 +156,16 @@ xmn_ota_load   ota_out    ota_mirror vss      vss sg13_lv_nmos w=2u    l=1u
 xmn_pv_return  pv_foot    ota_out    vss      vss sg13_lv_nmos w=10u   l=1u ng=2 ; 5 x diode, as 5/8 unit to 1/8
 xc_ota         ota_out    vss        cap_cmim w=23u l=23u
 
-* enables, the step's direction held
-xmp_main_inv   preview_main_n up             vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
-xmn_main_inv   preview_main_n up             vss       vss  sg13_lv_nmos w=0.5u l=0.13u
-xmp_dump_inv   preview_dump_n down           vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
-xmn_dump_inv   preview_dump_n down           vss       vss  sg13_lv_nmos w=0.5u l=0.13u
-
 * level shifters to vddo
-xmh_ls_main_a  shift_main_n   up             vss       vss  sg13_hv_nmos w=4u   l=0.45u ; wins over the pmos at 1.08 V
-xmh_ls_main_b  shift_main     preview_main_n vss       vss  sg13_hv_nmos w=4u   l=0.45u
-xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
-xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmh_ls_main_a  shift_main_n   window_up      vss       vss  sg13_hv_nmos w=8u   l=0.45u ; wins over the pmos at 1.08 V
+xmh_ls_main_b  shift_main     window_up_n    vss       vss  sg13_hv_nmos w=8u   l=0.45u
+xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
 
-xmh_ls_dump_a  shift_dump_n   down           vss       vss  sg13_hv_nmos w=4u   l=0.45u
-xmh_ls_dump_b  shift_dump     preview_dump_n vss       vss  sg13_hv_nmos w=4u   l=0.45u
-xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
-xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmh_ls_dump_a  shift_dump_n   window_down    vss       vss  sg13_hv_nmos w=8u   l=0.45u
+xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=8u   l=0.45u
+xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
 
 * followers
 * The pass switch cuts the follower off the gate at the end of the window.
@@ -135,10 +173,10 @@ xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   
 * lift_main, and the gate drifts some 20 mV above its level after the window.
 xmq_pv_main    lift_main      shift_main_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u ; supply switch
 xmh_pv_main    lift_main      vpv            pass_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
-xmh_pass_main  pass_main      shift_main     gate_main vss  sg13_hv_nmos w=2u   l=0.45u ; small, little charge at turn-off
+xmh_pass_main  pass_main      shift_main     gate_main vss  sg13_hv_nmos w=8u   l=0.45u ; 2 um held the gate to 0.26 V/ns
 xmq_pv_dump    lift_dump      shift_dump_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u
 xmh_pv_dump    lift_dump      vpv            pass_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
-xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=2u   l=0.45u
+xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=8u   l=0.45u
 
 * -----------------------------------------------------------------------------
 * Amplifier compensation
