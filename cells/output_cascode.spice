@@ -44,7 +44,8 @@ xmn_alive_dmp dmp vbn vss vss sg13_lv_nmos w=1.02u l=3.26u
 * The register raises up or down at the rising edge that loads a new code and
 * the drivers switch it at the falling edge half a clock later. The window of
 * a step opens at that falling edge, and it closes at the next rising edge or
-* about 6 ns after the fall (4 ns at the fast corner), whichever comes first.
+* about 7.5 ns after the fall (4 ns to 13 ns over the corners), whichever
+* comes first.
 * Nothing acts before the switch, because the output must hold the old code
 * up to the edge. The timed end also closes the window when the clock stops
 * low after a code change.

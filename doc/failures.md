@@ -196,3 +196,15 @@ With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the ty
 ## 44. Full scale high at the typical corner (full_scale_2ma, full_scale_8ma)
 
 With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less. The corner run of 19:04 UTC then gives 8.024 mA, 7.908 mA and 8.058 mA (8 mA range) and 2.008 mA, 1.978 mA and 2.041 mA (2 mA range) at the typical, slow and fast corners.
+
+## 45. Gate preview in the read of the code before it (function_corners)
+
+The short pattern reads each code over the 2 ns before the next switch, and the preview window of note 27 opened at the rising edge 5 ns before that switch. The follower then lifted the gaining side's gate while the array still carried the old code, and the cascode charged `sum` from the pin. Code 0 read 85 uA (8 mA range) and 68 uA (2 mA range) instead of 1.2 uA and 0.2 uA, the line through codes 0 and 255 was tilted, and most of the 8.1 LSB of note 36 came from that. Read 5 ns earlier, before the preview opens, the same run gives 1.25 LSB and 1.20 LSB. No preview may act before the switch, so the follower has to catch up after it. Each attempt below is a function_short deck at the typical corner with the changed cells.
+
+1. The preview and release windows open at the falling edge that switches the drivers (clk low while `up` or `down` is held). This gave 1.52 LSB (8 mA) and 1.00 LSB (2 mA). The gate started to rise about 1 ns after the edge at 0.26 V/ns, because the 2 um pass switch limited the follower to about 200 uA, and `sum` stayed below 0.2 V for 2.5 ns. That kicks `vbn` by up to 30 mV, and the reference loop left it 0.35 mV high for tens of ns. The gate also overshot its full-scale value by 90 mV (1.65 V against 1.56 V at 8 mA), so code 255 was read 1.5 LSB high 35 ns after its step. Code 1 after 255 read -1.0 LSB (2 mA), because `sum` was left at 0.8 V with one cell to pull it back.
+2. The cascode replica of the preview level was widened from 0.39 um to 0.8 um (0.6 times the full-scale density instead of 1.25), the level shifters and enable inverters were doubled, the pass switch went to 3 um, and the release sinks became lv diodes (4 um / 0.5 um) instead of hv ones. This gave 1.01 LSB (8 mA) and 1.00 LSB (2 mA). Code 1 after 255 stayed at -0.98 LSB. The release sink only acts while the window is open, and the cascode goes on feeding `sum` until the amplifier has pulled its gate down, which its folding sinks alone take about 40 ns to do.
+3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once the inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gives 0.66 LSB (8 mA) and 0.68 LSB (2 mA). The worst codes are now 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot.
+
+## 46. Window ended by its own delay (note 41)
+
+The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after the falling edge if the clock stops low (4.1 ns at the fast corner and 13 ns at the slow one, in a testbench of the window logic alone). The end comes from an RC copy of `clk` (80 kohm rhigh and 95 fF). In the first cut the RC charged only through the resistor, so a 5 ns high phase left it partly charged, and the window closed 2.5 ns after the edge at the typical corner instead of at the rising edge. A PMOS now charges the RC node at once while `clk` is high. The release sinks are stretched from the same window by a second RC (55 kohm and 95 fF), about 5 ns at the typical corner, 3 ns at the fast one and 10 ns at the slow one.
