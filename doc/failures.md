@@ -203,7 +203,7 @@ The short pattern reads each code over the 2 ns before the next switch, and the 
 
 1. The preview and release windows open at the falling edge that switches the drivers (clk low while `up` or `down` is held). This gave 1.52 LSB (8 mA) and 1.00 LSB (2 mA). The gate started to rise about 1 ns after the edge at 0.26 V/ns, because the 2 um pass switch limited the follower to about 200 uA, and `sum` stayed below 0.2 V for 2.5 ns. That kicks `vbn` by up to 30 mV, and the reference loop left it 0.35 mV high for tens of ns. The gate also overshot its full-scale value by 90 mV (1.65 V against 1.56 V at 8 mA), so code 255 was read 1.5 LSB high 35 ns after its step. Code 1 after 255 read -1.0 LSB (2 mA), because `sum` was left at 0.8 V with one cell to pull it back.
 2. The cascode replica of the preview level was widened from 0.39 um to 0.8 um (0.6 times the full-scale density instead of 1.25), the level shifters and enable inverters were doubled, the pass switch went to 3 um, and the release sinks became lv diodes (4 um / 0.5 um) instead of hv ones. This gave 1.01 LSB (8 mA) and 1.00 LSB (2 mA). Code 1 after 255 stayed at -0.98 LSB. The release sink only acts while the window is open, and the cascode goes on feeding `sum` until the amplifier has pulled its gate down, which its folding sinks alone take about 40 ns to do.
-3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once the inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gives 0.66 LSB (8 mA) and 0.68 LSB (2 mA). The worst codes are now 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot.
+3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once its inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gave 0.66 LSB (8 mA) and 0.68 LSB (2 mA) at the typical corner and 0.53 LSB and 0.46 LSB at the fast corner. The worst codes are 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot. The code sweep then read `dmp` 5.06 mV from `vsum_ref` at one LSB of the 2 mA range (dmp_regulation, 4.98 mV before), and the same sweep with the amplifier of the earlier revision gave 4.98 mV again. The boost's dead zone was doubled to 20 uA, which gives 4.98 mV and moves its threshold to about 0.18 V.
 
 ## 46. Window ended by its own delay (note 41)
 
