@@ -47,12 +47,10 @@ XMx    bx    bx    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMbst  out   bx    vddo  vddo  sg13_hv_pmos w=8u   l=0.45u ng=2  $ 1 to 4
 
 * falling slew boost
-* The mirror image of the rising boost. Me takes only what Mt2 delivers
-* above the 20 uA of Md, so the sink is off at balance and turns on once inn
-* is about 0.18 V above inp. It pulls the gate down after a step that leaves
-* sum or dmp high, which the folding sinks alone take tens of ns to do. With
-* a 10 uA dead zone dmp sat 0.08 mV further from vsum_ref at one LSB of the
-* 2 mA range, which the code sweep judges.
+* The mirror image of the rising boost. Its offset pair turns on once inn
+* rises about 60 mV above inp, and Me takes only what exceeds the 10 uA of
+* Md, so the sink is off at balance. It pulls the gate down after a step that
+* leaves sum or dmp high, which the folding sinks alone take tens of ns to do.
 XMc0   tailc ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA
 XMc1   cx    inp   tailc tailc sg13_hv_pmos w=2u   l=0.45u ng=1  $ 1 to 8 offset
 XMc2   vss   inn   tailc tailc sg13_hv_pmos w=16u  l=0.45u ng=2
@@ -60,7 +58,7 @@ XMs1   cx    cx    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 XMs2   cy    cx    vss   vss   sg13_hv_nmos w=3u   l=0.45u ng=1
 XMt1   cy    cy    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMt2   cz    cy    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
-XMd    cz    vbn   vss   vss   sg13_hv_nmos w=8u   l=2u    ng=2  $ 20 uA dead zone
+XMd    cz    vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=1  $ 10 uA dead zone
 XMe    cz    cz    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 XMsnk  out   cz    vss   vss   sg13_hv_nmos w=8u   l=0.45u ng=2  $ 1 to 8
 

@@ -203,8 +203,12 @@ The short pattern reads each code over the 2 ns before the next switch, and the 
 
 1. The preview and release windows open at the falling edge that switches the drivers (clk low while `up` or `down` is held). This gave 1.52 LSB (8 mA) and 1.00 LSB (2 mA). The gate started to rise about 1 ns after the edge at 0.26 V/ns, because the 2 um pass switch limited the follower to about 200 uA, and `sum` stayed below 0.2 V for 2.5 ns. That kicks `vbn` by up to 30 mV, and the reference loop left it 0.35 mV high for tens of ns. The gate also overshot its full-scale value by 90 mV (1.65 V against 1.56 V at 8 mA), so code 255 was read 1.5 LSB high 35 ns after its step. Code 1 after 255 read -1.0 LSB (2 mA), because `sum` was left at 0.8 V with one cell to pull it back.
 2. The cascode replica of the preview level was widened from 0.39 um to 0.8 um (0.6 times the full-scale density instead of 1.25), the level shifters and enable inverters were doubled, the pass switch went to 3 um, and the release sinks became lv diodes (4 um / 0.5 um) instead of hv ones. This gave 1.01 LSB (8 mA) and 1.00 LSB (2 mA). Code 1 after 255 stayed at -0.98 LSB. The release sink only acts while the window is open, and the cascode goes on feeding `sum` until the amplifier has pulled its gate down, which its folding sinks alone take about 40 ns to do.
-3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once its inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gave 0.66 LSB (8 mA) and 0.68 LSB (2 mA) at the typical corner and 0.53 LSB and 0.46 LSB at the fast corner. The worst codes are 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot. The code sweep then read `dmp` 5.06 mV from `vsum_ref` at one LSB of the 2 mA range (dmp_regulation, 4.98 mV before), and the same sweep with the amplifier of the earlier revision gave 4.98 mV again. The boost's dead zone was doubled to 20 uA, which gives 4.98 mV and moves its threshold to about 0.18 V.
+3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once its inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gave 0.66 LSB (8 mA) and 0.68 LSB (2 mA) at the typical corner and 0.53 LSB and 0.46 LSB at the fast corner. The worst codes are 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot. The code sweep then reads `dmp` 5.06 mV from `vsum_ref` at one LSB of the 2 mA range (dmp_regulation, 4.98 mV before), and the same sweep with the amplifier of the earlier revision gives 4.98 mV again. A boost with its dead zone doubled to 20 uA gave 4.98 mV and moved its threshold to about 0.18 V, and function_short then gave 0.567 LSB and 0.514 LSB at the typical corner and 0.441 LSB and 0.825 LSB at the fast corner. With it, though, the settling testbench found its 2 mA operating point only through the transient operating point (note 47), so the cells keep the 10 uA dead zone and dmp_regulation reads 5.06 mV at the typical corner.
 
 ## 46. Window ended by its own delay (note 41)
 
-The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after the falling edge if the clock stops low (4.1 ns at the fast corner and 13 ns at the slow one, in a testbench of the window logic alone). The end comes from an RC copy of `clk` (80 kohm rhigh and 95 fF). In the first cut the RC charged only through the resistor, so a 5 ns high phase left it partly charged, and the window closed 2.5 ns after the edge at the typical corner instead of at the rising edge. A PMOS now charges the RC node at once while `clk` is high. The release sinks are stretched from the same window by a second RC (55 kohm and 95 fF), about 5 ns at the typical corner, 3 ns at the fast one and 10 ns at the slow one.
+The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after the falling edge if the clock stops low (4.1 ns at the fast corner and 13 ns at the slow one, in a testbench of the window logic alone). The end comes from an RC copy of `clk` (80 kohm rhigh and 95 fF). In the first cut the RC charged only through the resistor, so a 5 ns high phase left it partly charged, and the window closed 2.5 ns after the edge at the typical corner instead of at the rising edge. A PMOS now charges the RC node at once while `clk` is high. The release sinks are stretched from the same window by a second RC (55 kohm and 95 fF), about 5 ns at the typical corner, 3 ns at the fast one and 10 ns at the slow one. The single 8 mA step of the settling testbench with the clock stopped low after the switching edge (two clock pulses instead of three) now settles in 11.8 ns at the typical corner, against 58 ns in note 41 (run with the 20 uA dead zone of note 45).
+
+## 47. vbn left high by the collapse of sum at the switch (settle_repeat_8ma, settling_2ma)
+
+With the preview of note 45 opening at the switching edge, `sum` falls to about 0.07 V for 2 ns to 3 ns on a full-scale step of the 8 mA range, the sources enter triode and `vbn` is kicked by 17 mV to 27 mV. The reference loop answers and leaves `vbn` about 0.3 mV high after each such step, which it removes only over several hundred ns. In the repeated step of the settling testbench three full-scale steps add up to 0.5 mV, and the output sits 1.1 LSB above its held value until about 360 ns, so settle_repeat_8ma reads 91.6 ns at the typical corner (the single step settles in 9.1 ns). A follower and pass switch of twice the width (20 um and 16 um, with the replica widened alike) gave 81.9 ns (with the 20 uA dead zone of note 45). The collapse can only be avoided by lifting the gate before the switch, which the read of the code before it forbids (note 45), so the row stays open. The settling testbench with the 20 uA dead zone of note 45 found its 2 mA operating point only through the transient operating point, with `vbn` at 0.487 V and still slewing at the step, so settling_2ma did not settle within the run. With the 10 uA dead zone the same testbench converged by gmin stepping and gave 12.1 ns.
