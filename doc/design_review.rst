@@ -102,9 +102,9 @@ The first cut on transistors was measured at one corner a run and read as a desi
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
      - Fixed at typical and fast: 1.21 uA and 1.54 uA against 3.9 uA. Listed at slow with R10.
    * - R13
-     - A follower, enabled by ``up`` or ``down`` for half a clock before and after the switch, lifts the gaining side's cascode gate towards its full-scale level from a cascode replica. The compensation network's middle node is grounded while the follower drives the gate.
+     - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate.
      - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - Fixed for the settling rows: 17.8 ns, 20.3 ns and 15.1 ns (8 mA single step) and 11.7 ns to 20.5 ns (repeated steps) at the three corners, overshoot 4 % to 8 % at 8 mA. It opened function_corners again (R25 and failure note 36). The preview ends at the rising edge after the switch, so the clock has to run one more cycle after a code change (failure note 41); that is not yet a row.
+     - Fixed for the settling rows: 17.8 ns, 20.3 ns and 15.1 ns (8 mA single step) and 11.7 ns to 20.5 ns (repeated steps) at the three corners, overshoot 4 % to 8 % at 8 mA. Once the preview waited for the switching edge (failure note 45), the typical corner gives 9.1 ns (8 mA single step) and 12.1 ns (2 mA), but settle_repeat_8ma reads 91.6 ns, because the short collapse of ``sum`` at the switch leaves ``vbn`` high (failure note 47), and it is listed. A stopped clock now ends the window after its own delay (failure note 46).
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
@@ -166,7 +166,7 @@ The revised plan was read against the specification before it was built. The tab
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - Fixed for the settle_repeat rows (11.7 ns to 20.5 ns). function_corners is open and listed (8.1 LSB at typical), because the preview level does not follow the new code.
+     - function_corners is met at typical and fast (0.678 LSB and 0.528 LSB) with the preview after the switching edge, stretched lv release sinks and a falling slew boost in the amplifier (failure note 45). The slow corner has no figure yet.
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.
@@ -175,4 +175,4 @@ The revised plan was read against the specification before it was built. The tab
 4. Open findings
 ================
 
-Seven findings stay open. The whole circuit still stops in ngspice at the slow corner: the code sweep and the stability bench find no operating point or time out, and the power-ups of function_short and the start-up bench and the range change stop with a too small timestep (failure notes 21, 32, 35, 40 and 43). The gate preview that fixed settling leaves middle codes unsettled after 30 ns (R13, R25), and it ends only at the next rising clock edge (failure note 41). The reference loop is 11 mV off at fast (R11). The range change still overshoots by the launch of the held code (R19, R22). The check is about twice its CPU budget (R21). The crossings put ``vsum_ref`` above its limit hot with wcs resistors (R10). Every row that these leave unmet is listed with its best figure in the pending list.
+Seven findings stay open. The whole circuit still stops in ngspice at the slow corner: the code sweep and the stability bench find no operating point or time out, and the power-ups of function_short and the start-up bench and the range change stop with a too small timestep (failure notes 21, 32, 35, 40 and 43). The gate preview now waits for the switching edge, which meets function_corners but leaves ``vbn`` high after full-scale steps, so settle_repeat_8ma is open (R13, R25, failure note 47). The reference loop is 11 mV off at fast (R11). The range change still overshoots by the launch of the held code (R19, R22). The check is about twice its CPU budget (R21). The crossings put ``vsum_ref`` above its limit hot with wcs resistors (R10). Every row that these leave unmet is listed with its best figure in the pending list.
