@@ -77,7 +77,7 @@ JOBS ?= $(shell nproc)
 # two ranges take about 30 minutes each, in benches/long.toml. Every bench has
 # its own run folder, because signoff sim empties the folder it writes to.
 TYPICAL_BENCHES := full_scale compliance settling power function_short stability startup \
-                   reset_hold code_sweep mismatch unit_cell switch_driver boost_ota
+                   reset_hold code_sweep mismatch_8ma mismatch_2ma unit_cell switch_driver boost_ota
 LONG_BENCHES    := function_long function_long_2ma
 
 # Every bench at the typical corner, side by side, one log each in build/typical
@@ -118,10 +118,14 @@ size:
 	$(PYTHON) tools/size_unit_cell.py
 
 # Start values of every node, from the operating points of full_scale at the
-# three corners and of the mismatch testbench's first sample. Rewrites
+# three corners and of the mismatch testbenches' first sample. Rewrites
 # benches/nodeset_dac.inc and benches/nodeset_mismatch.inc, which are committed.
 NODESET_RUNS := $(BUILD)/nodesets/dac/spec/full_scale
+# The old start values are emptied first, because a start value given by an
+# expression for a node that is gone stops ngspice.
 nodesets: all
+	printf '* start values being written by make nodesets\n' > benches/nodeset_dac.inc
+	printf '* start values being written by make nodesets\n' > benches/nodeset_mismatch.inc
 	signoff sim signoff/bias_dac.toml full_scale --corner typ,slow,fast -j 3 --out $(BUILD)/nodesets/dac
 	$(PYTHON) tools/nodeset.py "$(NODESET_RUNS)/typ/run.log#1" benches/nodeset_dac.inc \
 		--source "full_scale at the three corners, both ranges" --per-line 2 --keep "xdac\.|iref$$" \
@@ -130,9 +134,11 @@ nodesets: all
 		--when "vdd > 1.26 && range_sel > 0.5" "$(NODESET_RUNS)/fast/run.log#1" \
 		--when "vdd > 1.26"                    "$(NODESET_RUNS)/fast/run.log#2" \
 		--when "range_sel < 0.5"               "$(NODESET_RUNS)/typ/run.log#2"
-	signoff sim signoff/bias_dac.toml mismatch --corner typ --samples 2 -j 2 --out $(BUILD)/nodesets/mismatch
-	$(PYTHON) tools/nodeset.py $(BUILD)/nodesets/mismatch/spec/mismatch/typ_sample_1/run.log \
-		benches/nodeset_mismatch.inc --source "the mismatch testbench at the typical corner, sample 1"
+	signoff sim signoff/bias_dac.toml mismatch_8ma mismatch_2ma --corner typ --samples 2 -j 4 \
+		--out $(BUILD)/nodesets/mismatch
+	$(PYTHON) tools/nodeset.py "$(BUILD)/nodesets/mismatch/spec/mismatch_8ma/typ_sample_1/run.log" \
+		benches/nodeset_mismatch.inc --source "the mismatch testbenches at the typical corner, sample 1" \
+		--when "range_sel < 0.5" "$(BUILD)/nodesets/mismatch/spec/mismatch_2ma/typ_sample_1/run.log"
 
 test:
 	$(PYTHON) -m pytest -q tests

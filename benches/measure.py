@@ -582,13 +582,17 @@ def command_mismatch(args):
     except ValueError:
         raise MeasureError(f"bad full-scale list {args.full_scale!r}")
     labels = args.labels.split(",")
-    if len(labels) != 2 or len(nominals) != 2:
-        raise MeasureError("two labels and two full scales, the high range first")
+    if len(labels) not in (1, 2) or len(nominals) != len(labels):
+        raise MeasureError("one label and full scale a range, the high range first")
     time, (current, state, range_flag) = read_wrdata(run_file(args.file), 3)
-    high = range_flag > 0.5 * np.max(range_flag)
+    if len(labels) == 1:
+        selections = [np.full(len(time), True)]
+    else:
+        high = range_flag > 0.5 * np.max(range_flag)
+        selections = [high, ~high]
     worst = {"dnl_lsb": 0.0, "inl_lsb": 0.0, "segment_error_lsb": 0.0, "fs_error_pct": 0.0}
     table = []
-    for label, selected, nominal in zip(labels, (high, ~high), nominals):
+    for label, selected, nominal in zip(labels, selections, nominals):
         levels = state_levels(time, current, state, selected, args.window, args.min_hold)
         segments, zero, full = segment_currents(levels)
         dnl, inl, lsb = linearity(code_currents(zero, segments))

@@ -3,8 +3,8 @@ range_change
 * range_change.sp   Range change in both directions, code 255 after it
 * =============================================================================
 
-.param range_sel    = 0
-.param range_before = {1 - range_sel}
+.param range_sel    = 1
+.param range_after  = {1 - range_sel}
 .param change       = 100n
 .param write        = {change + 1u}
 .param clock_period = 200n
@@ -31,13 +31,15 @@ iref_source vdd   iref 50u
 * Controls
 * -----------------------------------------------------------------------------
 
-* range_sel is the range after the change, which also sets the laser supply.
-* Code 0 is held from the operating point, and code 255 is written 1 us after
-* the change. The clock runs from then for clock_pulses cycles of 200 ns, long
-* enough for the hold to end and the code to be launched, and then stops. A
-* 10 ns clock would launch the code at most 190 ns sooner, but its 300 edges
-* took the run past 30 minutes, since every edge costs about as much as a step.
-vrange_src  range_src 0 pwl(0 {range_before * vdd} {change} {range_before * vdd} {change + 100p} {range_sel * vdd})
+* range_sel is the range before the change, at the operating point. The
+* laser supply is set for the range after it, where code 255 is written, by
+* the replica current in the runs below. Code 0 is held from the operating
+* point, and code 255 is written 1 us after the change. The clock runs from
+* then for clock_pulses cycles of 200 ns, long enough for the hold to end and
+* the code to be launched, and then stops. A 10 ns clock would launch the code
+* at most 190 ns sooner, but its 300 edges took the run past 30 minutes, since
+* every edge costs about as much as a step.
+vrange_src  range_src 0 pwl(0 {range_sel * vdd} {change} {range_sel * vdd} {change + 100p} {range_after * vdd})
 rrange      range_src range 1k
 vreset_src  reset_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rreset      reset_src rst_n 100
@@ -71,12 +73,14 @@ xdac iout idump iref code0 code1 code2 code3 code4 code5 code6 code7
 save i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 8 mA to 2 mA
+alter irep_source dc = 2m
 tran 2n 5.2u 0 10n
 wrdata range_down.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 2 mA to 8 mA
-alterparam range_sel = 1
+alterparam range_sel = 0
 reset
+alter irep_source dc = 8m
 tran 2n 5.2u 0 10n
 wrdata range_up.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 .endc

@@ -807,3 +807,24 @@ def test_mismatch_short_hold_fails(tmp_path, monkeypatch):
     signals[0] = signals[0] * 0.5
     write_transient(tmp_path / "mismatch.txt", signals)
     assert run_mismatch(tmp_path, monkeypatch) != 0
+
+
+def test_mismatch_single_range(tmp_path, monkeypatch, capsys):
+    segments = ideal_segments()
+    segments[4] += 0.5 * UNIT
+    levels = [step * 2e-3 / (255.5 * UNIT) for step in state_steps(segments, zero=0.0)]
+    signals = transient(levels, [], glitch=False)
+    signals[3][:] = 0.0
+    write_transient(tmp_path / "mismatch.txt", signals)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["mismatch", "--labels", "2ma", "--full-scale", "2e-3", "mismatch.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(127 / 255.5, abs=1e-5)
+    assert float(printed["fs_error_pct"]) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_mismatch_labels_and_full_scales_must_pair(tmp_path, monkeypatch):
+    levels = state_steps(ideal_segments())
+    write_transient(tmp_path / "mismatch.txt", transient(levels, [], glitch=False))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["mismatch", "--labels", "2ma", "--full-scale", "2e-3,8e-3", "mismatch.txt"]) != 0

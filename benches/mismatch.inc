@@ -1,13 +1,12 @@
-mismatch
 * =============================================================================
-* mismatch.sp   Segment currents of one mismatch sample
+* mismatch.inc   Segment currents of one mismatch sample on one range
 * =============================================================================
+
+* A deck sets range_sel.
 
 .param hold   = 500n
 .param ramp   = 20n
-.param change = {19 * hold + 1.5u}
-.param up     = {change + 3u}
-.param stop   = {up + 18 * hold + 1u}
+.param stop   = {19 * hold + 1.5u}
 .csparam stop = {stop}
 
 .options reltol=1e-4
@@ -24,7 +23,7 @@ vidump      vddo      idump 0
 iref_source vdd       iref 50u
 vpin        laser_pin 0 1.5
 vmeas       laser_pin iout 0
-vrange      range     0 pwl(0 {vdd} {change} {vdd} {change + 1n} 0)
+vrange      range     0 {range_sel * vdd}
 
 * -----------------------------------------------------------------------------
 * Analog blocks, loops closed
@@ -47,11 +46,10 @@ xarray sum dmp vbn
 
 * In state n the segments 0 to n - 1 are steered to the dump, so state 0 is
 * full scale and state 19 is code 0, and segment k is the difference of
-* states k and k + 1. The states are held in one transient because a dc
-* sweep or an operating point a state lost Newton convergence whenever one
-* side's amplifier had to leave its idle level (failure note 45). The 8 mA
-* range runs from the operating point, then the range changes at code 0 and
-* the 2 mA range runs the states back to full scale from 3 us later.
+* states k and k + 1. The states are held in one transient from the
+* operating point because a dc sweep or an operating point a state lost
+* Newton convergence whenever one side's amplifier had to leave its idle
+* level (failure note 60). Code 0 is held 1.5 us for the idle side to settle.
 vstate state 0 pwl(0 0
 + { 1 * hold}  0 { 1 * hold + ramp}  1
 + { 2 * hold}  1 { 2 * hold + ramp}  2
@@ -71,26 +69,7 @@ vstate state 0 pwl(0 0
 + {16 * hold} 15 {16 * hold + ramp} 16
 + {17 * hold} 16 {17 * hold + ramp} 17
 + {18 * hold} 17 {18 * hold + ramp} 18
-+ {19 * hold} 18 {19 * hold + ramp} 19
-+ {up +  0 * hold} 19 {up +  0 * hold + ramp} 18
-+ {up +  1 * hold} 18 {up +  1 * hold + ramp} 17
-+ {up +  2 * hold} 17 {up +  2 * hold + ramp} 16
-+ {up +  3 * hold} 16 {up +  3 * hold + ramp} 15
-+ {up +  4 * hold} 15 {up +  4 * hold + ramp} 14
-+ {up +  5 * hold} 14 {up +  5 * hold + ramp} 13
-+ {up +  6 * hold} 13 {up +  6 * hold + ramp} 12
-+ {up +  7 * hold} 12 {up +  7 * hold + ramp} 11
-+ {up +  8 * hold} 11 {up +  8 * hold + ramp} 10
-+ {up +  9 * hold} 10 {up +  9 * hold + ramp}  9
-+ {up + 10 * hold}  9 {up + 10 * hold + ramp}  8
-+ {up + 11 * hold}  8 {up + 11 * hold + ramp}  7
-+ {up + 12 * hold}  7 {up + 12 * hold + ramp}  6
-+ {up + 13 * hold}  6 {up + 13 * hold + ramp}  5
-+ {up + 14 * hold}  5 {up + 14 * hold + ramp}  4
-+ {up + 15 * hold}  4 {up + 15 * hold + ramp}  3
-+ {up + 16 * hold}  3 {up + 16 * hold + ramp}  2
-+ {up + 17 * hold}  2 {up + 17 * hold + ramp}  1
-+ {up + 18 * hold}  1 {up + 18 * hold + ramp}  0)
++ {19 * hold} 18 {19 * hold + ramp} 19)
 
 bsw0   sw0   0 v = {vdd} * (1 - min(1, max(0, v(state) -  0)))
 bsw1   sw1   0 v = {vdd} * (1 - min(1, max(0, v(state) -  1)))
@@ -143,5 +122,3 @@ save i(vmeas) v(state) v(range)
 tran 2n $&stop 0 100n
 wrdata mismatch.txt i(vmeas) v(state) v(range)
 .endc
-
-.end

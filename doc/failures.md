@@ -275,3 +275,11 @@ The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after t
 ## 47. vbn left high by the collapse of sum at the switch (settle_repeat_8ma, settling_2ma)
 
 With the preview of note 45 opening at the switching edge, `sum` falls to about 0.07 V for 2 ns to 3 ns on a full-scale step of the 8 mA range, the sources enter triode and `vbn` is kicked by 17 mV to 27 mV. The reference loop answers and leaves `vbn` about 0.3 mV high after each such step, which it removes only over several hundred ns. In the repeated step of the settling testbench three full-scale steps add up to 0.5 mV, and the output sits 1.1 LSB above its held value until about 360 ns, so settle_repeat_8ma reads 91.6 ns at the typical corner (the single step settles in 9.1 ns). A follower and pass switch of twice the width (20 um and 16 um, with the replica widened alike) gave 81.9 ns (with the 20 uA dead zone of note 45). The collapse can only be avoided by lifting the gate before the switch, which the read of the code before it forbids (note 45), so the row stays open. The settling testbench with the 20 uA dead zone of note 45 found its 2 mA operating point only through the transient operating point, with `vbn` at 0.487 V and still slewing at the step, so settling_2ma did not settle within the run. With the 10 uA dead zone the same testbench converged by gmin stepping and gave 12.1 ns.
+
+## 62. Main loop ringing in a mismatch sample (mismatch_dnl_2ma)
+
+After the falling slew boost of note 45, sample 1 of the mismatch testbench took seven times the timepoints of sample 2 on the 2 mA range, and its DNL moved from 0.14 LSB to 0.11 LSB between two runs. From code 240 down, `gate_main` rang by 28 mV at about 77 MHz and the output by 60 uA to 90 uA peak to peak. In that sample both amplifiers sit well off `vsum_ref` (`sum` 29 mV and `dmp` 11 mV to 37 mV above it, a random offset of the degenerated pair and its folding sinks), and the boost's own offset pair, small for speed, put its 60 mV threshold within reach of that offset. With the boost's output shrunk to nothing the ringing stopped. The boost's dead zone is now 20 uA, which moves its threshold to about 0.18 V, and the same sample settles. The offset itself is left as it is: `sum` and `dmp` are judged at the nominal circuit by sum_regulation and dmp_regulation, and an offset of 30 mV moves the output by less than the segment errors the mismatch rows hold.
+
+## 63. Range change inside the mismatch transient (mismatch_dnl, mismatch_inl, mismatch_full_scale)
+
+The single transient of note 60 changed the range at code 0 and ran the 2 mA states 3 us later. With the range-switched loads of note 50, sample 1 stopped at the range change with a too small timestep (at 11.12 us, node `iref`), like the stops at the hold logic in note 56. The ranges are now two testbenches, mismatch_8ma and mismatch_2ma, each from its own operating point with start values chosen by range_sel, and each range has its own three rows at the same limits. A seed draws the same mismatch in both, since both decks hold the same devices in the same order.
