@@ -121,11 +121,11 @@ size:
 # three corners and of the mismatch testbenches' first sample. Rewrites
 # benches/nodeset_dac.inc and benches/nodeset_mismatch.inc, which are committed.
 NODESET_RUNS := $(BUILD)/nodesets/dac/spec/full_scale
-# The old start values are emptied first, because a start value given by an
-# expression for a node that is gone stops ngspice.
+# The runs start from the present values. A start value given by an
+# expression for a node that is gone stops ngspice, so after a cell loses a
+# node the files have to be emptied first, and the operating points then go
+# through ngspice's fallbacks, which can fail.
 nodesets: all
-	printf '* start values being written by make nodesets\n' > benches/nodeset_dac.inc
-	printf '* start values being written by make nodesets\n' > benches/nodeset_mismatch.inc
 	signoff sim signoff/bias_dac.toml full_scale --corner typ,slow,fast -j 3 --out $(BUILD)/nodesets/dac
 	$(PYTHON) tools/nodeset.py "$(NODESET_RUNS)/typ/run.log#1" benches/nodeset_dac.inc \
 		--source "full_scale at the three corners, both ranges" --per-line 2 --keep "xdac\.|iref$$" \

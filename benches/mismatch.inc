@@ -49,7 +49,7 @@ xarray sum dmp vbn
 * states k and k + 1. The states are held in one transient from the
 * operating point because a dc sweep or an operating point a state lost
 * Newton convergence whenever one side's amplifier had to leave its idle
-* level (failure note 60). Code 0 is held 1.5 us for the idle side to settle.
+* level (failure note 53). Code 0 is held 1.5 us for the idle side to settle.
 vstate state 0 pwl(0 0
 + { 1 * hold}  0 { 1 * hold + ramp}  1
 + { 2 * hold}  1 { 2 * hold + ramp}  2

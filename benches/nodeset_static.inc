@@ -80,16 +80,12 @@
 + v(xcascode.ota_mirror)     = {range_sel > 0.5 ? 0.31 - 0.62 * shift : 0.24 - 0.76 * shift}
 + v(xcascode.ota_out)        = {range_sel > 0.5 ? 0.32 - 0.69 * shift : 0.24 - 0.86 * shift}
 + v(xcascode.ota_tail)       = {range_sel > 0.5 ? 0.88 - 0.26 * shift : 0.8 - 0.39 * shift}
-+ v(xcascode.preview_dump_n) = {vdd}
-+ v(xcascode.preview_main_n) = {vdd}
 + v(xcascode.pv_foot)        = {0.38 + 0.06 * shift}
 + v(xcascode.pv_gate)        = {range_sel > 0.5 ? 1.61 - 0.13 * shift : 1.32 - 0.55 * shift}
 + v(xcascode.pv_leg)         = {range_sel > 0.5 ? 0.75 - 1.36 * shift : 0.85 - 1.23 * shift}
 + v(xcascode.pv_mirror)      = {range_sel > 0.5 ? 1.83 + 2.8 * shift : 2.25 + 3.27 * shift}
 + v(xcascode.release_dmp)    = 0
-+ v(xcascode.release_dmp_n)  = {vdd}
 + v(xcascode.release_sum)    = 0
-+ v(xcascode.release_sum_n)  = {vdd}
 + v(xcascode.shift_dump)     = 0
 + v(xcascode.shift_dump_n)   = {vddo}
 + v(xcascode.shift_main)     = 0

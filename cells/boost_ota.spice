@@ -46,25 +46,6 @@ XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA dead zo
 XMx    bx    bx    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMbst  out   bx    vddo  vddo  sg13_hv_pmos w=8u   l=0.45u ng=2  $ 1 to 4
 
-* falling slew boost
-* The mirror image of the rising boost. Its offset pair turns on once inn
-* rises above inp, and Me takes only what exceeds the 20 uA of Md, so the
-* sink is off at balance. The threshold, about 0.18 V, stays above the
-* offsets of the amplifiers in a mismatch sample (some 30 mV), where a 10 uA
-* dead zone made the loop ring (failure note 62). It pulls the gate down
-* after a step that leaves sum or dmp high, which the folding sinks alone
-* take tens of ns to do.
-XMc0   tailc ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA
-XMc1   cx    inp   tailc tailc sg13_hv_pmos w=2u   l=0.45u ng=1  $ 1 to 8 offset
-XMc2   vss   inn   tailc tailc sg13_hv_pmos w=16u  l=0.45u ng=2
-XMs1   cx    cx    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMs2   cy    cx    vss   vss   sg13_hv_nmos w=3u   l=0.45u ng=1
-XMt1   cy    cy    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
-XMt2   cz    cy    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
-XMd    cz    vbn   vss   vss   sg13_hv_nmos w=8u   l=2u    ng=2  $ 20 uA dead zone
-XMe    cz    cz    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMsnk  out   cz    vss   vss   sg13_hv_nmos w=8u   l=0.45u ng=2  $ 1 to 8
-
 * The compensation (series Cc and Rz to vss) sits on the cascode gate in
 * output_cascode, where the gate preview can reset it.
 

@@ -128,7 +128,7 @@ xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l
 * the full-scale density, so it stops short of the full-scale gate voltage of
 * the selected range and never pulls a gate down. The amplifier takes the
 * gate from there to the level of the new code. The losing side's gate is
-* left to its amplifier, which has a falling slew boost for it.
+* left to its amplifier.
 
 * replica current
 xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range

@@ -166,7 +166,7 @@ The revised plan was read against the specification before it was built. The tab
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - function_corners is met at typical and fast (0.678 LSB and 0.528 LSB) with the preview after the switching edge, stretched lv release sinks and a falling slew boost in the amplifier (failure note 45). The slow corner has no figure yet.
+     - The preview now opens at the switching edge and the lv release sinks are stretched (failure note 45). With a falling slew boost in the amplifier as well, function_corners read 0.678 LSB and 0.528 LSB at typical and fast, but the boost made the main loop ring in a mismatch sample and was taken out again (failure note 55), so function_corners stays open with the figures of the CI run.
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.

@@ -197,17 +197,25 @@ With the 200 ns clock of note 37, the 8 mA to 2 mA run of range_change at the ty
 
 With whole 10 um fingers in the PMOS leg, full scale came out 8.101 mA to 8.118 mA and 2.031 mA at the typical corner, 1.3 % to 1.5 % above nominal on both ranges, and 2.064 mA at the fast corner against the 2.06 mA limit (the 2 mA range carries the reference loop's offset at fast as well, R11). The error is common to both ranges, so it lies in the chain from `iref` to the leg and the array rather than in the range selection; its cause has not been traced. The leg's fingers are now 9.88 um, so the leg carries 1.2 % less. The corner run of 19:04 UTC then gives 8.024 mA, 7.908 mA and 8.058 mA (8 mA range) and 2.008 mA, 1.978 mA and 2.041 mA (2 mA range) at the typical, slow and fast corners.
 
-## 60. Operating points and sweep points of the mismatch testbench (mismatch_dnl, mismatch_inl, mismatch_full_scale)
+## 45. Gate preview in the read of the code before it (function_corners)
 
-Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating point failed Newton from the partial start values and went through gmin stepping, source stepping and the transient operating point (about 100 CPU-seconds), and the dc sweep of the segments lost convergence at two or three points a range, each of which repeated the same fallbacks. A sweep with ramped switch lines in tenth steps, and one with 500 iterations a point, lost convergence as well, and so did a separate operating point a state started from the full-scale solution: each failure came where one side's amplifier had to leave its idle level. Start values of every node, taken from one solved sample, let the operating point of other samples and of the nominal circuit converge in about 3 CPU-seconds. The states are now held in one transient (500 ns each, the range changed at code 0 and given 3 us), which cannot lose convergence in this way, and a sample takes about 44 CPU-seconds. The figures of the first two samples agree with the dc sweep's within 0.01 LSB and 0.004 % of full scale.
+The short pattern reads each code over the 2 ns before the next switch, and the preview window of note 27 opened at the rising edge 5 ns before that switch. The follower then lifted the gaining side's gate while the array still carried the old code, and the cascode charged `sum` from the pin. Code 0 read 85 uA (8 mA range) and 68 uA (2 mA range) instead of 1.2 uA and 0.2 uA, the line through codes 0 and 255 was tilted, and most of the 8.1 LSB of note 36 came from that. Read 5 ns earlier, before the preview opens, the same run gives 1.25 LSB and 1.20 LSB. No preview may act before the switch, so the follower has to catch up after it. Each attempt below is a function_short deck at the typical corner with the changed cells.
 
-## 61. Operating points of the whole circuit through gmin and source stepping (CPU time)
+1. The preview and release windows open at the falling edge that switches the drivers (clk low while `up` or `down` is held). This gave 1.52 LSB (8 mA) and 1.00 LSB (2 mA). The gate started to rise about 1 ns after the edge at 0.26 V/ns, because the 2 um pass switch limited the follower to about 200 uA, and `sum` stayed below 0.2 V for 2.5 ns. That kicks `vbn` by up to 30 mV, and the reference loop left it 0.35 mV high for tens of ns. The gate also overshot its full-scale value by 90 mV (1.65 V against 1.56 V at 8 mA), so code 255 was read 1.5 LSB high 35 ns after its step. Code 1 after 255 read -1.0 LSB (2 mA), because `sum` was left at 0.8 V with one cell to pull it back.
+2. The cascode replica of the preview level was widened from 0.39 um to 0.8 um (0.6 times the full-scale density instead of 1.25), the level shifters and enable inverters were doubled, the pass switch went to 3 um, and the release sinks became lv diodes (4 um / 0.5 um) instead of hv ones. This gave 1.01 LSB (8 mA) and 1.00 LSB (2 mA). Code 1 after 255 stayed at -0.98 LSB. The release sink only acts while the window is open, and the cascode goes on feeding `sum` until the amplifier has pulled its gate down, which its folding sinks alone take about 40 ns to do.
+3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once its inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gave 0.66 LSB (8 mA) and 0.68 LSB (2 mA) at the typical corner and 0.53 LSB and 0.46 LSB at the fast corner. The worst codes are 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot. The code sweep then reads `dmp` 5.06 mV from `vsum_ref` at one LSB of the 2 mA range (dmp_regulation, 4.98 mV before), and the same sweep with the amplifier of the earlier revision gives 4.98 mV again. A boost with its dead zone doubled to 20 uA gave 4.98 mV and moved its threshold to about 0.18 V, and function_short then gave 0.567 LSB and 0.514 LSB at the typical corner and 0.441 LSB and 0.825 LSB at the fast corner. With it, though, the settling testbench found its 2 mA operating point only through the transient operating point (note 47), so the cells keep the 10 uA dead zone and dmp_regulation reads 5.06 mV at the typical corner. The boost was later removed again, because it made the main loop ring in a mismatch sample (note 55).
 
-Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes.
+## 46. Window ended by its own delay (note 41)
 
-## 50. Offset of the reference loop on the 2 mA range at the fast corner (reference_regulation)
+The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after the falling edge if the clock stops low (4.1 ns at the fast corner and 13 ns at the slow one, in a testbench of the window logic alone). The end comes from an RC copy of `clk` (80 kohm rhigh and 95 fF). In the first cut the RC charged only through the resistor, so a 5 ns high phase left it partly charged, and the window closed 2.5 ns after the edge at the typical corner instead of at the rising edge. A PMOS now charges the RC node at once while `clk` is high. The release sinks are stretched from the same window by a second RC (55 kohm and 95 fF), about 5 ns at the typical corner, 3 ns at the fast one and 10 ns at the slow one. The single 8 mA step of the settling testbench with the clock stopped low after the switching edge (two clock pulses instead of three) now settles in 11.8 ns at the typical corner, against 58 ns in note 41 (run with the 20 uA dead zone of note 45).
 
-At the fast corner `sref` sat 11.4 mV below `vsum_ref` at every code of the 2 mA range. The start-up aid is not the cause: its switch leaks 0.8 nA into `vbn` at 125 C, which the amplifier (73 uS) turns into about 10 uV. The cause is the amplifier's load. Its diode has the density of a unit source on the 8 mA range, so on the 2 mA range `vbn` sat at 0.166 V against 0.343 V on the diode, and the output load ran near triode with 4.5 uA against 5.3 uA in the diode. A single load four times wider put the diode at 0.153 V on the 2 mA range (2.0 mV), and eight times wider put it at 0.088 V, below `vbn` (13 mV the other way), so one fixed size cannot follow both ranges. Each load and each window device now gets three more fingers on the 2 mA range, switched at their common gate by `range_n`, so the diode keeps the density of a unit source on either range. The code sweep then gives the offsets below, with the loads of note 52.
+## 47. vbn left high by the collapse of sum at the switch (settle_repeat_8ma, settling_2ma)
+
+With the preview of note 45 opening at the switching edge, `sum` falls to about 0.07 V for 2 ns to 3 ns on a full-scale step of the 8 mA range, the sources enter triode and `vbn` is kicked by 17 mV to 27 mV. The reference loop answers and leaves `vbn` about 0.3 mV high after each such step, which it removes only over several hundred ns. In the repeated step of the settling testbench three full-scale steps add up to 0.5 mV, and the output sits 1.1 LSB above its held value until about 360 ns, so settle_repeat_8ma reads 91.6 ns at the typical corner (the single step settles in 9.1 ns). A follower and pass switch of twice the width (20 um and 16 um, with the replica widened alike) gave 81.9 ns (with the 20 uA dead zone of note 45). The collapse can only be avoided by lifting the gate before the switch, which the read of the code before it forbids (note 45), so the row stays open. The settling testbench with the 20 uA dead zone of note 45 found its 2 mA operating point only through the transient operating point, with `vbn` at 0.487 V and still slewing at the step, so settling_2ma did not settle within the run. With the 10 uA dead zone the same testbench converged by gmin stepping and gave 12.1 ns.
+
+## 48. Offset of the reference loop on the 2 mA range at the fast corner (reference_regulation)
+
+At the fast corner `sref` sat 11.4 mV below `vsum_ref` at every code of the 2 mA range. The start-up aid is not the cause: its switch leaks 0.8 nA into `vbn` at 125 C, which the amplifier (73 uS) turns into about 10 uV. The cause is the amplifier's load. Its diode has the density of a unit source on the 8 mA range, so on the 2 mA range `vbn` sat at 0.166 V against 0.343 V on the diode, and the output load ran near triode with 4.5 uA against 5.3 uA in the diode. A single load four times wider put the diode at 0.153 V on the 2 mA range (2.0 mV), and eight times wider put it at 0.088 V, below `vbn` (13 mV the other way), so one fixed size cannot follow both ranges. Each load and each window device now gets three more fingers on the 2 mA range, switched at their common gate by `range_n`, so the diode keeps the density of a unit source on either range. The code sweep then gives the offsets below, with the loads of note 50.
 
 | Corner | 8 mA range | 2 mA range |
 |---|---|---|
@@ -217,7 +225,7 @@ At the fast corner `sref` sat 11.4 mV below `vsum_ref` at every code of the 2 mA
 
 Full scale is then 8.025 mA and 2.007 mA at the typical corner, and 8.059 mA and 2.034 mA at the fast corner, where the 2 mA range read 2.041 mA before.
 
-## 51. Operating points of the static testbench at -40 C (code_sweep, stability)
+## 49. Operating points of the static testbench at -40 C (code_sweep, stability)
 
 At the slow corner the first point of the code sweep failed Newton, gmin stepping and source stepping, and fell back to a transient operating point of about 40 CPU-seconds. Most later codes failed the same way from the point before, so the sweep ran past 25 minutes. The temperature is what matters: tt transistors at -40 C fail in the same way, and ss transistors at 27 C converge by source stepping. Newton's first step from the old start values threw every node to NaN. The start values covered only the bias generator, and the loops of the boost amplifiers were left to find their own way. With both amplifiers replaced by fixed gate voltages, gmin stepping converges at -40 C, and replacing only the dump amplifier is enough, so the stepping loses the solution in the dump loop at full current.
 
@@ -225,13 +233,13 @@ Every node of the bias generator, the output cascode and both amplifiers now has
 
 The stability testbench broke each loop with 1 MH and 1 F. Whenever an operating point fell back to a transient one, those held the loops open, so the margins were read off regulation. Each loop now carries its test signal on a 0 V source in series, which leaves it closed at DC, and the ratio of the voltages on both sides of the source is the same return ratio as before. At the typical corner the boost loops read 67.7 degrees against 67.6 degrees with the old breaks.
 
-## 52. Phase margin of the vbn loop after the range-switched loads (bias_loop_stability)
+## 50. Phase margin of the vbn loop after the range-switched loads (bias_loop_stability)
 
 The three extra fingers of each load and window device put four times the gate area on the amplifier's `mirror` node on the 2 mA range and lower the mirror pole by the same factor. With 6 um / 8 um fingers the stability testbench gave 47.2 degrees (2 mA) and 51.2 degrees (8 mA) at the typical corner and 42.3 and 45.5 degrees at the slow corner. The loads and window devices are now 3 um / 4 um a finger, the same density at a quarter of the gate area, and the typical corner gives 56.3 and 58.7 degrees. Both amplifier loads still see the same drain voltage, so the shorter length costs no systematic offset, and the random offset of the load pair rises from about 0.6 mV to 1.1 mV at one sigma.
 
-## 55. Range edge detector during the 2 mA power-up (gate_skew, function_corners)
+## 51. Range edge detector during the 2 mA power-up (gate_skew, function_corners)
 
-At the slow corner the 2 mA run of function_short stopped 0.81 us into its power-up with a too small timestep at `range`. On the 2 mA range the edge detector fires during the supply ramp, because `range_b` rises with `vdd` while its delayed copy `range_rc` starts at 0 V. The detector's output `edge` falls at 0.81 us, when `range_rc` reaches the threshold of `xinv_rd2` with `vdd` at 0.86 V. That fall lies on no source corner, the step control ran into it with steps of 2.4 ns, and Newton failed there and at every shorter retry down to 6e-21 s (note 56 gives the reason). The 8 mA run has no such pulse, since `range` is high from the start, which is why its power-up went through.
+At the slow corner the 2 mA run of function_short stopped 0.81 us into its power-up with a too small timestep at `range`. On the 2 mA range the edge detector fires during the supply ramp, because `range_b` rises with `vdd` while its delayed copy `range_rc` starts at 0 V. The detector's output `edge` falls at 0.81 us, when `range_rc` reaches the threshold of `xinv_rd2` with `vdd` at 0.86 V. That fall lies on no source corner, the step control ran into it with steps of 2.4 ns, and Newton failed there and at every shorter retry down to 6e-21 s (note 52 gives the reason). The 8 mA run has no such pulse, since `range` is high from the start, which is why its power-up went through.
 
 The 2 mA power-up alone, to 5 us, was then run with four settings. The 8 mA power-up takes 80 CPU-seconds with the default settings.
 
@@ -243,9 +251,9 @@ The 2 mA power-up alone, to 5 us, was then run with four settings. The 8 mA powe
 | maximum step 2.5 ns | runs through  | 122         |
 | trtol 1             | runs through  | 100         |
 
-With trtol=1 on both ranges the whole bench ran to the end at the slow corner: gate spread 31.4 ps, code error 6.32 LSB (2.81 LSB at 8 mA), in 1,086 CPU-seconds, because the tighter step control also nearly doubles the time points of the code pattern (4,153 against 2,275 at 8 mA). function_short now sets trtol=1 for the 2 mA run alone, which shortens the steps as `range_d` starts to fall. This is a workaround for a stop that is not fully understood, since the same setting did not carry range_change through the hold's release (note 56).
+With trtol=1 on both ranges the whole bench ran to the end at the slow corner: gate spread 31.4 ps, code error 6.32 LSB (2.81 LSB at 8 mA), in 1,086 CPU-seconds, because the tighter step control also nearly doubles the time points of the code pattern (4,153 against 2,275 at 8 mA). function_short now sets trtol=1 for the 2 mA run alone, which shortens the steps as `range_d` starts to fall. This is a workaround for a stop that is not fully understood, since the same setting did not carry range_change through the hold's release (note 52).
 
-## 56. Hold release at the slow corner (startup, range_overshoot, range_recovery)
+## 52. Hold release at the slow corner (startup, range_overshoot, range_recovery)
 
 At the slow corner the start-up bench stopped at 6.11 us (`vdd` first) and 7.80 us (`vddo` first), and range_change at 2.387 us (8 mA to 2 mA) and 3.396 us (2 mA to 8 mA). The three stops that were traced (both runs of range_change and the `vdd`-first run) fall on the release of the range-change hold, and the `vddo`-first stop, with the code still held, looks the same. `regulated_rc` crosses the threshold of `xinv_reg` over some 60 ns, `release` then rises over a few nanoseconds, and the hold latch flips and lets `clear_n` rise. None of this lies on a source corner. At the last accepted point `release` stood between 0.03 V and 0.47 V. The following were tried on the 8 mA to 2 mA run, which keeps its reltol of 1e-4, and all stopped at the same release:
 
@@ -260,26 +268,18 @@ The stop does not recover because ngspice retries a failed or rejected step from
 
 A release taken at a rising edge of `clk` puts the flip right after a source corner. A flip-flop (sg13g2_dfrbpq_1) between `release` and `xnor_h1`, with `edge` on its reset, does this, and it also takes `clear_n` away in step with the clock, so the register and the drivers can no longer leave reset close to a clock edge. The change belongs to the bias generator and has not been made. In a local copy, the 8 mA to 2 mA run of range_change at the slow corner then ran to the end in 289 CPU-seconds: `clear_n` rose at 2.506 us, just after the clock edge at 2.505 us, code 255 was launched at 2.705 us, and the output peaked at 2.224 mA and held 1.978 mA. The `vdd`-first run of the start-up bench released the hold at 6.511 us and reached full scale (7.99 mA at 7.02 us), but then stopped at the clock edge of 8.01 us, where the code did not change. The 2 mA to 8 mA run of range_change with the same change stopped at 3.401 us, as `release` rose into the flip-flop. The release is therefore the usual trigger but not the only one, and at the slow corner a logic transition that lies on no source corner can end a run wherever it falls. A real cure needs the retry to start from the accepted solution, which the benches cannot set.
 
-## 45. Gate preview in the read of the code before it (function_corners)
+## 53. Operating points and sweep points of the mismatch testbench (mismatch_dnl, mismatch_inl, mismatch_full_scale)
 
-The short pattern reads each code over the 2 ns before the next switch, and the preview window of note 27 opened at the rising edge 5 ns before that switch. The follower then lifted the gaining side's gate while the array still carried the old code, and the cascode charged `sum` from the pin. Code 0 read 85 uA (8 mA range) and 68 uA (2 mA range) instead of 1.2 uA and 0.2 uA, the line through codes 0 and 255 was tilted, and most of the 8.1 LSB of note 36 came from that. Read 5 ns earlier, before the preview opens, the same run gives 1.25 LSB and 1.20 LSB. No preview may act before the switch, so the follower has to catch up after it. Each attempt below is a function_short deck at the typical corner with the changed cells.
+Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating point failed Newton from the partial start values and went through gmin stepping, source stepping and the transient operating point (about 100 CPU-seconds), and the dc sweep of the segments lost convergence at two or three points a range, each of which repeated the same fallbacks. A sweep with ramped switch lines in tenth steps, and one with 500 iterations a point, lost convergence as well, and so did a separate operating point a state started from the full-scale solution: each failure came where one side's amplifier had to leave its idle level. Start values of every node, taken from one solved sample, let the operating point of other samples and of the nominal circuit converge in about 3 CPU-seconds. The states are now held in one transient (500 ns each, the range changed at code 0 and given 3 us), which cannot lose convergence in this way, and a sample takes about 44 CPU-seconds. The figures of the first two samples agree with the dc sweep's within 0.01 LSB and 0.004 % of full scale.
 
-1. The preview and release windows open at the falling edge that switches the drivers (clk low while `up` or `down` is held). This gave 1.52 LSB (8 mA) and 1.00 LSB (2 mA). The gate started to rise about 1 ns after the edge at 0.26 V/ns, because the 2 um pass switch limited the follower to about 200 uA, and `sum` stayed below 0.2 V for 2.5 ns. That kicks `vbn` by up to 30 mV, and the reference loop left it 0.35 mV high for tens of ns. The gate also overshot its full-scale value by 90 mV (1.65 V against 1.56 V at 8 mA), so code 255 was read 1.5 LSB high 35 ns after its step. Code 1 after 255 read -1.0 LSB (2 mA), because `sum` was left at 0.8 V with one cell to pull it back.
-2. The cascode replica of the preview level was widened from 0.39 um to 0.8 um (0.6 times the full-scale density instead of 1.25), the level shifters and enable inverters were doubled, the pass switch went to 3 um, and the release sinks became lv diodes (4 um / 0.5 um) instead of hv ones. This gave 1.01 LSB (8 mA) and 1.00 LSB (2 mA). Code 1 after 255 stayed at -0.98 LSB. The release sink only acts while the window is open, and the cascode goes on feeding `sum` until the amplifier has pulled its gate down, which its folding sinks alone take about 40 ns to do.
-3. The amplifier got a falling slew boost, the mirror image of its rising one, which sinks up to about 200 uA from the gate once its inverting input is 60 mV or more above `vsum_ref`. The release sinks are held about 5 ns past the window, the window ends by its own delay as well (note 46), and the pass switch is 8 um. This gave 0.66 LSB (8 mA) and 0.68 LSB (2 mA) at the typical corner and 0.53 LSB and 0.46 LSB at the fast corner. The worst codes are 127 and 128 after the step from code 1, where `vbn` is still about 0.3 mV high from the short collapse of `sum` at the switch. The small steps (127 to 128) overshoot for a few ns, because the follower still drives towards its fixed level, but they settle well inside the slot. The code sweep then reads `dmp` 5.06 mV from `vsum_ref` at one LSB of the 2 mA range (dmp_regulation, 4.98 mV before), and the same sweep with the amplifier of the earlier revision gives 4.98 mV again. A boost with its dead zone doubled to 20 uA gave 4.98 mV and moved its threshold to about 0.18 V, and function_short then gave 0.567 LSB and 0.514 LSB at the typical corner and 0.441 LSB and 0.825 LSB at the fast corner. With it, though, the settling testbench found its 2 mA operating point only through the transient operating point (note 47), so the cells keep the 10 uA dead zone and dmp_regulation reads 5.06 mV at the typical corner.
+## 54. Operating points of the whole circuit through gmin and source stepping (CPU time)
 
-## 46. Window ended by its own delay (note 41)
+Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes. function_short now starts from the operating point with reset asserted instead of a 5 us power-up (472 instead of 558 CPU-seconds at the typical corner, and it runs to the end at the slow corner, where the power-up stopped at the range edge detector of note 51), and range_change sets range_sel to the range before the change so that its start values match the operating point, with the laser replica set for the range after it.
 
-The windows of note 45 close at the next rising edge of `clk`, or 7.5 ns after the falling edge if the clock stops low (4.1 ns at the fast corner and 13 ns at the slow one, in a testbench of the window logic alone). The end comes from an RC copy of `clk` (80 kohm rhigh and 95 fF). In the first cut the RC charged only through the resistor, so a 5 ns high phase left it partly charged, and the window closed 2.5 ns after the edge at the typical corner instead of at the rising edge. A PMOS now charges the RC node at once while `clk` is high. The release sinks are stretched from the same window by a second RC (55 kohm and 95 fF), about 5 ns at the typical corner, 3 ns at the fast one and 10 ns at the slow one. The single 8 mA step of the settling testbench with the clock stopped low after the switching edge (two clock pulses instead of three) now settles in 11.8 ns at the typical corner, against 58 ns in note 41 (run with the 20 uA dead zone of note 45).
+## 55. Main loop ringing in a mismatch sample (mismatch_dnl_2ma, function_corners)
 
-## 47. vbn left high by the collapse of sum at the switch (settle_repeat_8ma, settling_2ma)
+After the falling slew boost of note 45, sample 1 of the mismatch testbench took seven times the timepoints of sample 2 on the 2 mA range, and its DNL moved from 0.14 LSB to 0.11 LSB between two runs. From code 240 down, `gate_main` rang by 28 mV at about 77 MHz and the output by 60 uA to 90 uA peak to peak. In that sample both amplifiers sit well off `vsum_ref` (`sum` 29 mV and `dmp` 11 mV to 37 mV above it, a random offset of the degenerated pair and its folding sinks), and the boost's own offset pair, small for speed, puts its 60 mV threshold within reach of that offset. With the boost's output shrunk to nothing the ringing stopped. A 20 uA dead zone, which moves the threshold to about 0.18 V, stopped it as well, but then the operating point of full_scale at the typical corner failed altogether (gmin and source stepping and the transient operating point), also from start values of the slow and fast corners, as the settling testbench's had in note 47. A loop that rings in one sample of twenty is worse than the code error it mends, so the falling slew boost is removed and function_corners stays open with the figures of attempt 2 of note 45 and of the CI run. The offset itself is listed: `sum` and `dmp` are judged at the nominal circuit by sum_regulation and dmp_regulation.
 
-With the preview of note 45 opening at the switching edge, `sum` falls to about 0.07 V for 2 ns to 3 ns on a full-scale step of the 8 mA range, the sources enter triode and `vbn` is kicked by 17 mV to 27 mV. The reference loop answers and leaves `vbn` about 0.3 mV high after each such step, which it removes only over several hundred ns. In the repeated step of the settling testbench three full-scale steps add up to 0.5 mV, and the output sits 1.1 LSB above its held value until about 360 ns, so settle_repeat_8ma reads 91.6 ns at the typical corner (the single step settles in 9.1 ns). A follower and pass switch of twice the width (20 um and 16 um, with the replica widened alike) gave 81.9 ns (with the 20 uA dead zone of note 45). The collapse can only be avoided by lifting the gate before the switch, which the read of the code before it forbids (note 45), so the row stays open. The settling testbench with the 20 uA dead zone of note 45 found its 2 mA operating point only through the transient operating point, with `vbn` at 0.487 V and still slewing at the step, so settling_2ma did not settle within the run. With the 10 uA dead zone the same testbench converged by gmin stepping and gave 12.1 ns.
+## 56. Range change inside the mismatch transient (mismatch_dnl, mismatch_inl, mismatch_full_scale)
 
-## 62. Main loop ringing in a mismatch sample (mismatch_dnl_2ma)
-
-After the falling slew boost of note 45, sample 1 of the mismatch testbench took seven times the timepoints of sample 2 on the 2 mA range, and its DNL moved from 0.14 LSB to 0.11 LSB between two runs. From code 240 down, `gate_main` rang by 28 mV at about 77 MHz and the output by 60 uA to 90 uA peak to peak. In that sample both amplifiers sit well off `vsum_ref` (`sum` 29 mV and `dmp` 11 mV to 37 mV above it, a random offset of the degenerated pair and its folding sinks), and the boost's own offset pair, small for speed, put its 60 mV threshold within reach of that offset. With the boost's output shrunk to nothing the ringing stopped. The boost's dead zone is now 20 uA, which moves its threshold to about 0.18 V, and the same sample settles. The offset itself is left as it is: `sum` and `dmp` are judged at the nominal circuit by sum_regulation and dmp_regulation, and an offset of 30 mV moves the output by less than the segment errors the mismatch rows hold.
-
-## 63. Range change inside the mismatch transient (mismatch_dnl, mismatch_inl, mismatch_full_scale)
-
-The single transient of note 60 changed the range at code 0 and ran the 2 mA states 3 us later. With the range-switched loads of note 50, sample 1 stopped at the range change with a too small timestep (at 11.12 us, node `iref`), like the stops at the hold logic in note 56. The ranges are now two testbenches, mismatch_8ma and mismatch_2ma, each from its own operating point with start values chosen by range_sel, and each range has its own three rows at the same limits. A seed draws the same mismatch in both, since both decks hold the same devices in the same order.
+The single transient of note 53 changed the range at code 0 and ran the 2 mA states 3 us later. With the range-switched loads of note 48, sample 1 stopped at the range change with a too small timestep (at 11.12 us, node `iref`), like the stops at the hold logic in note 52. The ranges are now two testbenches, mismatch_8ma and mismatch_2ma, each from its own operating point with start values chosen by range_sel, and each range has its own three rows at the same limits. A seed draws the same mismatch in both, since both decks hold the same devices in the same order.
