@@ -43,20 +43,20 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/bias_dac.toml -j 7` started at 19:04 UTC on 2026-12-25 on this revision's cells, every block a schematic and the unit array extracted from its drawn layout. It ended SIGNOFF OPEN: every item it did not pass is on the pending list. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep or found no operating point at that corner, "time-out" that the run had not finished after 30 minutes. The range crossings are in doc/crossings.md.
+The figures below come from the `.ci/run` started at 02:07 UTC on 2026-12-26 on a clean clone of this revision's cells (commit 28aae40, whose pending list was then brought up to date from this run), every block a schematic and the unit array extracted from its drawn layout. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.008 mA | 1.978 mA | 2.041 mA | met |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.024 mA | 7.908 mA | 8.058 mA | met |
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.007 mA | 1.978 mA | 2.034 mA | met |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.025 mA | 7.909 mA | 8.059 mA | met |
 | compliance_8ma | at most 1 % | | 0.108 % | | met |
-| settling_2ma | at most 40 ns | 11.3 ns | 23.1 ns | 11.1 ns | met |
-| settling_8ma | at most 40 ns | 17.8 ns | 20.3 ns | 15.1 ns | met |
+| settling_2ma | at most 40 ns | 13.5 ns | 123 ns | 16.7 ns | open |
+| settling_8ma | at most 40 ns | 7.4 ns | 147 ns | 10.0 ns | open |
 | power | at most 2.5 mW | 1.76 mW | | | met |
 | function_typical | at most 1 LSB | outside CI | | | open |
-| function_corners | at most 1 LSB | 8.09 LSB | stops | 6.42 LSB | open |
-| boost_stability | at least 45 deg | 67.6 deg | time-out | 57.5 deg | open |
-| startup | at most 10 us | 4.51 us | stops | 3.01 us | open |
+| function_corners | at most 1 LSB | 0.912 LSB | 2.20 LSB | 1.006 LSB | open |
+| boost_stability | at least 45 deg | 68.1 deg | 73.4 deg | 57.9 deg | met |
+| startup | at most 10 us | 2.53 us | stops | 2.21 us | open |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
@@ -64,32 +64,32 @@ The project adds rows of its own for findings of the design review. They are jud
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | function_typical_2ma | at most 1 LSB | outside CI | | | open |
-| bias_loop_stability | at least 45 deg | 52.5 deg | time-out | 61.3 deg | open |
-| sum_regulation | at most 5 mV | 2.46 mV | stops | 5.84 mV | open |
-| dmp_regulation | at most 5 mV | 4.98 mV | stops | 8.29 mV | open |
+| bias_loop_stability | at least 45 deg | 56.3 deg | 53.4 deg | 57.3 deg | met |
+| sum_regulation | at most 5 mV | 2.46 mV | 1.77 mV | 5.84 mV | open |
+| dmp_regulation | at most 5 mV | 4.99 mV | 3.85 mV | 8.29 mV | open |
 | reset_hold | at most 1 LSB | 0.21 LSB | 0.22 LSB | 0.22 LSB | met |
-| switch_headroom | at most 50 mV | 25.0 mV | 41.6 mV | 24.2 mV | met |
-| gate_skew | at most 50 ps | 21.2 ps | stops | 15.7 ps | open |
-| settle_repeat_8ma | at most 40 ns | 15.2 ns | 18.6 ns | 16.8 ns | met |
-| settle_repeat_2ma | at most 40 ns | 15.4 ns | 20.5 ns | 11.7 ns | met |
-| switch_drain_peak | at most 1.32 V | 1.16 V | 1.14 V | 1.22 V | met |
-| zero_code_current | at most 3.9 uA | 1.21 uA | stops | 1.54 uA | open |
-| vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | stops | 0.3866 V | open |
-| source_headroom | at least 50 mV | 163.8 mV | stops | 124.7 mV | open |
-| reference_regulation | at most 5 mV | 1.53 mV | stops | 11.4 mV | open |
-| range_overshoot | at most 2 % | 8.9 % | stops | 14.0 % | open |
-| range_recovery | at most 10 us | 3.28 us | stops | 3.22 us | open |
-| mismatch_dnl | at most 0.5 LSB | 0.185 LSB | | | met |
-| mismatch_inl | at most 1 LSB | 0.215 LSB | | | met |
-| mismatch_full_scale | at most 3 % | 2.03 % | | | met |
+| switch_headroom | at most 50 mV | 24.2 mV to 41.6 mV over the corners | | | met |
+| gate_skew | at most 50 ps | 21.0 ps | 30.0 ps | 15.8 ps | met |
+| settle_repeat_8ma | at most 40 ns | 80.2 ns | 143 ns | 98.1 ns | open |
+| settle_repeat_2ma | at most 40 ns | 18.4 ns | 42.0 ns | 16.4 ns | open |
+| switch_drain_peak | at most 1.32 V | 1.13 V | 1.21 V | 1.23 V | met |
+| zero_code_current | at most 3.9 uA | 1.21 uA | 0.93 uA | 1.57 uA | met |
+| vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | 0.3705 V | 0.3866 V | met |
+| source_headroom | at least 50 mV | 163.8 mV | 185.3 mV | 124.7 mV | met |
+| reference_regulation | at most 5 mV | 1.06 mV | 1.42 mV | 1.50 mV | met |
+| range_overshoot | at most 2 % | stops | stops | stops | open |
+| range_recovery | at most 10 us | stops | stops | stops | open |
+| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.096 LSB, 0.164 LSB | | | met |
+| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.114 LSB, 0.187 LSB | | | met |
+| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 1.22 %, 1.66 % | | | met |
 
-The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample solves the current of every segment on both ranges from a DC sweep, and the DNL and INL are built by summing the segment currents of each code.
+The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample holds the 20 states of the array (segments 0 to n - 1 on the dump side) for 500 ns each in one transient from the operating point, one testbench a range, and the DNL and INL are built by summing the segment currents of each code.
 
-The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in this revision): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
+The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in the same run): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
-The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. function_short and the start-up bench power the DAC up from zero instead of starting from an operating point, and release reset 5 us later; the other whole-circuit benches start from the operating point with both supplies present.
+The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
-Each run of the corner run above took, in seconds from its deck's start to its last write with seven single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 609, 823, 369; function_short 558, 392 (stops), 551; range_change 688, 633 (stops), 517; stability 113, 1566 (time-out), 230; startup 431, 358 (stops), 363; full_scale 262, 358, 146; reset_hold 87, 296, 196; code_sweep 46, 947 (stops), 145; compliance 174 (slow only); power 196 (typical only); the 20 mismatch samples 5927 together, about 300 each; the circuit fault's code sweep 625. The whole run took 17,739 CPU-seconds and 56 minutes on seven cores, against an aim of 9,000 CPU-seconds. The mismatch samples, the time-out and the runs that stop at the slow corner make up most of the excess. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
+Each run of that CI run took, in seconds from its deck's start to its last write with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 402, 397, 449; function_short 536, 518, 646; range_change 511, 580 (stops), 514 (stops); startup 467, 411 (stops), 433; full_scale 142, 139, 149; reset_hold 61, 274, 302; stability 161, 193, 176; code_sweep 67, 68, 63; compliance 55 (slow only); power 122 (typical only); the 20 samples of each mismatch testbench 664 (8 mA) and 573 (2 mA); the circuit fault 262. The whole `.ci/run` took 9,434 CPU-seconds and 27 minutes on eight cores, against an aim of 9,000 CPU-seconds. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

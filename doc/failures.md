@@ -283,3 +283,7 @@ After the falling slew boost of note 45, sample 1 of the mismatch testbench took
 ## 56. Range change inside the mismatch transient (mismatch_dnl, mismatch_inl, mismatch_full_scale)
 
 The single transient of note 53 changed the range at code 0 and ran the 2 mA states 3 us later. With the range-switched loads of note 48, sample 1 stopped at the range change with a too small timestep (at 11.12 us, node `iref`), like the stops at the hold logic in note 52. The ranges are now two testbenches, mismatch_8ma and mismatch_2ma, each from its own operating point with start values chosen by range_sel, and each range has its own three rows at the same limits. A seed draws the same mismatch in both, since both decks hold the same devices in the same order.
+
+## 57. Settling at the slow corner after the preview moved (settling_2ma, settling_8ma, settle_repeat_2ma)
+
+The CI run of 02:07 UTC, the first at the slow corner on the preview of note 45 without the falling slew boost of note 55, gives 147 ns (8 mA) and 123 ns (2 mA) for the single step and 42.0 ns for the repeated 2 mA step at the slow corner, against 20.3 ns, 23.1 ns and 20.5 ns for the preview of the corner run of 19:04 UTC. `sum` falls to 0.012 V on the 8 mA step, the output overshoots by 21 % (8 mA) and 62 % (2 mA), and `vbn` moves by 35 mV. At slow the window of note 46 lasts about 13 ns and the follower is slower, so the sources spend longer in triode after the switch than at the other corners. Neither the window nor the follower has been changed for it yet, so the three rows are listed.
