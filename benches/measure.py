@@ -686,7 +686,7 @@ def main(argv=None):
 
     mismatch = commands.add_parser("mismatch")
     mismatch.add_argument("--labels", required=True)
-    mismatch.add_argument("--full-scale", required=True, help="nominal full scale of each file in A")
+    mismatch.add_argument("--full-scale", required=True, help="nominal full scale of each label in A")
     mismatch.add_argument("--segments", default="mismatch_segments.txt")
     mismatch.add_argument("--window", type=float, default=100e-9, help="end of each hold that is averaged")
     mismatch.add_argument("--min-hold", type=float, default=300e-9)
