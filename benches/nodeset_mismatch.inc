@@ -12,18 +12,18 @@
 + v(xbias.good)=1.164 v(xbias.win_lo)={range_sel < 0.5 ? 0.04332 : 0.06848} v(xbias.win_hi)={range_sel < 0.5 ? 1.074 : 1.099} v(xbias.aid_det)=1.187
 + v(xbias.rep_edge)=0.1202 v(xbias.rep_top)=0.1327 v(xbias.xr_margin.dt)=0 v(xbias.xc_ref.1)=0.3639
 + v(xbias.xref0.common)={range_sel < 0.5 ? 0.3586 : 0.3441} v(vbn)={range_sel < 0.5 ? 0.2533 : 0.3652} v(xbias.xref1.common)={range_sel < 0.5 ? 0.3584 : 0.3437} v(xbias.xref2.common)={range_sel < 0.5 ? 0.3585 : 0.3438}
-+ v(xbias.xref3.common)={range_sel < 0.5 ? 0.3582 : 0.343} v(xbias.xref4.common)={range_sel < 0.5 ? 0.3584 : 1.461e-06} v(xbias.range_n)={range_sel < 0.5 ? 1.2 : 9.263e-08} v(xbias.xref5.common)={range_sel < 0.5 ? 0.3587 : 1.389e-06}
++ v(xbias.xref3.common)={range_sel < 0.5 ? 0.3582 : 0.343} v(xbias.xref4.common)={range_sel < 0.5 ? 0.3584 : 1.461e-06} v(xbias.range_n)={range_sel < 0.5 ? 1.2 : 9.262e-08} v(xbias.xref5.common)={range_sel < 0.5 ? 0.3587 : 1.389e-06}
 + v(xbias.xref6.common)={range_sel < 0.5 ? 0.3586 : 1.295e-06} v(xbias.xref7.common)={range_sel < 0.5 ? 0.3586 : 1.612e-06} v(xbias.xref8.common)={range_sel < 0.5 ? 0.3585 : 1.218e-06} v(xbias.xref9.common)={range_sel < 0.5 ? 0.3586 : 1.269e-06}
 + v(xbias.xref10.common)={range_sel < 0.5 ? 0.3585 : 1.18e-06} v(xbias.xref11.common)={range_sel < 0.5 ? 0.3585 : 1.354e-06} v(xbias.xref12.common)={range_sel < 0.5 ? 0.3585 : 1.448e-06} v(xbias.xref13.common)={range_sel < 0.5 ? 0.3585 : 1.279e-06}
 + v(xbias.xref14.common)={range_sel < 0.5 ? 0.3585 : 1.254e-06} v(xbias.xref15.common)={range_sel < 0.5 ? 0.3584 : 1.081e-06} v(xbias.mirror)={range_sel < 0.5 ? 0.2899 : 0.3995} v(xbias.mirror_extra)={range_sel < 0.5 ? 0.2899 : 1.328e-06}
 + v(xbias.xc_vbn.1)={range_sel < 0.5 ? 0.2533 : 0.3652} v(xbias.sref_low_n)=9.233e-08 v(xbias.sref_low)=1.2 v(xbias.started)=1.2
-+ v(xbias.good_n)=1.859e-07 v(xbias.started_n)=1.946e-08 v(xbias.xnor_st1.net1)=1.2 v(xbias.xnor_st2.net1)={range_sel < 0.5 ? 0.04673 : 0.04801}
++ v(xbias.good_n)=1.859e-07 v(xbias.started_n)=1.946e-08 v(xbias.xnor_st1.net1)=1.2 v(xbias.xnor_st2.net1)=0.04477
 + v(xbias.far_below)=6.424e-07 v(xbias.regulated)=1.2 v(xbias.xnor_reg.net1)=1.2 v(xbias.range_b)={range_sel < 0.5 ? 1.2 : 7.872e-08}
 + v(xbias.range_rc)={range_sel < 0.5 ? 1.199 : 3.082e-06} v(xbias.xr_delay.dt)=0 v(xbias.xc_delay.1)={range_sel < 0.5 ? 1.199 : 3.082e-06} v(xbias.range_d)={range_sel < 0.5 ? 8.487e-08 : 1.2}
-+ v(xbias.xxor_edge.net1)={range_sel < 0.5 ? 1.2 : 9.944e-09} v(xbias.edge)=1.111e-07 v(xbias.xxor_edge.net3)=6.502e-08 v(xbias.xxor_edge.net6)={range_sel < 0.5 ? 1.2 : 0.03934}
-+ v(xbias.xxor_edge.net5)={range_sel < 0.5 ? 1.2 : 0.09616} v(xbias.regulated_rc)=1.199 v(xbias.xr_settle.dt)=0 v(xbias.xc_settle.1)=1.199
-+ v(xbias.lost)=7.018e-08 v(xbias.regulated_n)=6.983e-08 v(xbias.release)=1.2 v(xbias.xnor_rel.net1)=1.2
-+ v(xbias.hold)=1.907e-08 v(xbias.hold_n)=1.2 v(xbias.xnor_h1.net1)={range_sel < 0.5 ? 0.04966 : 0.05209} v(xbias.xnor_h2.net2)=1.2
++ v(xbias.xxor_edge.net1)={range_sel < 0.5 ? 1.2 : 1.01e-08} v(xbias.edge)=1.11e-07 v(xbias.xxor_edge.net3)=6.497e-08 v(xbias.xxor_edge.net6)={range_sel < 0.5 ? 1.2 : 0.03923}
++ v(xbias.xxor_edge.net5)={range_sel < 0.5 ? 1.2 : 0.09539} v(xbias.regulated_rc)=1.199 v(xbias.xr_settle.dt)=0 v(xbias.xc_settle.1)=1.199
++ v(xbias.lost)=7.018e-08 v(xbias.regulated_n)=6.982e-08 v(xbias.release)=1.2 v(xbias.xnor_rel.net1)=1.2
++ v(xbias.hold)=1.907e-08 v(xbias.hold_n)=1.2 v(xbias.xnor_h1.net1)=0.04652 v(xbias.xnor_h2.net2)=1.2
 + v(xbias.xnor_h2.net3)=1.2 v(xbias.xand_clr.net4)=2.65e-07 v(xbias.xand_clr.net2)=1.449e-07 v(xbias.clear_raw)=1.2
 + v(xbias.xbuf_clr.net1)=1.089e-07 v(clear_n)=1.2 v(ibias_main)=1.979 v(ibias_dump)=1.988
 + v(xbias.pfloor)=2.368 v(vfl)=1.676 v(xbias.xc_good.1)=1.164 v(xbias.bias_good)=1.2
@@ -39,41 +39,41 @@
 + v(xota_dump.pb)={range_sel < 0.5 ? 2.825 : 2.827} v(xota_dump.pa)={range_sel < 0.5 ? 2.824 : 2.826} v(xota_dump.tailx)={range_sel < 0.5 ? 1.086 : 1.085} v(xota_dump.ax)={range_sel < 0.5 ? 0.6483 : 0.6571}
 + v(xota_dump.bx)={range_sel < 0.5 ? 3.175 : 3.154} v(xcascode.floor_mid)=0.9769 v(xcascode.clk_n)=1.2 v(xcascode.delay_in)=1.5e-07
 + v(xcascode.delay_rc)=3.379e-06 v(xcascode.xr_delay.dt)=0 v(xcascode.xc_delay.1)=3.379e-06 v(xcascode.clk_late_n)=1.2
-+ v(xcascode.clk_late)=9.466e-08 v(xcascode.window_up_n)=1.2 v(xcascode.nand_up_a)=0.01808 v(xcascode.nand_up_b)=0.01808
-+ v(xcascode.window_up)=7.222e-08 v(xcascode.window_down_n)=1.2 v(xcascode.nand_dn_a)=0.01874 v(xcascode.nand_dn_b)=0.01874
++ v(xcascode.clk_late)=9.542e-08 v(xcascode.window_up_n)=1.2 v(xcascode.nand_up_a)=0.01763 v(xcascode.nand_up_b)=0.01763
++ v(xcascode.window_up)=7.222e-08 v(xcascode.window_down_n)=1.2 v(xcascode.nand_dn_a)=0.01821 v(xcascode.nand_dn_b)=0.01821
 + v(xcascode.window_down)=6.475e-08 v(xcascode.hold_sum)=3.289e-06 v(xcascode.xr_sum_hold.dt)=0 v(xcascode.xc_sum_hold.1)=3.289e-06
-+ v(xcascode.hold_sum_n)=1.2 v(xcascode.release_sum)=5.899e-08 v(xcascode.sink_sum)=0.333 v(xcascode.hold_dmp)=3.285e-06
++ v(xcascode.hold_sum_n)=1.2 v(xcascode.release_sum)=5.899e-08 v(xcascode.sink_sum)=0.3331 v(xcascode.hold_dmp)=3.285e-06
 + v(xcascode.xr_dmp_hold.dt)=0 v(xcascode.xc_dmp_hold.1)=3.285e-06 v(xcascode.hold_dmp_n)=1.2 v(xcascode.release_dmp)=6.365e-08
 + v(xcascode.sink_dmp)={range_sel < 0.5 ? 0.3494 : 0.3376} v(xcascode.pv_leg)={range_sel < 0.5 ? 0.8579 : 0.7633} v(xcascode.pv_mirror)={range_sel < 0.5 ? 2.244 : 1.826} v(xcascode.vpv)={range_sel < 0.5 ? 1.992 : 2.266}
 + v(xcascode.pv_gate)={range_sel < 0.5 ? 1.221 : 1.418} v(xcascode.pv_foot)=0.3633 v(xcascode.xc_vpv.1)={range_sel < 0.5 ? 1.992 : 2.266} v(xcascode.ota_bias)={range_sel < 0.5 ? 0.7945 : 0.6785}
 + v(xcascode.ota_tail)={range_sel < 0.5 ? 0.8045 : 0.8832} v(xcascode.ota_mirror)={range_sel < 0.5 ? 0.2481 : 0.3222} v(xcascode.ota_out)={range_sel < 0.5 ? 0.25 : 0.3266} v(xcascode.xc_ota.1)={range_sel < 0.5 ? 0.25 : 0.3266}
-+ v(xcascode.shift_main_n)=3.3 v(xcascode.shift_main)=-9.591e-08 v(xcascode.shift_dump_n)=3.3 v(xcascode.shift_dump)=-8.859e-08
-+ v(xcascode.lift_main)={range_sel < 0.5 ? 1.018 : 1.134} v(xcascode.pass_main)={range_sel < 0.5 ? 1.018 : 1.134} v(xcascode.lift_dump)={range_sel < 0.5 ? 0.9887 : 1.115} v(xcascode.pass_dump)={range_sel < 0.5 ? 0.9887 : 1.115}
-+ v(xcascode.xc_comp_main.1)={range_sel < 0.5 ? 1.353 : 1.622} v(xcascode.comp_main)=5.536e-10 v(xcascode.xr_comp_main.dt)=0 v(xcascode.xc_comp_dump.1)={range_sel < 0.5 ? 0.8644 : 0.9043}
-+ v(xcascode.comp_dump)=3.075e-10 v(xcascode.xr_comp_dump.dt)=0 v(xarray.net_52_77_238_58)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb14)=1.2e-12
++ v(xcascode.shift_main_n)=3.3 v(xcascode.shift_main)=2.615e-10 v(xcascode.shift_dump_n)=3.3 v(xcascode.shift_dump)=2.66e-10
++ v(xcascode.lift_main)=0.001285 v(xcascode.pass_main)=0.001285 v(xcascode.lift_dump)=0.001241 v(xcascode.pass_dump)=0.001241
++ v(xcascode.xc_comp_main.1)={range_sel < 0.5 ? 1.353 : 1.622} v(xcascode.comp_main)=-3.807e-30 v(xcascode.xr_comp_main.dt)=0 v(xcascode.xc_comp_dump.1)={range_sel < 0.5 ? 0.8644 : 0.9043}
++ v(xcascode.comp_dump)=-2.726e-30 v(xcascode.xr_comp_dump.dt)=0 v(xarray.net_52_77_238_58)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb14)=0
 + v(xarray.net_52_77_20_18)={range_sel < 0.5 ? 0.3871 : 0.3691} v(sw9)=1.2 v(xarray.net_122_37_66_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_157_17_98_18)={range_sel < 0.5 ? 0.3869 : 0.3684}
-+ v(sw11)=1.2 v(xarray.net_104_97_238_58)={range_sel < 0.5 ? 0.3871 : 0.3687} v(swb6)=1.2e-12 v(xarray.net_191_97_66_98)={range_sel < 0.5 ? 0.387 : 0.3686}
-+ v(xarray.net_226_77_129_38)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb12)=1.2e-12 v(xarray.net_35_37_51_38)={range_sel < 0.5 ? 0.3868 : 0.368} v(swb10)=1.2e-12
++ v(sw11)=1.2 v(xarray.net_104_97_238_58)={range_sel < 0.5 ? 0.3871 : 0.3687} v(swb6)=0 v(xarray.net_191_97_66_98)={range_sel < 0.5 ? 0.387 : 0.3686}
++ v(xarray.net_226_77_129_38)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb12)=0 v(xarray.net_35_37_51_38)={range_sel < 0.5 ? 0.3868 : 0.368} v(swb10)=0
 + v(xarray.net_70_17_254_18)={range_sel < 0.5 ? 0.3871 : 0.369} v(xarray.net_52_77_207_38)={range_sel < 0.5 ? 0.387 : 0.3686} v(sw16)=1.2 v(xarray.net_157_17_20_18)={range_sel < 0.5 ? 0.387 : 0.3685}
-+ v(xarray.net_139_77_129_38)={range_sel < 0.5 ? 0.387 : 0.3688} v(swb13)=1.2e-12 v(xarray.net_17_97_66_98)={range_sel < 0.5 ? 0.3868 : 0.368} v(xarray.net_122_37_144_98)={range_sel < 0.5 ? 0.387 : 0.3688}
-+ v(swb15)=1.2e-12 v(xarray.net_139_77_222_98)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_226_77_144_98)={range_sel < 0.5 ? 0.387 : 0.3684} v(xarray.net_261_57_66_98)={range_sel < 0.5 ? 0.3872 : 0.3692}
-+ v(swb18)=1.2e-12 v(xarray.net_278_97_113_78)={range_sel < 0.5 ? 0.3869 : 0.3681} v(sw4)=1.2 v(xarray.net_209_37_207_38)={range_sel < 0.5 ? 0.3868 : 0.3682}
++ v(xarray.net_139_77_129_38)={range_sel < 0.5 ? 0.387 : 0.3688} v(swb13)=0 v(xarray.net_17_97_66_98)={range_sel < 0.5 ? 0.3868 : 0.368} v(xarray.net_122_37_144_98)={range_sel < 0.5 ? 0.387 : 0.3688}
++ v(swb15)=0 v(xarray.net_139_77_222_98)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_226_77_144_98)={range_sel < 0.5 ? 0.387 : 0.3684} v(xarray.net_261_57_66_98)={range_sel < 0.5 ? 0.3872 : 0.3692}
++ v(swb18)=0 v(xarray.net_278_97_113_78)={range_sel < 0.5 ? 0.3869 : 0.3681} v(sw4)=1.2 v(xarray.net_209_37_207_38)={range_sel < 0.5 ? 0.3868 : 0.3682}
 + v(xarray.net_174_57_66_98)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_52_77_35_78)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_52_77_66_98)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_17_97_98_18)={range_sel < 0.5 ? 0.3867 : 0.3675}
 + v(xarray.net_278_97_144_98)={range_sel < 0.5 ? 0.3869 : 0.3681} v(sw12)=1.2 v(xarray.net_122_37_51_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_157_17_82_58)={range_sel < 0.5 ? 0.3868 : 0.3681}
-+ v(sw8)=1.2 v(xarray.net_104_97_222_98)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb8)=1.2e-12 v(xarray.net_191_97_51_38)={range_sel < 0.5 ? 0.387 : 0.3685}
-+ v(xarray.net_226_77_113_78)={range_sel < 0.5 ? 0.3868 : 0.3678} v(xarray.net_244_17_113_78)={range_sel < 0.5 ? 0.3869 : 0.3681} v(swb11)=1.2e-12 v(xarray.net_191_97_35_78)={range_sel < 0.5 ? 0.3871 : 0.3689}
++ v(sw8)=1.2 v(xarray.net_104_97_222_98)={range_sel < 0.5 ? 0.3869 : 0.3682} v(swb8)=0 v(xarray.net_191_97_51_38)={range_sel < 0.5 ? 0.387 : 0.3685}
++ v(xarray.net_226_77_113_78)={range_sel < 0.5 ? 0.3868 : 0.3678} v(xarray.net_244_17_113_78)={range_sel < 0.5 ? 0.3869 : 0.3681} v(swb11)=0 v(xarray.net_191_97_35_78)={range_sel < 0.5 ? 0.3871 : 0.3689}
 + v(xarray.net_174_57_35_78)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_139_77_113_78)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_52_77_98_18)={range_sel < 0.5 ? 0.3868 : 0.3679} v(xarray.net_17_97_51_38)={range_sel < 0.5 ? 0.3871 : 0.3691}
 + v(xarray.net_122_37_129_38)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_139_77_207_38)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_278_97_191_78)={range_sel < 0.5 ? 0.3867 : 0.3677} v(xarray.net_209_37_144_98)={range_sel < 0.5 ? 0.3869 : 0.3683}
 + v(xarray.net_278_97_254_18)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_52_77_51_38)={range_sel < 0.5 ? 0.387 : 0.3687} v(sw5)=1.2 v(xarray.net_209_37_98_18)={range_sel < 0.5 ? 0.3871 : 0.3687}
-+ v(swb3)=1.2e-12 v(xarray.net_278_97_129_38)={range_sel < 0.5 ? 0.3869 : 0.3682} v(xarray.net_17_97_82_58)={range_sel < 0.5 ? 0.3871 : 0.3691} v(swb2)=1.2e-12
-+ v(xarray.net_174_57_113_78)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_157_17_66_98)={range_sel < 0.5 ? 0.387 : 0.3683} v(swb7)=1.2e-12 v(xarray.net_87_57_113_78)={range_sel < 0.5 ? 0.387 : 0.3687}
++ v(swb3)=0 v(xarray.net_278_97_129_38)={range_sel < 0.5 ? 0.3869 : 0.3682} v(xarray.net_17_97_82_58)={range_sel < 0.5 ? 0.3871 : 0.3691} v(swb2)=0
++ v(xarray.net_174_57_113_78)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_157_17_66_98)={range_sel < 0.5 ? 0.387 : 0.3683} v(swb7)=0 v(xarray.net_87_57_113_78)={range_sel < 0.5 ? 0.387 : 0.3687}
 + v(sw6)=1.2 v(xarray.net_104_97_207_38)={range_sel < 0.5 ? 0.3871 : 0.3688} v(sw17)=1.2 v(xarray.net_261_57_144_98)={range_sel < 0.5 ? 0.3871 : 0.3689}
-+ v(xarray.net_191_97_20_18)={range_sel < 0.5 ? 0.3869 : 0.3684} v(sw3)=1.2 v(xarray.net_174_57_144_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(swb17)=1.2e-12
-+ v(xarray.net_174_57_20_18)={range_sel < 0.5 ? 0.387 : 0.3683} v(xarray.net_278_97_20_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_52_77_82_58)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_244_17_51_38)={range_sel < 0.5 ? 0.387 : 0.3687}
++ v(xarray.net_191_97_20_18)={range_sel < 0.5 ? 0.3869 : 0.3684} v(sw3)=1.2 v(xarray.net_174_57_144_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(swb17)=0
++ v(xarray.net_174_57_20_18)={range_sel < 0.5 ? 0.387 : 0.3684} v(xarray.net_278_97_20_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_52_77_82_58)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_244_17_51_38)={range_sel < 0.5 ? 0.387 : 0.3687}
 + v(sw7)=1.2 v(xarray.net_122_37_113_78)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_139_77_98_18)={range_sel < 0.5 ? 0.387 : 0.3685} v(sw14)=1.2
-+ v(xarray.net_191_97_254_18)={range_sel < 0.5 ? 0.3869 : 0.3683} v(swb16)=1.2e-12 v(xarray.net_261_57_254_18)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_209_37_129_38)={range_sel < 0.5 ? 0.3871 : 0.369}
++ v(xarray.net_191_97_254_18)={range_sel < 0.5 ? 0.3869 : 0.3683} v(swb16)=0 v(xarray.net_261_57_254_18)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_209_37_129_38)={range_sel < 0.5 ? 0.3871 : 0.369}
 + v(xarray.net_209_37_82_58)={range_sel < 0.5 ? 0.387 : 0.3687} v(sw18)=1.2 v(xarray.net_35_37_238_58)={range_sel < 0.5 ? 0.3871 : 0.369} v(xarray.net_104_97_144_98)={range_sel < 0.5 ? 0.3871 : 0.369}
-+ v(xarray.net_104_97_98_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_261_57_129_38)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_174_57_129_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_70_17_113_78)={range_sel < 0.5 ? 0.387 : 0.3688}
++ v(xarray.net_104_97_98_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_261_57_129_38)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_174_57_129_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_70_17_113_78)={range_sel < 0.5 ? 0.387 : 0.3689}
 + v(xarray.net_244_17_35_78)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_35_37_35_78)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_104_97_20_18)={range_sel < 0.5 ? 0.3869 : 0.3681} v(sw1)=1.2
 + v(xarray.net_157_17_144_98)={range_sel < 0.5 ? 0.3869 : 0.3684} v(sw10)=1.2 v(xarray.net_70_17_144_98)={range_sel < 0.5 ? 0.3869 : 0.3681} v(xarray.net_139_77_82_58)={range_sel < 0.5 ? 0.3869 : 0.3682}
 + v(xarray.net_87_57_144_98)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_209_37_66_98)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_87_57_254_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_244_17_254_18)={range_sel < 0.5 ? 0.3869 : 0.3683}
@@ -89,23 +89,23 @@
 + v(xarray.net_17_97_144_98)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_122_37_254_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_244_17_20_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_122_37_191_78)={range_sel < 0.5 ? 0.3868 : 0.3681}
 + v(xarray.net_104_97_113_78)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_174_57_254_18)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_139_77_35_78)={range_sel < 0.5 ? 0.387 : 0.3683} v(xarray.net_191_97_129_38)={range_sel < 0.5 ? 0.3869 : 0.3681}
 + v(xarray.net_35_37_66_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_226_77_35_78)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_191_97_160_58)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_17_97_129_38)={range_sel < 0.5 ? 0.3872 : 0.3692}
-+ v(xarray.net_278_97_176_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_104_97_254_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(swb9)=1.2e-12 v(xarray.net_174_57_191_78)={range_sel < 0.5 ? 0.3868 : 0.3681}
-+ v(xarray.net_139_77_20_18)={range_sel < 0.5 ? 0.387 : 0.3685} v(swb4)=1.2e-12 v(xarray.net_87_57_191_78)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_226_77_20_18)={range_sel < 0.5 ? 0.387 : 0.3685}
++ v(xarray.net_278_97_176_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_104_97_254_18)={range_sel < 0.5 ? 0.387 : 0.3686} v(swb9)=0 v(xarray.net_174_57_191_78)={range_sel < 0.5 ? 0.3868 : 0.3681}
++ v(xarray.net_139_77_20_18)={range_sel < 0.5 ? 0.387 : 0.3685} v(swb4)=0 v(xarray.net_87_57_191_78)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_226_77_20_18)={range_sel < 0.5 ? 0.387 : 0.3685}
 + v(xarray.net_244_17_176_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_278_97_160_58)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_122_37_35_78)={range_sel < 0.5 ? 0.3869 : 0.3682} v(xarray.net_174_57_176_18)={range_sel < 0.5 ? 0.3871 : 0.3688}
-+ v(swb5)=1.2e-12 v(xarray.net_87_57_176_18)={range_sel < 0.5 ? 0.3868 : 0.3682} v(xarray.net_244_17_160_58)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_261_57_35_78)={range_sel < 0.5 ? 0.387 : 0.3686}
++ v(swb5)=0 v(xarray.net_87_57_176_18)={range_sel < 0.5 ? 0.3868 : 0.3682} v(xarray.net_244_17_160_58)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_261_57_35_78)={range_sel < 0.5 ? 0.387 : 0.3686}
 + v(xarray.net_70_17_191_78)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_226_77_176_18)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_52_77_254_18)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_139_77_176_18)={range_sel < 0.5 ? 0.387 : 0.3684}
 + v(xarray.net_122_37_20_18)={range_sel < 0.5 ? 0.3869 : 0.3681} v(xarray.net_174_57_160_58)={range_sel < 0.5 ? 0.3868 : 0.3679} v(sw2)=1.2 v(xarray.net_87_57_160_58)={range_sel < 0.5 ? 0.3869 : 0.3683}
 + v(xarray.net_261_57_20_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_70_17_176_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_226_77_160_58)={range_sel < 0.5 ? 0.3872 : 0.3693} v(xarray.net_139_77_160_58)={range_sel < 0.5 ? 0.387 : 0.3688}
-+ v(xarray.net_209_37_191_78)={range_sel < 0.5 ? 0.387 : 0.3684} v(swb0)=1.2e-12 v(xarray.xcell_r08_c08_common)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_70_17_35_78)={range_sel < 0.5 ? 0.3872 : 0.3694}
++ v(xarray.net_209_37_191_78)={range_sel < 0.5 ? 0.387 : 0.3684} v(swb0)=0 v(xarray.xcell_r08_c08_common)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_70_17_35_78)={range_sel < 0.5 ? 0.3872 : 0.3694}
 + v(xarray.net_35_37_254_18)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_35_37_191_78)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_17_97_113_78)={range_sel < 0.5 ? 0.3868 : 0.368} v(xarray.net_70_17_160_58)={range_sel < 0.5 ? 0.387 : 0.3686}
-+ v(xarray.net_52_77_113_78)={range_sel < 0.5 ? 0.3871 : 0.3689} v(swb1)=1.2e-12 v(xarray.net_70_17_20_18)={range_sel < 0.5 ? 0.3871 : 0.3687} v(xarray.net_191_97_191_78)={range_sel < 0.5 ? 0.3871 : 0.369}
++ v(xarray.net_52_77_113_78)={range_sel < 0.5 ? 0.3871 : 0.3689} v(swb1)=0 v(xarray.net_70_17_20_18)={range_sel < 0.5 ? 0.3871 : 0.3687} v(xarray.net_191_97_191_78)={range_sel < 0.5 ? 0.3871 : 0.369}
 + v(xarray.net_261_57_191_78)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_17_97_254_18)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_104_97_191_78)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_35_37_20_18)={range_sel < 0.5 ? 0.3871 : 0.3689}
 + v(xarray.net_261_57_176_18)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_157_17_191_78)={range_sel < 0.5 ? 0.3869 : 0.3682} v(xarray.net_261_57_51_38)={range_sel < 0.5 ? 0.3869 : 0.3682} v(xarray.net_191_97_222_98)={range_sel < 0.5 ? 0.3869 : 0.3683}
 + v(xarray.net_261_57_160_58)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_278_97_238_58)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_157_17_176_18)={range_sel < 0.5 ? 0.3871 : 0.3687} v(xarray.net_191_97_238_58)={range_sel < 0.5 ? 0.3871 : 0.369}
 + v(xarray.net_244_17_238_58)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_87_57_35_78)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_191_97_207_38)={range_sel < 0.5 ? 0.3867 : 0.3677} v(xarray.net_70_17_51_38)={range_sel < 0.5 ? 0.3871 : 0.3688}
 + v(xarray.net_278_97_222_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_174_57_238_58)={range_sel < 0.5 ? 0.3867 : 0.3679} v(xarray.net_157_17_160_58)={range_sel < 0.5 ? 0.387 : 0.3684} v(xarray.net_87_57_238_58)={range_sel < 0.5 ? 0.3869 : 0.3684}
 + v(xarray.net_244_17_222_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_87_57_20_18)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_226_77_238_58)={range_sel < 0.5 ? 0.3868 : 0.3682} v(xarray.net_191_97_98_18)={range_sel < 0.5 ? 0.3868 : 0.368}
-+ v(xarray.net_139_77_238_58)={range_sel < 0.5 ? 0.3871 : 0.369} v(xarray.net_278_97_207_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_209_37_35_78)={range_sel < 0.5 ? 0.3871 : 0.3691} v(xarray.net_122_37_176_18)={range_sel < 0.5 ? 0.3872 : 0.3691}
++ v(xarray.net_139_77_238_58)={range_sel < 0.5 ? 0.3872 : 0.369} v(xarray.net_278_97_207_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_209_37_35_78)={range_sel < 0.5 ? 0.3871 : 0.3691} v(xarray.net_122_37_176_18)={range_sel < 0.5 ? 0.3872 : 0.3691}
 + v(xarray.net_174_57_222_98)={range_sel < 0.5 ? 0.3871 : 0.3689} v(xarray.net_17_97_191_78)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_87_57_222_98)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_244_17_207_38)={range_sel < 0.5 ? 0.3871 : 0.369}
 + v(xarray.net_70_17_238_58)={range_sel < 0.5 ? 0.3869 : 0.3681} v(xarray.net_52_77_191_78)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_226_77_222_98)={range_sel < 0.5 ? 0.3871 : 0.3688} v(xarray.net_191_97_82_58)={range_sel < 0.5 ? 0.387 : 0.3685}
 + v(xarray.net_209_37_20_18)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_278_97_98_18)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_122_37_160_58)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_174_57_207_38)={range_sel < 0.5 ? 0.3869 : 0.368}
@@ -115,7 +115,7 @@
 + v(xarray.net_226_77_98_18)={range_sel < 0.5 ? 0.3869 : 0.3683} v(xarray.net_104_97_176_18)={range_sel < 0.5 ? 0.3872 : 0.3691} v(xarray.net_278_97_66_98)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_261_57_238_58)={range_sel < 0.5 ? 0.3869 : 0.3683}
 + v(xarray.net_174_57_82_58)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_87_57_82_58)={range_sel < 0.5 ? 0.387 : 0.3684} v(xarray.net_244_17_66_98)={range_sel < 0.5 ? 0.387 : 0.3687} v(xarray.net_157_17_35_78)={range_sel < 0.5 ? 0.387 : 0.3685}
 + v(xarray.net_70_17_98_18)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_226_77_82_58)={range_sel < 0.5 ? 0.3869 : 0.368} v(xarray.net_104_97_160_58)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_17_97_35_78)={range_sel < 0.5 ? 0.3868 : 0.368}
-+ v(xarray.net_278_97_51_38)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_261_57_222_98)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_157_17_238_58)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_35_37_176_18)={range_sel < 0.5 ? 0.387 : 0.3684}
++ v(xarray.net_278_97_51_38)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_261_57_222_98)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_157_17_238_58)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_35_37_176_18)={range_sel < 0.5 ? 0.387 : 0.3684}
 + v(xarray.net_87_57_66_98)={range_sel < 0.5 ? 0.3869 : 0.3685} v(xarray.net_52_77_176_18)={range_sel < 0.5 ? 0.387 : 0.3685} v(xarray.net_70_17_82_58)={range_sel < 0.5 ? 0.3868 : 0.3681} v(xarray.net_226_77_66_98)={range_sel < 0.5 ? 0.3871 : 0.3689}
 + v(xarray.net_17_97_20_18)={range_sel < 0.5 ? 0.3869 : 0.3684} v(xarray.net_261_57_207_38)={range_sel < 0.5 ? 0.3872 : 0.3691} v(xarray.net_174_57_51_38)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_157_17_222_98)={range_sel < 0.5 ? 0.387 : 0.3685}
 + v(xarray.net_35_37_160_58)={range_sel < 0.5 ? 0.3871 : 0.3691} v(xarray.net_52_77_160_58)={range_sel < 0.5 ? 0.387 : 0.3686} v(xarray.net_70_17_66_98)={range_sel < 0.5 ? 0.3869 : 0.368} v(xarray.net_226_77_51_38)={range_sel < 0.5 ? 0.387 : 0.3685}

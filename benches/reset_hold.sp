@@ -27,6 +27,10 @@ vcode5 code_src5 vdd 0
 vcode6 code_src6 vdd 0
 vcode7 code_src7 vdd 0
 
+* Start values from this testbench's own operating point, since the array
+* conducts here and the shared start values hold code 0.
+.include nodeset_reset.inc
+
 * Every driver starts with its master and slave set to one, so the
 * operating point conducts and only rst_n can clear it.
 .ic v(xdac.xdriver0.xcore.master)={vdd} v(xdac.xdriver0.xcore.master_b)=0 v(xdac.xdriver0.xcore.slave)={vdd} v(xdac.xdriver0.xcore.slave_b)=0

@@ -274,7 +274,7 @@ Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating
 
 ## 54. Operating points of the whole circuit through gmin and source stepping (CPU time)
 
-Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes. function_short now starts from the operating point with reset asserted instead of a 5 us power-up (472 instead of 558 CPU-seconds at the typical corner, and it runs to the end at the slow corner, where the power-up stopped at the range edge detector of note 51), and range_change sets range_sel to the range before the change so that its start values match the operating point, with the laser replica set for the range after it.
+Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes. function_short now starts from the operating point with reset asserted instead of a 5 us power-up (472 instead of 558 CPU-seconds at the typical corner, and it runs to the end at the slow corner, where the power-up stopped at the range edge detector of note 51), and range_change sets range_sel to the range before the change so that its start values match the operating point, with the laser replica set for the range after it. The operating point of reset_hold holds every driver on by .ic, which the code-0 start values do not match, and at the slow and fast corners it still went through source stepping (274 and 302 CPU-seconds). Its own start values (benches/nodeset_reset.inc, from its operating points at the three corners) bring it to 44 CPU-seconds at every corner, with the same figure (0.217 LSB at slow and fast, 0.206 LSB at typical).
 
 ## 55. Main loop ringing in a mismatch sample (mismatch_dnl_2ma, function_corners)
 
