@@ -24,13 +24,11 @@
 + v(xbias.aid)               = {vdd}
 + v(xbias.aid_det)           = {1.19 + 1.03 * shift}
 + v(xbias.bias_good)         = {vdd}
-+ v(xbias.clear_raw)         = {vdd}
 + v(xbias.edge)              = 0
 + v(xbias.far_below)         = 0
 + v(xbias.good)              = {1.17 + 0.98 * shift}
 + v(xbias.good_n)            = 0
 + v(xbias.hold)              = 0
-+ v(xbias.hold_n)            = {vdd}
 + v(xbias.lost)              = 0
 + v(xbias.mirror)            = {range_sel > 0.5 ? 0.37 - 0.28 * shift : 0.25 - 0.64 * shift}
 + v(xbias.mirror_extra)      = {range_sel > 0.5 ? 0 : 0.25 - 0.64 * shift}

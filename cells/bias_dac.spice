@@ -13,6 +13,18 @@ xdecoder clk clear_n code0 code1 code2 code3 code4 code5 code6 code7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 up down vdd vss decoder
 
 * -----------------------------------------------------------------------------
+* Reset release
+* -----------------------------------------------------------------------------
+
+* A low hold_n resets the latch at once, and its release passes only while
+* clk is high. The register and the drivers leave a range-change hold a few
+* hundred ps after a rising edge, a full period ahead of the register's next
+* edge. rst_n acts on clear_n directly.
+xrelease   hold_sync_n vdd clk hold_n vdd vss sg13g2_dlhrq_1
+xand_clear clear_raw rst_n hold_sync_n vdd vss sg13g2_and2_1
+xbuf_clear clear_n clear_raw vdd vss sg13g2_buf_8
+
+* -----------------------------------------------------------------------------
 * Switch drivers
 * -----------------------------------------------------------------------------
 
@@ -49,7 +61,7 @@ xarray sum dmp vbn
 * Bias, gain-boost loops and output cascodes
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump clear_n iref range rst_n vdd vddo vss
+xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump hold_n iref range rst_n vdd vddo vss
 + bias_generator
 xota_main gate_main vsum_ref sum ibias_main vddo vss boost_ota
 xota_dump gate_dump vsum_ref dmp ibias_dump vddo vss boost_ota

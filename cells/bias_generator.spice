@@ -2,8 +2,8 @@
 * bias_generator.spice   Source bias, summing reference, floors, flags
 * =============================================================================
 
-.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n iref range rst_n
-+ vdd vddo vss
+.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n iref range
++ rst_n vdd vddo vss
 
 * -----------------------------------------------------------------------------
 * Reference mirrors
@@ -182,9 +182,15 @@ xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
 xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
 xnor_h2     hold_n    edge      good_n  hold vdd vss sg13g2_nor3_1
 
-* clear_n drives the decoder's register and every driver's reset
-xand_clr    clear_raw rst_n     hold_n  vdd vss sg13g2_and2_1
-xbuf_clr    clear_n   clear_raw vdd vss sg13g2_buf_8
+* The release and latch nodes carry about 1 pF, so the latch flips over some
+* 20 ns and hold_n leaves the cell without a gate to sharpen it. ngspice
+* retries a failed step from its last iterate, from which the kit's
+* transistors take their operating point, and an edge faster than the time
+* step that fell between clock edges ended the transient (failure note 68).
+* rst_n joins hold_n at the top level, after the clock latch.
+xc_release  release   vss       cap_cmim w=18u l=18u                ; about 0.5 pF
+xc_hold     hold      vss       cap_cmim w=26u l=26u                ; about 1 pF
+xc_hold_n   hold_n    vss       cap_cmim w=26u l=26u                ; about 1 pF
 
 * -----------------------------------------------------------------------------
 * Output-supply bias
