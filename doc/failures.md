@@ -287,3 +287,25 @@ The single transient of note 53 changed the range at code 0 and ran the 2 mA sta
 ## 57. Settling at the slow corner after the preview moved (settling_2ma, settling_8ma, settle_repeat_2ma)
 
 The CI run of 02:07 UTC, the first at the slow corner on the preview of note 45 without the falling slew boost of note 55, gives 147 ns (8 mA) and 123 ns (2 mA) for the single step and 42.0 ns for the repeated 2 mA step at the slow corner, against 20.3 ns, 23.1 ns and 20.5 ns for the preview of the corner run of 19:04 UTC. `sum` falls to 0.012 V on the 8 mA step, the output overshoots by 21 % (8 mA) and 62 % (2 mA), and `vbn` moves by 35 mV. At slow the window of note 46 lasts about 13 ns and the follower is slower, so the sources spend longer in triode after the switch than at the other corners. Neither the window nor the follower has been changed for it yet, so the three rows are listed.
+
+## 68. Runs stopped between clock edges by the hold's release (range_overshoot, range_recovery, startup)
+
+In the CI run of 02:07 UTC the 2 mA to 8 mA run of range_change stopped at every corner (2.866 us at the typical corner) and the start-up bench stopped at the slow corner, each where the range-change hold released (note 52). ngspice retries a failed step from the last Newton iterate, and the kit's OSDI transistors take their operating point from that iterate, where the built-in devices would predict it from their accepted states. An edge much faster than the time step that falls between two source corners can fail the first Newton solve, and every shorter retry then starts from the failed one. The attempts below were run on the 2 mA to 8 mA run alone, which stopped at 2.866 us at the typical corner in that form as well.
+
+1. The latch's release input was gated by `clk` (an and2 on `release`), so the latch could flip only while `clk` is high, just after a source corner. The run went to the end at the typical corner (270 CPU-seconds to 3.6 us), and so did the `vdd`-first start-up run at the slow corner, with `clear_n` rising 0.8 ns after the clock edge at 6.51 us. The bias generator has no `clk` pin, and the static testbenches instantiate it with its present pins, so the gate was moved to the top level (attempt 3).
+2. About 1 pF on `hold` and `hold_n` and 0.5 pF on `release`, so the latch flips over some 20 ns and the step control follows it. This went to the end at the typical corner. At the slow corner, with a clock latch at the top level fed through the and2 with `rst_n` and a buffer, it stopped at 3.372 us. `hold_n` rose over 30 ns as intended, but the and2 and the buffer behind it turned that ramp back into an edge of a fraction of a nanosecond between two clock edges.
+3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 69 gives the figures of range_change).
+
+This also mends the reset timing of the register. The register and the drivers now leave a range-change hold 0.42 ns (typical) to 0.64 ns (slow) after a rising edge of `clk`. The register's removal time is at most 0.04 ns in the kit's typical library, and its recovery has the rest of the period. A code written during the hold is launched at the next rising edge, so the release costs up to one clock period more than before.
+
+## 69. Overshoot of the launch after a range change (range_overshoot)
+
+With the runs of note 68 going to the end, the hold ends with `vbn` within 0.05 mV of its final value at the typical and slow corners and within 0.4 mV at the fast corner. The rows read as follows.
+
+| Corner  | Overshoot, 8 mA to 2 mA | Overshoot, 2 mA to 8 mA | Recovery, worst | CPU-seconds |
+|---------|-------------------------|-------------------------|-----------------|-------------|
+| typical | 26.3 %                  | 11.9 %                  | 3.02 us         | 588         |
+| slow    | 80.2 %                  | 21.2 %                  | 3.75 us         | 637         |
+| fast    | 26.1 %                  | 7.1 %                   | 3.42 us         | 604         |
+
+The peak comes 3 ns to 4 ns after the drivers switch the waiting code, while `vbn` sits 2 mV to 4 mV below its final value, so it is not a release onto an unsettled `vbn`. It matches the overshoot of the full-scale step of the settling testbench in the same CI run (23.2 % and 12.6 % at the typical corner, 62.2 % and 20.9 % at the slow corner for 2 mA and 8 mA), which comes from the output cascode's preview and the summing node (note 57). range_overshoot therefore stays open with settling_2ma and settling_8ma, and range_recovery is met at every corner.
