@@ -182,12 +182,11 @@ xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
 xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
 xnor_h2     hold_n    edge      good_n  hold vdd vss sg13g2_nor3_1
 
-* The release and latch nodes carry about 1 pF, so the latch flips over some
-* 20 ns and hold_n leaves the cell without a gate to sharpen it. ngspice
-* retries a failed step from its last iterate, from which the kit's
-* transistors take their operating point, and an edge faster than the time
-* step that fell between clock edges ended the transient (failure note 68).
-* rst_n joins hold_n at the top level, after the clock latch.
+* About 1 pF on the release and latch nodes makes the latch flip over some
+* 20 ns, and hold_n leaves the cell with no gate behind it to sharpen the
+* edge. A faster edge between clock edges stopped ngspice, whose retries start
+* from the failed iterate (failure note 68). The rst_n pin is unused here,
+* since rst_n joins the hold behind the clock latch at the top level.
 xc_release  release   vss       cap_cmim w=18u l=18u                ; about 0.5 pF
 xc_hold     hold      vss       cap_cmim w=26u l=26u                ; about 1 pF
 xc_hold_n   hold_n    vss       cap_cmim w=26u l=26u                ; about 1 pF
