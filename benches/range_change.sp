@@ -10,10 +10,6 @@ range_change
 .param clock_period = 200n
 .param clock_pulses = 15
 
-* The 8 mA to 2 mA run stopped with a too small timestep at the hold's
-* release under the default reltol (failure note 43).
-.options reltol=1e-4
-
 .include laser.inc
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice

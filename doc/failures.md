@@ -296,16 +296,16 @@ In the CI run of 02:07 UTC the 2 mA to 8 mA run of range_change stopped at every
 2. About 1 pF on `hold` and `hold_n` and 0.5 pF on `release`, so the latch flips over some 20 ns and the step control follows it. This went to the end at the typical corner. At the slow corner, with a clock latch at the top level fed through the and2 with `rst_n` and a buffer, it stopped at 3.372 us. `hold_n` rose over 30 ns as intended, but the and2 and the buffer behind it turned that ramp back into an edge of a fraction of a nanosecond between two clock edges.
 3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 69 gives the figures of range_change). The start-up bench reads 3.03 us (typical), 3.66 us (slow) and 2.52 us (fast), each set by the `vddo`-first run, in 442, 575 and 443 CPU-seconds, and the highest voltage on `sum` or `dmp` during power-up is 1.22 V (fast).
 
-This also mends the reset timing of the register. The register and the drivers now leave a range-change hold 0.42 ns (typical) to 0.64 ns (slow) after a rising edge of `clk`. The register's removal time is at most 0.04 ns in the kit's typical library, and its recovery has the rest of the period. A code written during the hold is launched at the next rising edge, so the release costs up to one clock period more than before.
+This also mends the reset timing of the register. The register and the drivers now leave a range-change hold 0.36 ns (fast) to 0.69 ns (slow) after a rising edge of `clk`. The register's removal time is at most 0.04 ns in the kit's typical library, and its recovery has the rest of the period. A code written during the hold is launched at the next rising edge, so the release costs up to one clock period more than before.
 
 ## 69. Overshoot of the launch after a range change (range_overshoot)
 
-With the runs of note 68 going to the end, the hold ends with `vbn` within 0.05 mV of its final value at the typical and slow corners and within 0.4 mV at the fast corner. The rows read as follows.
+With the runs of note 68 going to the end, the hold ends 0.44 ns (typical), 0.69 ns (slow) and 0.36 ns (fast) after a rising edge of `clk`, with `vbn` within 0.07 mV of its final value (0.36 mV for 2 mA to 8 mA at the fast corner). Since no release falls between clock edges any more, range_change runs at the default reltol again instead of the 1e-4 of note 43, which halves its CPU time. The rows read as follows.
 
 | Corner  | Overshoot, 8 mA to 2 mA | Overshoot, 2 mA to 8 mA | Recovery, worst | CPU-seconds |
 |---------|-------------------------|-------------------------|-----------------|-------------|
-| typical | 26.3 %                  | 11.9 %                  | 3.02 us         | 588         |
-| slow    | 80.2 %                  | 21.2 %                  | 3.75 us         | 637         |
-| fast    | 26.1 %                  | 7.1 %                   | 3.42 us         | 604         |
+| typical | 27.8 %                  | 11.9 %                  | 3.02 us         | 300         |
+| slow    | 79.7 %                  | 20.7 %                  | 3.75 us         | 324         |
+| fast    | 28.0 %                  | 8.5 %                   | 3.42 us         | 304         |
 
-The peak comes 3 ns to 4 ns after the drivers switch the waiting code, while `vbn` sits 2 mV to 4 mV below its final value, so it is not a release onto an unsettled `vbn`. It matches the overshoot of the full-scale step of the settling testbench in the same CI run (23.2 % and 12.6 % at the typical corner, 62.2 % and 20.9 % at the slow corner for 2 mA and 8 mA), which comes from the output cascode's preview and the summing node (note 57). range_overshoot therefore stays open with settling_2ma and settling_8ma, and range_recovery is met at every corner.
+With reltol at 1e-4 the same cells gave 26.3 %, 80.2 % and 26.1 % (8 mA to 2 mA) and the same recovery times within 1 ns, in 588, 637 and 604 CPU-seconds. The peak comes 3 ns to 4 ns after the drivers switch the waiting code, while `vbn` sits 2 mV to 4 mV below its final value, so it is not a release onto an unsettled `vbn`. It matches the overshoot of the full-scale step of the settling testbench in the CI run of 02:07 UTC (23.2 % and 12.6 % at the typical corner, 62.2 % and 20.9 % at the slow corner for 2 mA and 8 mA), which comes from the output cascode's preview and the summing node (note 57). range_overshoot therefore stays open with settling_2ma and settling_8ma, and range_recovery is met at every corner.
