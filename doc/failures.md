@@ -300,7 +300,7 @@ This also mends the reset timing of the register. The register and the drivers n
 
 ## 69. Overshoot of the launch after a range change (range_overshoot)
 
-With the runs of note 68 going to the end, the hold ends 0.44 ns (typical), 0.69 ns (slow) and 0.36 ns (fast) after a rising edge of `clk`, with `vbn` within 0.07 mV of its final value (0.36 mV for 2 mA to 8 mA at the fast corner). Since no release falls between clock edges any more, range_change runs at the default reltol again instead of the 1e-4 of note 43, which halves its CPU time. The rows read as follows.
+With the runs of note 68 going to the end, the hold ends with `vbn` within 0.07 mV of its final value (0.36 mV for 2 mA to 8 mA at the fast corner). Since no release falls between clock edges any more, range_change runs at the default reltol again instead of the 1e-4 of note 43, which halves its CPU time. The rows read as follows.
 
 | Corner  | Overshoot, 8 mA to 2 mA | Overshoot, 2 mA to 8 mA | Recovery, worst | CPU-seconds |
 |---------|-------------------------|-------------------------|-----------------|-------------|
