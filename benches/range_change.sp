@@ -32,9 +32,10 @@ iref_source vdd   iref 50u
 * the replica current in the runs below. Code 0 is held from the operating
 * point, and code 255 is written 1 us after the change. The clock runs from
 * then for clock_pulses cycles of 200 ns, long enough for the hold to end and
-* the code to be launched, and then stops. A 10 ns clock would launch the code
-* at most 190 ns sooner, but its 300 edges took the run past 30 minutes, since
-* every edge costs about as much as a step.
+* the code to be launched, and then stops. The hold ends at a rising edge and
+* the code goes out at the next one, so a 10 ns clock would launch it at most
+* 380 ns sooner, but its 300 edges took the run past 30 minutes, since every
+* edge costs about as much as a step.
 vrange_src  range_src 0 pwl(0 {range_sel * vdd} {change} {range_sel * vdd} {change + 100p} {range_after * vdd})
 rrange      range_src range 1k
 vreset_src  reset_src 0 pwl(0 0 5n 0 5.1n {vdd})

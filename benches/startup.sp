@@ -51,8 +51,9 @@ wrdata startup_final.txt i(vmeas)
 * The later supply is up at 5 us in both orders, 3 us after the first one.
 * Reset is released 0.5 us later, and the clock runs from then. The register
 * stays cleared until the reference loop regulates, so the clock has to run
-* through the power-up. Its period is 500 ns, which delays the launch by at
-* most that and keeps the edges few, since every edge costs as much as a step.
+* through the power-up. The hold ends at a rising edge and the code goes out
+* at the next one. A period of 500 ns delays the launch by at most two periods
+* and keeps the edges few, since every edge costs as much as a step.
 alterparam vdd_on = 1u
 alterparam vddo_on = 4u
 alterparam reset_release = 5.5u
