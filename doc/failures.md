@@ -294,7 +294,7 @@ In the CI run of 02:07 UTC the 2 mA to 8 mA run of range_change stopped at every
 
 1. The latch's release input was gated by `clk` (an and2 on `release`), so the latch could flip only while `clk` is high, just after a source corner. The run went to the end at the typical corner (270 CPU-seconds to 3.6 us), and so did the `vdd`-first start-up run at the slow corner, with `clear_n` rising 0.8 ns after the clock edge at 6.51 us. The bias generator has no `clk` pin, and the static testbenches instantiate it with its present pins, so the gate was moved to the top level (attempt 3).
 2. About 1 pF on `hold` and `hold_n` and 0.5 pF on `release`, so the latch flips over some 20 ns and the step control follows it. This went to the end at the typical corner. At the slow corner, with a clock latch at the top level fed through the and2 with `rst_n` and a buffer, it stopped at 3.372 us. `hold_n` rose over 30 ns as intended, but the and2 and the buffer behind it turned that ramp back into an edge of a fraction of a nanosecond between two clock edges.
-3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 69 gives the figures of range_change). The start-up bench reads 3.03 us (typical), 3.66 us (slow) and 2.52 us (fast), each set by the `vddo`-first run, in 442, 575 and 443 CPU-seconds, and the highest voltage on `sum` or `dmp` during power-up is 1.22 V (fast).
+3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 69 gives the figures of range_change). The start-up bench reads 3.03 us (typical), 3.66 us (slow) and 2.52 us (fast), each set by the `vddo`-first run, in 442, 575 and 443 CPU-seconds, and the highest voltage on `sum` or `dmp` during power-up is 1.22 V (fast). The 100 Mohm shunt of the start-up bench (note 43) is still needed. Without it the slow corner stopped at 0.504 us, in the `vdd` ramp of the run that raises both supplies together, long before any hold logic acts (133 CPU-seconds), while the fast corner went to the end (3.03 us, 386 CPU-seconds).
 
 This also mends the reset timing of the register. The register and the drivers now leave a range-change hold 0.36 ns (fast) to 0.69 ns (slow) after a rising edge of `clk`. The register's removal time is at most 0.04 ns in the kit's typical library, and its recovery has the rest of the period. A code written during the hold is launched at the next rising edge, so the release costs up to one clock period more than before.
 
