@@ -308,4 +308,4 @@ With the runs of note 68 going to the end, the hold ends with `vbn` within 0.07 
 | slow    | 79.7 %                  | 20.7 %                  | 3.75 us         | 324         |
 | fast    | 28.0 %                  | 8.5 %                   | 3.42 us         | 304         |
 
-With reltol at 1e-4 the same cells gave 26.3 %, 80.2 % and 26.1 % (8 mA to 2 mA) and the same recovery times within 1 ns, in 588, 637 and 604 CPU-seconds. The peak comes 3 ns to 4 ns after the drivers switch the waiting code, while `vbn` sits 2 mV to 4 mV below its final value, so it is not a release onto an unsettled `vbn`. It matches the overshoot of the full-scale step of the settling testbench in the CI run of 02:07 UTC (23.2 % and 12.6 % at the typical corner, 62.2 % and 20.9 % at the slow corner for 2 mA and 8 mA), which comes from the output cascode's preview and the summing node (note 57). range_overshoot therefore stays open with settling_2ma and settling_8ma, and range_recovery is met at every corner.
+With reltol at 1e-4 the same cells gave 26.3 %, 80.2 % and 26.1 % (8 mA to 2 mA) and the same recovery times within 1 ns, in 588, 637 and 604 CPU-seconds. The peak comes 3 ns to 4 ns after the drivers switch the waiting code, while `vbn` sits about 2 mV below its final value (typical corner, 8 mA to 2 mA), so it is not a release onto an unsettled `vbn`. It matches the overshoot of the full-scale step of the settling testbench in the CI run of 02:07 UTC (23.2 % and 12.6 % at the typical corner, 62.2 % and 20.9 % at the slow corner for 2 mA and 8 mA), which comes from the output cascode's preview and the summing node (note 57). range_overshoot therefore stays open with settling_2ma and settling_8ma, and range_recovery is met at every corner.
