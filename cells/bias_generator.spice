@@ -2,8 +2,8 @@
 * bias_generator.spice   Source bias, summing reference, floors, flags
 * =============================================================================
 
-.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n iref range rst_n
-+ vdd vddo vss
+.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n iref range
++ rst_n vdd vddo vss
 
 * -----------------------------------------------------------------------------
 * Reference mirrors
@@ -182,9 +182,14 @@ xnor_rel    release   edge      regulated_n vdd vss sg13g2_nor2_1
 xnor_h1     hold      release   hold_n  vdd vss sg13g2_nor2_1
 xnor_h2     hold_n    edge      good_n  hold vdd vss sg13g2_nor3_1
 
-* clear_n drives the decoder's register and every driver's reset
-xand_clr    clear_raw rst_n     hold_n  vdd vss sg13g2_and2_1
-xbuf_clr    clear_n   clear_raw vdd vss sg13g2_buf_8
+* About 1 pF on the release and latch nodes makes the latch flip over some
+* 20 ns, and hold_n leaves the cell with no gate behind it to sharpen the
+* edge. A faster edge between clock edges stopped ngspice, whose retries start
+* from the failed iterate (failure note 68). The rst_n pin is unused here,
+* since rst_n joins the hold behind the clock latch at the top level.
+xc_release  release   vss       cap_cmim w=18u l=18u                ; about 0.5 pF
+xc_hold     hold      vss       cap_cmim w=26u l=26u                ; about 1 pF
+xc_hold_n   hold_n    vss       cap_cmim w=26u l=26u                ; about 1 pF
 
 * -----------------------------------------------------------------------------
 * Output-supply bias
