@@ -158,15 +158,19 @@ xmn_pv_return  pv_foot    ota_out    vss      vss sg13_lv_nmos w=10u   l=1u ng=2
 xc_ota         ota_out    vss        cap_cmim w=23u l=23u
 
 * level shifters to vddo
-xmh_ls_main_a  shift_main_n   window_up      vss       vss  sg13_hv_nmos w=8u   l=0.45u ; wins over the pmos at 1.08 V
-xmh_ls_main_b  shift_main     window_up_n    vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
-xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+* The hv nmos sees only vdd on its gate. An 8 um nmos against a 2 um pmos
+* stalled half way at ss, -40 C and 1.08 V (shift_main_n at 2.2 V), so the
+* preview never started at the slow corner. The pair below still flips at
+* 1.08 V with vddo at 3.6 V, hot or cold.
+xmh_ls_main_a  shift_main_n   window_up      vss       vss  sg13_hv_nmos w=16u  l=0.45u ; 0.35 ns at the slow corner
+xmh_ls_main_b  shift_main     window_up_n    vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=1u   l=0.45u ; weak, so the nmos wins
+xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 
-xmh_ls_dump_a  shift_dump_n   window_down    vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
-xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+xmh_ls_dump_a  shift_dump_n   window_down    vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 
 * followers
 * The pass switch cuts the follower off the gate at the end of the window.
