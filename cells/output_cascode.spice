@@ -172,16 +172,25 @@ xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=16u  
 xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 
+* switch enables
+* The pass and hold switches take their gates from the falling side of the
+* level shifter through an inverter, which lifts the gate 0.35 ns sooner at
+* the slow corner than the weak pmos of the shifter could.
+xmq_on_main    on_main        shift_main_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u
+xmh_on_main    on_main        shift_main_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u
+xmq_on_dump    on_dump        shift_dump_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u
+xmh_on_dump    on_dump        shift_dump_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u
+
 * followers
 * The pass switch cuts the follower off the gate at the end of the window.
 * Without it the follower goes on charging the gate from the charge left on
 * lift_main, and the gate drifts some 20 mV above its level after the window.
 xmq_pv_main    lift_main      shift_main_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u ; supply switch
 xmh_pv_main    lift_main      vpv            pass_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
-xmh_pass_main  pass_main      shift_main     gate_main vss  sg13_hv_nmos w=8u   l=0.45u ; 2 um held the gate to 0.26 V/ns
+xmh_pass_main  pass_main      on_main        gate_main vss  sg13_hv_nmos w=8u   l=0.45u ; 2 um held the gate to 0.26 V/ns
 xmq_pv_dump    lift_dump      shift_dump_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u
 xmh_pv_dump    lift_dump      vpv            pass_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
-xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=8u   l=0.45u
+xmh_pass_dump  pass_dump      on_dump        gate_dump vss  sg13_hv_nmos w=8u   l=0.45u
 
 * -----------------------------------------------------------------------------
 * Amplifier compensation
@@ -195,10 +204,10 @@ xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=8u   
 * vsum_ref by 30 mV at the slow corner.
 xc_comp_main   gate_main comp_main  cap_cmim w=10u l=10u
 xr_comp_main   comp_main vss        vss      rhigh w=0.5u l=20u              ; about 55 kohm
-xmh_hold_main  comp_main shift_main vss      vss   sg13_hv_nmos w=1u l=0.45u ; small, little charge at turn-off
+xmh_hold_main  comp_main on_main    vss      vss   sg13_hv_nmos w=1u l=0.45u ; small, little charge at turn-off
 xc_comp_dump   gate_dump comp_dump  cap_cmim w=10u l=10u
 xr_comp_dump   comp_dump vss        vss      rhigh w=0.5u l=20u
-xmh_hold_dump  comp_dump shift_dump vss      vss   sg13_hv_nmos w=1u l=0.45u
+xmh_hold_dump  comp_dump on_dump    vss      vss   sg13_hv_nmos w=1u l=0.45u
 
 * -----------------------------------------------------------------------------
 * Power-up pull-downs
