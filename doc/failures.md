@@ -287,3 +287,31 @@ The single transient of note 53 changed the range at code 0 and ran the 2 mA sta
 ## 57. Settling at the slow corner after the preview moved (settling_2ma, settling_8ma, settle_repeat_2ma)
 
 The CI run of 02:07 UTC, the first at the slow corner on the preview of note 45 without the falling slew boost of note 55, gives 147 ns (8 mA) and 123 ns (2 mA) for the single step and 42.0 ns for the repeated 2 mA step at the slow corner, against 20.3 ns, 23.1 ns and 20.5 ns for the preview of the corner run of 19:04 UTC. `sum` falls to 0.012 V on the 8 mA step, the output overshoots by 21 % (8 mA) and 62 % (2 mA), and `vbn` moves by 35 mV. At slow the window of note 46 lasts about 13 ns and the follower is slower, so the sources spend longer in triode after the switch than at the other corners. Neither the window nor the follower has been changed for it yet, so the three rows are listed.
+
+## 58. Level shifters of the gate preview at the slow corner (settling_8ma, settling_2ma, settle_repeat_2ma, function_corners)
+
+The cause of note 57 is that the preview never started at the slow corner. The hv NMOS of each level shifter has only `vdd` on its gate, and at ss, -40 C and 1.08 V the 8 um NMOS could not overcome the 2 um cross-coupled PMOS. `shift_main_n` stopped at 2.2 V instead of falling to `vss`, the supply switch of the follower hardly conducted (`lift_main` rose to 0.34 V), and the pass and hold switches stayed open. The gate was lifted by the amplifier's rising slew boost alone, `sum` sat near 0.02 V for 2 ns and `vbn` moved by 32 mV. With its compensation node left free the gate then ran to 1.77 V against 1.65 V settled, which gave the 21 % overshoot. A testbench of the shifter alone shows the same stall at ss with 1.08 V and 3.6 V at 125 C.
+
+The shifters now have 16 um NMOS and 1 um PMOS. In the testbench of the shifter alone they pull the falling side down within 0.35 ns at the slow corner, 0.17 ns at the typical one and 0.12 ns at the fast one, and within 0.44 ns at ss with 1.08 V and 3.6 V, hot or cold. The pass and hold switches take their gates from an hv inverter on the falling side, because the weak PMOS made the rising side 0.8 ns slow at the slow corner. In a 200 ns copy of the single 8 mA step at the slow corner the gate then starts to rise 1.2 ns after the clock edge, `sum` falls to 0.059 V and `vbn` moves by 22 mV.
+
+The settling testbench on the revised cells gives the figures below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| settle_8ma | 8.24 ns | 9.78 ns | 11.4 ns |
+| settle_2ma | 16.7 ns | 17.2 ns | 16.2 ns |
+| settle_repeat_8ma | 59.8 ns | 76.2 ns | 91.4 ns |
+| settle_repeat_2ma | 21.1 ns | 23.9 ns | 13.3 ns |
+| overshoot, single 8 mA step | 12.2 % | 12.4 % | 7.9 % |
+| switch_drain_peak | 1.195 V | 1.247 V | 1.234 V |
+
+## 59. Collapse of sum after the switching edge with the preview working (settle_repeat_8ma)
+
+With the preview working at every corner (note 58), a full-scale step of the 8 mA range still pulls `sum` (or `dmp` on a step down) to 0.05 V to 0.09 V for about 1.5 ns. At the slow corner the gate starts to rise 1.2 ns after the clock edge, and the follower, whose overdrive shrinks through the body effect as the gate rises, slews it at about 0.35 V/ns. `vbn` is kicked down by 22 mV to 34 mV, returns within 3 ns and then stays 0.2 mV to 0.35 mV high for about 200 ns at every corner. In the repeated step three such kicks leave it 0.4 mV to 0.5 mV high, which holds the output 1 LSB to 1.4 LSB high until 60 ns to 90 ns after the last step. Each attempt below is a 200 ns copy of the single 8 mA step at the slow corner, against 0.059 V on `sum`, 22 mV on `vbn` and 9.8 ns for the cells of note 58.
+
+1. An lv NMOS catch of 40 um from `vdd` onto `sum`, and a twin on `dmp`, with its gate switched by the window to a level one lv VGS above the preview replica's foot, which sits at `vsum_ref` (1 uA from an ideal source in this trial). The output no longer overshot (0.3 % against 12.4 %), but `sum` still fell to 0.080 V and `vbn` moved by 16.7 mV. `sum` is already at 0.16 V when the window reaches the catch, and with 0.86 V on its gate the catch is too weak to hold it. The tail stayed between 0.5 LSB and 0.7 LSB.
+2. The same catch at 200 um, with 5 uA into a 20 um replica and a 2.4 pF store. Its gate took 1.5 ns to rise through the 8 um switch and the store sagged from 0.86 V to 0.80 V, so `sum` fell to 0.052 V and `vbn` moved by 23.7 mV. A catch that is strong at 0.25 V conducts milliamperes at `vsum_ref` a little above it, so it cannot be armed before the edge either.
+3. A 96 fF capacitor from each switch enable onto `vpv`, to lift the follower's gate for the first nanosecond. `vpv` rose by 0.24 V but held it for the whole window, so the gate ran to 1.72 V (1.65 V settled), the output overshot by 32 % and `sum` fell to 0.034 V.
+4. The follower, its supply switch and the pass switch at twice the width, with the replica follower widened alike. The wider pass switch loads its enable inverter, so the gate started later, `sum` fell to 0.048 V and `vbn` moved by 24.7 mV, and its turn-off kicked the gate down by 90 mV.
+
+The row stays open. The kick is avoided only by a gate that moves before the switch, which note 45 forbids, or by a reference loop that recovers from it without a tail (design review item R13).
