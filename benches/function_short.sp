@@ -36,8 +36,8 @@ save i(vmeas) v(clk) v(xdac.sw0) v(xdac.swb0) v(xdac.sw1) v(xdac.swb1) v(xdac.sw
 + v(xdac.swb13) v(xdac.sw14) v(xdac.swb14) v(xdac.sw15) v(xdac.swb15) v(xdac.sw16) v(xdac.swb16)
 + v(xdac.sw17) v(xdac.swb17) v(xdac.sw18) v(xdac.swb18)
 * The step is held to 0.5 ns. With 5 ns the fast corner stopped with a too
-* small timestep at the timed end of the step window after 128 to 64, and a
-* copy with 0.5 ns took no more CPU time.
+* small timestep at the timed end of the step window after 128 to 64. The
+* limit costs about 3 % more CPU time at typical and 15 % at slow.
 let tstop = t0 + 455n
 tran 1n $&tstop $&t0 0.5n
 let tshift = time - t0

@@ -117,6 +117,16 @@ xmn_dmp_en       release_dmp   hold_dmp_n    vss       vss sg13_lv_nmos w=1u   l
 xmn_release_dmp  dmp           dmp           sink_dmp  vss sg13_lv_nmos w=4u   l=0.5u
 xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l=0.13u ng=4
 
+* losing side's gate
+* While a release sink is enabled, an hv nmos whose gate is the lifted node
+* pulls that side's cascode gate down, harder the higher the node has risen.
+* Left to the amplifier's folding sinks, the gate took some 30 ns, and code 1
+* after 255 read 1 LSB low at the fast corner.
+xmh_drop_main    gate_main     sum           drop_main vss sg13_hv_nmos w=10u  l=0.45u
+xmn_drop_main    drop_main     release_sum   vss       vss sg13_lv_nmos w=4u   l=0.13u
+xmh_drop_dump    gate_dump     dmp           drop_dump vss sg13_hv_nmos w=10u  l=0.45u
+xmn_drop_dump    drop_dump     release_dmp   vss       vss sg13_lv_nmos w=4u   l=0.13u
+
 * -----------------------------------------------------------------------------
 * Gate preview
 * -----------------------------------------------------------------------------
