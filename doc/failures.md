@@ -294,7 +294,7 @@ The cause of note 57 is that the preview never started at the slow corner. The h
 
 The shifters now have 16 um NMOS and 1 um PMOS. In the testbench of the shifter alone they pull the falling side down within 0.35 ns at the slow corner, 0.17 ns at the typical one and 0.12 ns at the fast one, and within 0.44 ns at ss with 1.08 V and 3.6 V, hot or cold. The pass and hold switches take their gates from an hv inverter on the falling side, because the weak PMOS made the rising side 0.8 ns slow at the slow corner. In a 200 ns copy of the single 8 mA step at the slow corner the gate then starts to rise 1.2 ns after the clock edge, `sum` falls to 0.059 V and `vbn` moves by 22 mV.
 
-The settling testbench on the revised cells gives the figures below.
+function_short then gives 0.582 LSB at the slow corner, against 2.20 LSB in the CI run of 02:07 UTC. The settling testbench on the revised cells gives the figures below.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -315,3 +315,18 @@ With the preview working at every corner (note 58), a full-scale step of the 8 m
 4. The follower, its supply switch and the pass switch at twice the width, with the replica follower widened alike. The wider pass switch loads its enable inverter, so the gate started later, `sum` fell to 0.048 V and `vbn` moved by 24.7 mV, and its turn-off kicked the gate down by 90 mV.
 
 The row stays open. The kick is avoided only by a gate that moves before the switch, which note 45 forbids, or by a reference loop that recovers from it without a tail (design review item R13).
+
+## 60. Too small timestep in function_short at the fast corner (function_corners, gate_skew)
+
+With the cells of note 58, function_short stopped at the fast corner at 248 ns with a too small timestep (trouble with node `iref`), 3 ns after the step from 128 to 64 on the 8 mA range. The step window ends there by its own delay, 4.1 ns after the falling edge and before the next rising one, and the last steps accepted before it were 0.6 ns and 0.85 ns long. A copy of the run with the step held to 0.5 ns went through the window's end, so the testbench now holds the step to 0.5 ns on both ranges. Its CPU time rose from 530 s to 543 s at the typical corner and from 478 s to 548 s at the slow one, and the fast corner took 639 s against 646 s in the CI run of 02:07 UTC.
+
+## 61. Code 1 after 255 on the 2 mA range at the fast corner (function_corners)
+
+With the cells of note 58, function_short gave 0.906 LSB at the typical corner, 0.591 LSB at the slow one and 1.005 LSB at the fast one, each set by code 1 after 255 on the 2 mA range, which read low. When 254 cells leave, `sum` rises to 0.76 V. At the fast corner the release sink is enabled for only 3 ns and brings it down to 0.59 V, because the cascode gate is still at its full-scale level (1.26 V) and the cascode refills `sum` nearly as fast as the sink drains it. The amplifier's folding sinks then pull the gate down at about 25 mV/ns, and with one cell left `sum` is still 80 mV above `vsum_ref` 40 ns after the step, so the cascode carries one LSB less than the array.
+
+While a release sink is enabled, an hv NMOS whose gate is the lifted node now pulls that side's cascode gate down. It draws little after a small step, because the node hardly rises. `sum` is back at `vsum_ref` 40 ns after the step, and code 1 after 255 reads 0.58 LSB low at the fast corner. The single steps of the settling testbench are hardly changed by it (10.7 ns and 16.8 ns at the slow corner, 10.2 ns and 16.6 ns at the fast one). settle_repeat_8ma goes from 59.8 ns to 22.0 ns at the typical corner, though the output still comes within 0.02 LSB of the band there 55 ns after the step, and reads 74.0 ns at slow and 83.5 ns at fast. The short pattern gives the code errors below.
+
+| Range | Typical | Slow | Fast |
+|---|---|---|---|
+| 8 mA | 0.434 LSB | 0.514 LSB | 0.403 LSB |
+| 2 mA | 0.708 LSB | 0.533 LSB | 0.585 LSB |
