@@ -122,8 +122,8 @@ xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l
 * pulls that side's cascode gate down, harder the higher the node has risen.
 * Left to the amplifier's folding sinks, the gate took some 30 ns, and code 1
 * after 255 read 1 LSB low at the fast corner.
-xmh_drop_main    gate_main     sum           drop_main vss sg13_hv_nmos w=10u  l=0.45u
-xmn_drop_main    drop_main     release_sum   vss       vss sg13_lv_nmos w=4u   l=0.13u
+xmh_drop_main    gate_main     sum           drop_main vss sg13_hv_nmos w=10u  l=0.45u ; hv, its drain is the cascode gate
+xmn_drop_main    drop_main     release_sum   vss       vss sg13_lv_nmos w=4u   l=0.13u ; drain one VT below sum, lv is safe
 xmh_drop_dump    gate_dump     dmp           drop_dump vss sg13_hv_nmos w=10u  l=0.45u
 xmn_drop_dump    drop_dump     release_dmp   vss       vss sg13_lv_nmos w=4u   l=0.13u
 
@@ -138,7 +138,7 @@ xmn_drop_dump    drop_dump     release_dmp   vss       vss sg13_lv_nmos w=4u   l
 * the full-scale density, so it stops short of the full-scale gate voltage of
 * the selected range and never pulls a gate down. The amplifier takes the
 * gate from there to the level of the new code. The losing side's gate is
-* left to its amplifier.
+* pulled down beside the release sinks and then left to its amplifier.
 
 * replica current
 xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range
@@ -186,8 +186,8 @@ xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   
 * The pass and hold switches take their gates from the falling side of the
 * level shifter through an inverter, which lifts the gate 0.35 ns sooner at
 * the slow corner than the weak pmos of the shifter could.
-xmq_on_main    on_main        shift_main_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u
-xmh_on_main    on_main        shift_main_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u
+xmq_on_main    on_main        shift_main_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u ; loads the shifter less than the 8 um pass gate
+xmh_on_main    on_main        shift_main_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u ; closing is not urgent
 xmq_on_dump    on_dump        shift_dump_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u
 xmh_on_dump    on_dump        shift_dump_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u
 
