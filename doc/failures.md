@@ -313,6 +313,7 @@ With the preview working at every corner (note 58), a full-scale step of the 8 m
 2. The same catch at 200 um, with 5 uA into a 20 um replica and a 2.4 pF store. Its gate took 1.5 ns to rise through the 8 um switch and the store sagged from 0.86 V to 0.80 V, so `sum` fell to 0.052 V and `vbn` moved by 23.7 mV. A catch that is strong at 0.25 V conducts milliamperes at `vsum_ref` a little above it, so it cannot be armed before the edge either.
 3. A 96 fF capacitor from each switch enable onto `vpv`, to lift the follower's gate for the first nanosecond. `vpv` rose by 0.24 V but held it for the whole window, so the gate ran to 1.72 V (1.65 V settled), the output overshot by 32 % and `sum` fell to 0.034 V.
 4. The follower, its supply switch and the pass switch at twice the width, with the replica follower widened alike. The wider pass switch loads its enable inverter, so the gate started later, `sum` fell to 0.048 V and `vbn` moved by 24.7 mV, and its turn-off kicked the gate down by 90 mV.
+5. The pull-down of the losing side's gate of note 61 at twice the width, in a 420 ns copy of the repeated 8 mA step at the slow corner. `sum` is then back at 0.386 V before the last step instead of 0.428 V, but `vbn` is still 0.35 mV high there, and the step settles in 71.8 ns against 74.0 ns.
 
 The row stays open. The kick is avoided only by a gate that moves before the switch, which note 45 forbids, or by a reference loop that recovers from it without a tail (design review item R13).
 
