@@ -325,7 +325,7 @@ With the cells of note 58, function_short stopped at the fast corner at 248 ns w
 
 With the cells of note 58, function_short gave 0.906 LSB at the typical corner, 0.591 LSB at the slow one and 1.005 LSB at the fast one, each set by code 1 after 255 on the 2 mA range, which read low. When 254 cells leave, `sum` rises to 0.76 V. At the fast corner the release sink is enabled for only 3 ns and brings it down to 0.59 V, because the cascode gate is still at its full-scale level (1.26 V) and the cascode refills `sum` nearly as fast as the sink drains it. The amplifier's folding sinks then pull the gate down at about 25 mV/ns, and with one cell left `sum` is still 80 mV above `vsum_ref` 40 ns after the step, so the cascode carries one LSB less than the array.
 
-While a release sink is enabled, an hv NMOS whose gate is the lifted node now pulls that side's cascode gate down. It draws little after a small step, because the node hardly rises. `sum` is back at `vsum_ref` 40 ns after the step, and code 1 after 255 reads 0.58 LSB low at the fast corner. The single steps of the settling testbench are hardly changed by it (10.7 ns and 16.8 ns at the slow corner, 10.2 ns and 16.6 ns at the fast one). settle_repeat_8ma goes from 59.8 ns to 22.0 ns at the typical corner, though the output still comes within 0.02 LSB of the band there 55 ns after the step, and reads 74.0 ns at slow and 83.5 ns at fast. The short pattern gives the code errors below.
+While a release sink is enabled, an hv NMOS whose gate is the lifted node now pulls that side's cascode gate down. It draws little after a small step, because the node hardly rises. `sum` is within 6 mV of `vsum_ref` 40 ns after the step, and code 1 after 255 reads 0.58 LSB low at the fast corner. The single steps of the settling testbench are hardly changed by it (10.7 ns and 16.8 ns at the slow corner, 10.2 ns and 16.6 ns at the fast one). settle_repeat_8ma goes from 59.8 ns to 22.0 ns at the typical corner, though the output still comes within 0.02 LSB of the band there 55 ns after the step, and reads 74.0 ns at slow and 83.5 ns at fast. The short pattern gives the code errors below.
 
 | Range | Typical | Slow | Fast |
 |---|---|---|---|
