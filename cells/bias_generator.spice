@@ -185,7 +185,7 @@ xnor_h2     hold_n    edge      good_n  hold vdd vss sg13g2_nor3_1
 * About 1 pF on the release and latch nodes makes the latch flip over some
 * 20 ns, and hold_n leaves the cell with no gate behind it to sharpen the
 * edge. A faster edge between clock edges stopped ngspice, whose retries start
-* from the failed iterate (failure note 68). The rst_n pin is unused here,
+* from the failed iterate (failure note 62). The rst_n pin is unused here,
 * since rst_n joins the hold behind the clock latch at the top level.
 xc_release  release   vss       cap_cmim w=18u l=18u                ; about 0.5 pF
 xc_hold     hold      vss       cap_cmim w=26u l=26u                ; about 1 pF

@@ -117,6 +117,16 @@ xmn_dmp_en       release_dmp   hold_dmp_n    vss       vss sg13_lv_nmos w=1u   l
 xmn_release_dmp  dmp           dmp           sink_dmp  vss sg13_lv_nmos w=4u   l=0.5u
 xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l=0.13u ng=4
 
+* losing side's gate
+* While a release sink is enabled, an hv nmos whose gate is the lifted node
+* pulls that side's cascode gate down, harder the higher the node has risen.
+* Left to the amplifier's folding sinks, the gate took some 30 ns, and code 1
+* after 255 read 1 LSB low at the fast corner.
+xmh_drop_main    gate_main     sum           drop_main vss sg13_hv_nmos w=10u  l=0.45u ; hv, its drain is the cascode gate
+xmn_drop_main    drop_main     release_sum   vss       vss sg13_lv_nmos w=4u   l=0.13u ; drain one VT below sum, lv is safe
+xmh_drop_dump    gate_dump     dmp           drop_dump vss sg13_hv_nmos w=10u  l=0.45u
+xmn_drop_dump    drop_dump     release_dmp   vss       vss sg13_lv_nmos w=4u   l=0.13u
+
 * -----------------------------------------------------------------------------
 * Gate preview
 * -----------------------------------------------------------------------------
@@ -128,7 +138,7 @@ xmn_switch_dmp   sink_dmp      release_dmp   vss       vss sg13_lv_nmos w=20u  l
 * the full-scale density, so it stops short of the full-scale gate voltage of
 * the selected range and never pulls a gate down. The amplifier takes the
 * gate from there to the level of the new code. The losing side's gate is
-* left to its amplifier.
+* pulled down beside the release sinks and then left to its amplifier.
 
 * replica current
 xmn_pv_source  pv_leg    vbn       vss      vss  sg13_lv_nmos w=10.16u l=3.26u  ; 5/8 unit, follows the range
@@ -158,15 +168,28 @@ xmn_pv_return  pv_foot    ota_out    vss      vss sg13_lv_nmos w=10u   l=1u ng=2
 xc_ota         ota_out    vss        cap_cmim w=23u l=23u
 
 * level shifters to vddo
-xmh_ls_main_a  shift_main_n   window_up      vss       vss  sg13_hv_nmos w=8u   l=0.45u ; wins over the pmos at 1.08 V
-xmh_ls_main_b  shift_main     window_up_n    vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
-xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+* The hv nmos sees only vdd on its gate. An 8 um nmos against a 2 um pmos
+* stalled half way at ss, -40 C and 1.08 V (shift_main_n at 2.2 V), so the
+* preview never started at the slow corner. The pair below still flips at
+* 1.08 V with vddo at 3.6 V, hot or cold.
+xmh_ls_main_a  shift_main_n   window_up      vss       vss  sg13_hv_nmos w=16u  l=0.45u ; 0.35 ns at the slow corner
+xmh_ls_main_b  shift_main     window_up_n    vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmq_ls_main_a  shift_main_n   shift_main     vddo      vddo sg13_hv_pmos w=1u   l=0.45u ; weak, so the nmos wins
+xmq_ls_main_b  shift_main     shift_main_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
 
-xmh_ls_dump_a  shift_dump_n   window_down    vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=8u   l=0.45u
-xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=2u   l=0.45u
-xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=2u   l=0.45u
+xmh_ls_dump_a  shift_dump_n   window_down    vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmh_ls_dump_b  shift_dump     window_down_n  vss       vss  sg13_hv_nmos w=16u  l=0.45u
+xmq_ls_dump_a  shift_dump_n   shift_dump     vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=1u   l=0.45u
+
+* switch enables
+* The pass and hold switches take their gates from the falling side of the
+* level shifter through an inverter, which lifts the gate 0.35 ns sooner at
+* the slow corner than the weak pmos of the shifter could.
+xmq_on_main    on_main        shift_main_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u ; loads the shifter less than the 8 um pass gate
+xmh_on_main    on_main        shift_main_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u ; closing is not urgent
+xmq_on_dump    on_dump        shift_dump_n   vddo      vddo sg13_hv_pmos w=4u   l=0.45u
+xmh_on_dump    on_dump        shift_dump_n   vss       vss  sg13_hv_nmos w=2u   l=0.45u
 
 * followers
 * The pass switch cuts the follower off the gate at the end of the window.
@@ -174,10 +197,10 @@ xmq_ls_dump_b  shift_dump     shift_dump_n   vddo      vddo sg13_hv_pmos w=2u   
 * lift_main, and the gate drifts some 20 mV above its level after the window.
 xmq_pv_main    lift_main      shift_main_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u ; supply switch
 xmh_pv_main    lift_main      vpv            pass_main vss  sg13_hv_nmos w=10u  l=0.45u ng=1 ; slow enough to stop at vpv
-xmh_pass_main  pass_main      shift_main     gate_main vss  sg13_hv_nmos w=8u   l=0.45u ; 2 um held the gate to 0.26 V/ns
+xmh_pass_main  pass_main      on_main        gate_main vss  sg13_hv_nmos w=8u   l=0.45u ; 2 um held the gate to 0.26 V/ns
 xmq_pv_dump    lift_dump      shift_dump_n   vddo      vddo sg13_hv_pmos w=10u  l=0.45u
 xmh_pv_dump    lift_dump      vpv            pass_dump vss  sg13_hv_nmos w=10u  l=0.45u ng=1
-xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=8u   l=0.45u
+xmh_pass_dump  pass_dump      on_dump        gate_dump vss  sg13_hv_nmos w=8u   l=0.45u
 
 * -----------------------------------------------------------------------------
 * Amplifier compensation
@@ -191,10 +214,10 @@ xmh_pass_dump  pass_dump      shift_dump     gate_dump vss  sg13_hv_nmos w=8u   
 * vsum_ref by 30 mV at the slow corner.
 xc_comp_main   gate_main comp_main  cap_cmim w=10u l=10u
 xr_comp_main   comp_main vss        vss      rhigh w=0.5u l=20u              ; about 55 kohm
-xmh_hold_main  comp_main shift_main vss      vss   sg13_hv_nmos w=1u l=0.45u ; small, little charge at turn-off
+xmh_hold_main  comp_main on_main    vss      vss   sg13_hv_nmos w=1u l=0.45u ; small, little charge at turn-off
 xc_comp_dump   gate_dump comp_dump  cap_cmim w=10u l=10u
 xr_comp_dump   comp_dump vss        vss      rhigh w=0.5u l=20u
-xmh_hold_dump  comp_dump shift_dump vss      vss   sg13_hv_nmos w=1u l=0.45u
+xmh_hold_dump  comp_dump on_dump    vss      vss   sg13_hv_nmos w=1u l=0.45u
 
 * -----------------------------------------------------------------------------
 * Power-up pull-downs

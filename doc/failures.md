@@ -288,19 +288,63 @@ The single transient of note 53 changed the range at code 0 and ran the 2 mA sta
 
 The CI run of 02:07 UTC, the first at the slow corner on the preview of note 45 without the falling slew boost of note 55, gives 147 ns (8 mA) and 123 ns (2 mA) for the single step and 42.0 ns for the repeated 2 mA step at the slow corner, against 20.3 ns, 23.1 ns and 20.5 ns for the preview of the corner run of 19:04 UTC. `sum` falls to 0.012 V on the 8 mA step, the output overshoots by 21 % (8 mA) and 62 % (2 mA), and `vbn` moves by 35 mV. At slow the window of note 46 lasts about 13 ns and the follower is slower, so the sources spend longer in triode after the switch than at the other corners. Neither the window nor the follower has been changed for it yet, so the three rows are listed.
 
-## 68. Runs stopped between clock edges by the hold's release (range_overshoot, range_recovery, startup)
+## 58. Level shifters of the gate preview at the slow corner (settling_8ma, settling_2ma, settle_repeat_2ma, function_corners)
+
+The cause of note 57 is that the preview never started at the slow corner. The hv NMOS of each level shifter has only `vdd` on its gate, and at ss, -40 C and 1.08 V the 8 um NMOS could not overcome the 2 um cross-coupled PMOS. `shift_main_n` stopped at 2.2 V instead of falling to `vss`, the supply switch of the follower hardly conducted (`lift_main` rose to 0.34 V), and the pass and hold switches stayed open. The gate was lifted by the amplifier's rising slew boost alone, `sum` sat near 0.02 V for 2 ns and `vbn` moved by 32 mV. With its compensation node left free the gate then ran to 1.77 V against 1.65 V settled, which gave the 21 % overshoot. A testbench of the shifter alone shows the same stall at ss with 1.08 V and 3.6 V at 125 C.
+
+The shifters now have 16 um NMOS and 1 um PMOS. In the testbench of the shifter alone they pull the falling side down within 0.35 ns at the slow corner, 0.17 ns at the typical one and 0.12 ns at the fast one, and within 0.44 ns at ss with 1.08 V and 3.6 V, hot or cold. The pass and hold switches take their gates from an hv inverter on the falling side, because the weak PMOS made the rising side 0.8 ns slow at the slow corner. In a 200 ns copy of the single 8 mA step at the slow corner the gate then starts to rise 1.2 ns after the clock edge, `sum` falls to 0.059 V and `vbn` moves by 22 mV.
+
+function_short then gives 0.582 LSB at the slow corner, against 2.20 LSB in the CI run of 02:07 UTC. The settling testbench on the revised cells gives the figures below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| settle_8ma | 8.24 ns | 9.78 ns | 11.4 ns |
+| settle_2ma | 16.7 ns | 17.2 ns | 16.2 ns |
+| settle_repeat_8ma | 59.8 ns | 76.2 ns | 91.4 ns |
+| settle_repeat_2ma | 21.1 ns | 23.9 ns | 13.3 ns |
+| overshoot, single 8 mA step | 12.2 % | 12.4 % | 7.9 % |
+| switch_drain_peak | 1.195 V | 1.247 V | 1.234 V |
+
+## 59. Collapse of sum after the switching edge with the preview working (settle_repeat_8ma)
+
+With the preview working at every corner (note 58), a full-scale step of the 8 mA range still pulls `sum` (or `dmp` on a step down) to 0.05 V to 0.09 V for about 1.5 ns. At the slow corner the gate starts to rise 1.2 ns after the clock edge, and the follower, whose overdrive shrinks through the body effect as the gate rises, slews it at about 0.35 V/ns. `vbn` is kicked down by 22 mV to 34 mV, returns within 3 ns and then stays 0.2 mV to 0.35 mV high for about 200 ns at every corner. In the repeated step three such kicks leave it 0.4 mV to 0.5 mV high, which holds the output 1 LSB to 1.4 LSB high until 60 ns to 90 ns after the last step. Each attempt below is a 200 ns copy of the single 8 mA step at the slow corner, against 0.059 V on `sum`, 22 mV on `vbn` and 9.8 ns for the cells of note 58.
+
+1. An lv NMOS catch of 40 um from `vdd` onto `sum`, and a twin on `dmp`, with its gate switched by the window to a level one lv VGS above the preview replica's foot, which sits at `vsum_ref` (1 uA from an ideal source in this trial). The output no longer overshot (0.3 % against 12.4 %), but `sum` still fell to 0.080 V and `vbn` moved by 16.7 mV. `sum` is already at 0.16 V when the window reaches the catch, and with 0.86 V on its gate the catch is too weak to hold it. The tail stayed between 0.5 LSB and 0.7 LSB.
+2. The same catch at 200 um, with 5 uA into a 20 um replica and a 2.4 pF store. Its gate took 1.5 ns to rise through the 8 um switch and the store sagged from 0.86 V to 0.80 V, so `sum` fell to 0.052 V and `vbn` moved by 23.7 mV. A catch that is strong at 0.25 V conducts milliamperes at `vsum_ref` a little above it, so it cannot be armed before the edge either.
+3. A 96 fF capacitor from each switch enable onto `vpv`, to lift the follower's gate for the first nanosecond. `vpv` rose by 0.24 V but held it for the whole window, so the gate ran to 1.72 V (1.65 V settled), the output overshot by 32 % and `sum` fell to 0.034 V.
+4. The follower, its supply switch and the pass switch at twice the width, with the replica follower widened alike. The wider pass switch loads its enable inverter, so the gate started later, `sum` fell to 0.048 V and `vbn` moved by 24.7 mV, and its turn-off kicked the gate down by 90 mV.
+5. The pull-down of the losing side's gate of note 61 at twice the width, in a 420 ns copy of the repeated 8 mA step at the slow corner. `sum` is then back at 0.386 V before the last step instead of 0.428 V, but `vbn` is still 0.35 mV high there, and the step settles in 71.8 ns against 74.0 ns.
+
+The row stays open. The kick is avoided only by a gate that moves before the switch, which note 45 forbids, or by a reference loop that recovers from it without a tail (design review item R13).
+
+## 60. Too small timestep in function_short at the fast corner (function_corners, gate_skew)
+
+With the cells of note 58, function_short stopped at the fast corner at 248 ns with a too small timestep (trouble with node `iref`), 3 ns after the step from 128 to 64 on the 8 mA range. The step window ends there by its own delay, 4.1 ns after the falling edge and before the next rising one, and the last steps accepted before it were 0.6 ns and 0.85 ns long. A copy of the run with the step held to 0.5 ns went through the window's end, so the testbench now holds the step to 0.5 ns on both ranges. Its CPU time rose from 530 s to 543 s at the typical corner and from 478 s to 548 s at the slow one, and the fast corner took 639 s against 646 s in the CI run of 02:07 UTC.
+
+## 61. Code 1 after 255 on the 2 mA range at the fast corner (function_corners)
+
+With the cells of note 58, function_short gave 0.906 LSB at the typical corner, 0.591 LSB at the slow one and 1.005 LSB at the fast one, each set by code 1 after 255 on the 2 mA range, which read low. When 254 cells leave, `sum` rises to 0.76 V. At the fast corner the release sink is enabled for only 3 ns and brings it down to 0.59 V, because the cascode gate is still at its full-scale level (1.26 V) and the cascode refills `sum` nearly as fast as the sink drains it. The amplifier's folding sinks then pull the gate down at about 25 mV/ns, and with one cell left `sum` is still 80 mV above `vsum_ref` 40 ns after the step, so the cascode carries one LSB less than the array.
+
+While a release sink is enabled, an hv NMOS whose gate is the lifted node now pulls that side's cascode gate down. It draws little after a small step, because the node hardly rises. `sum` is within 6 mV of `vsum_ref` 40 ns after the step, and code 1 after 255 reads 0.58 LSB low at the fast corner. The single steps of the settling testbench are hardly changed by it (10.7 ns and 16.8 ns at the slow corner, 10.2 ns and 16.6 ns at the fast one). settle_repeat_8ma goes from 59.8 ns to 22.0 ns at the typical corner, though the output still comes within 0.02 LSB of the band there 55 ns after the step, and reads 74.0 ns at slow and 83.5 ns at fast. The short pattern gives the code errors below.
+
+| Range | Typical | Slow | Fast |
+|---|---|---|---|
+| 8 mA | 0.434 LSB | 0.514 LSB | 0.403 LSB |
+| 2 mA | 0.708 LSB | 0.533 LSB | 0.585 LSB |
+
+## 62. Runs stopped between clock edges by the hold's release (range_overshoot, range_recovery, startup)
 
 In the CI run of 02:07 UTC the 2 mA to 8 mA run of range_change stopped at every corner (2.866 us at the typical corner) and the start-up bench stopped at the slow corner, each where the range-change hold released (note 52). ngspice retries a failed step from the last Newton iterate, and the kit's OSDI transistors take their operating point from that iterate, where the built-in devices would predict it from their accepted states. An edge much faster than the time step that falls between two source corners can fail the first Newton solve, and every shorter retry then starts from the failed one. The attempts below were run on the 2 mA to 8 mA run alone, which stopped at 2.866 us at the typical corner in that form as well.
 
 1. The latch's release input was gated by `clk` (an and2 on `release`), so the latch could flip only while `clk` is high, just after a source corner. The run went to the end at the typical corner (270 CPU-seconds to 3.6 us), and so did the `vdd`-first start-up run at the slow corner, with `clear_n` rising 0.8 ns after the clock edge at 6.51 us. The bias generator has no `clk` pin, and the static testbenches instantiate it with its present pins, so the gate was moved to the top level (attempt 3).
 2. About 1 pF on `hold` and `hold_n` and 0.5 pF on `release`, so the latch flips over some 20 ns and the step control follows it. This went to the end at the typical corner. At the slow corner, with a clock latch at the top level fed through the and2 with `rst_n` and a buffer, it stopped at 3.372 us. `hold_n` rose over 30 ns as intended, but the and2 and the buffer behind it turned that ramp back into an edge of a fraction of a nanosecond between two clock edges.
-3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 69 gives the figures of range_change). The start-up bench reads 3.03 us (typical), 3.66 us (slow) and 2.52 us (fast), each set by the `vddo`-first run, in 442, 575 and 443 CPU-seconds, and the highest voltage on `sum` or `dmp` during power-up is 1.22 V (fast). The 100 Mohm shunt of the start-up bench (note 43) is still needed. Without it the slow corner stopped at 0.504 us, in the `vdd` ramp of the run that raises both supplies together, long before any hold logic acts (133 CPU-seconds), while the fast corner went to the end (3.03 us, 386 CPU-seconds).
+3. Both, with no gate between the slow latch and the clock latch. `hold_n` leaves the bias generator directly and resets a latch at the top level (sg13g2_dlhrq_1, D tied high, gated by `clk`). Its slow rise moves no internal node of the closed latch, and the latch output rises just after the next rising edge of `clk`. `rst_n` joins behind the latch in an and2 that drives `clear_n` through a buf_8. Every run of range_change and startup now goes to the end at all three corners (note 63 gives the figures of range_change). The start-up bench reads 3.03 us (typical), 3.66 us (slow) and 2.52 us (fast), each set by the `vddo`-first run, in 442, 575 and 443 CPU-seconds, and the highest voltage on `sum` or `dmp` during power-up is 1.22 V (fast). The 100 Mohm shunt of the start-up bench (note 43) is still needed. Without it the slow corner stopped at 0.504 us, in the `vdd` ramp of the run that raises both supplies together, long before any hold logic acts (133 CPU-seconds), while the fast corner went to the end (3.03 us, 386 CPU-seconds).
 
 This also mends the reset timing of the register. The register and the drivers now leave a range-change hold 0.36 ns (fast) to 0.69 ns (slow) after a rising edge of `clk`. The register's removal time is at most 0.04 ns in the kit's typical library, and its recovery has the rest of the period. A code written during the hold is launched at the next rising edge, so the release costs up to one clock period more than before.
 
-## 69. Overshoot of the launch after a range change (range_overshoot)
+## 63. Overshoot of the launch after a range change (range_overshoot)
 
-With the runs of note 68 going to the end, the hold ends with `vbn` within 0.07 mV of its final value (0.36 mV for 2 mA to 8 mA at the fast corner). Since no release falls between clock edges any more, range_change runs at the default reltol again instead of the 1e-4 of note 43, which halves its CPU time. The rows read as follows.
+With the runs of note 62 going to the end, the hold ends with `vbn` within 0.07 mV of its final value (0.36 mV for 2 mA to 8 mA at the fast corner). Since no release falls between clock edges any more, range_change runs at the default reltol again instead of the 1e-4 of note 43, which halves its CPU time. The rows read as follows.
 
 | Corner  | Overshoot, 8 mA to 2 mA | Overshoot, 2 mA to 8 mA | Recovery, worst | CPU-seconds |
 |---------|-------------------------|-------------------------|-----------------|-------------|
