@@ -13,8 +13,7 @@ boost_ota block testbench
 Vref    inp   0  0.375
 Vdrain  drain 0  1.5
 Vstep   step  0  pulse(0 1 20n 1n 1n 1 2)
-Vlow    low   0  0.275
-Vhigh   high  0  0.475
+Vlimit  limit 0  0.275
 
 * =============================================================================
 * Loops at one LSB of the 2 mA range, 1 mA and 8 mA
@@ -23,10 +22,11 @@ Vhigh   high  0  0.475
 * The inductor closes the loop at DC and the capacitor drives inn alone in
 * AC, so the loop is broken at its own operating point.
 * Each loop carries the series Cc and Rz that sit on the cascode gate in
-* output_cascode.
+* output_cascode. Each amplifier sinks 13 uA from ibias, the current that the
+* bias generator delivers (12.3 uA to 13.3 uA over the corners).
 
 Vsup_a  vddo_a 0      {vddo}
-Ibias_a ibias_a 0     10u
+Ibias_a ibias_a 0     13u
 Xota_a  out_a inp inn_a ibias_a vddo_a 0 boost_ota
 Cext_a  out_a 0       30f
 Xcc_a   out_a comp_a cap_cmim w=10u l=10u
@@ -39,7 +39,7 @@ Cbrk_a  inn_a ac_a    1
 Vac_a   ac_a  0       dc 0 ac 1
 
 Vsup_b  vddo_b 0      {vddo}
-Ibias_b ibias_b 0     10u
+Ibias_b ibias_b 0     13u
 Xota_b  out_b inp inn_b ibias_b vddo_b 0 boost_ota
 Cext_b  out_b 0       30f
 Xcc_b   out_b comp_b cap_cmim w=10u l=10u
@@ -52,7 +52,7 @@ Cbrk_b  inn_b ac_b    1
 Vac_b   ac_b  0       dc 0 ac 1
 
 Vsup_c  vddo_c 0      {vddo}
-Ibias_c ibias_c 0     10u
+Ibias_c ibias_c 0     13u
 Xota_c  out_c inp inn_c ibias_c vddo_c 0 boost_ota
 Cext_c  out_c 0       30f
 Xcc_c   out_c comp_c cap_cmim w=10u l=10u
@@ -72,7 +72,7 @@ Vac_c   ac_c  0       dc 0 ac 1
 * sources do in triode, so the step cannot drive the node negative.
 
 Vsup_d  vddo_d 0      {vddo}
-Ibias_d ibias_d 0     10u
+Ibias_d ibias_d 0     13u
 Xota_d  out_d inp reg_d ibias_d vddo_d 0 boost_ota
 Cext_d  out_d 0       30f
 Xcc_d   out_d comp_d cap_cmim w=10u l=10u
@@ -85,24 +85,20 @@ Bload_d reg_d 0       i = (1m + 7m*v(step)) * (1 - exp(-max(v(reg_d), 0)/0.05))
 * Output limits, input driven 100 mV either side of the reference
 * =============================================================================
 
+* One open-loop copy is driven low and then high, each by its own operating
+* point. Two railed copies in one deck stopped the transient at its first step.
 Vsup_e  vddo_e 0      {vddo}
-Ibias_e ibias_e 0     10u
-Xota_e  out_e inp low ibias_e vddo_e 0 boost_ota
+Ibias_e ibias_e 0     13u
+Xota_e  out_e inp limit ibias_e vddo_e 0 boost_ota
 Cext_e  out_e 0       0.3p
-
-Vsup_f  vddo_f 0      {vddo}
-Ibias_f ibias_f 0     10u
-Xota_f  out_f inp high ibias_f vddo_f 0 boost_ota
-Cext_f  out_f 0       0.3p
 
 .control
 set ok = 1
 
-* operating point
+* operating points, limit input low and then high
 op
 let supply = -i(vsup_b)*1e6
 let out_high = v(out_e)
-let out_low = v(out_f)
 echo out_gate_lsb_v = $&v(out_a)
 echo out_gate_1ma_v = $&v(out_b)
 echo out_gate_8ma_v = $&v(out_c)
@@ -110,7 +106,11 @@ echo sum_lsb_v = $&v(reg_a)
 echo sum_8ma_v = $&v(reg_c)
 echo supply_ua = $&supply
 echo out_high_v = $&out_high
+alter vlimit dc = 0.475
+op
+let out_low = v(out_e)
 echo out_low_v = $&out_low
+alter vlimit dc = 0.275
 
 * loop gain
 ac dec 40 10 10g

@@ -28,13 +28,13 @@
 + v(xbias.xbuf_clr.net1)=1.089e-07 v(clear_n)=1.2 v(ibias_main)=1.979 v(ibias_dump)=1.988
 + v(xbias.pfloor)=2.368 v(vfl)=1.676 v(xbias.xc_good.1)=1.164 v(xbias.bias_good)=1.2
 + v(pd)=0.004967 v(xota_main.vbn)=0.9597 v(xota_main.vcn)=1.713 v(xota_main.vcl)=1.12
-+ v(xota_main.xr3.dt)=0 v(xota_main.vcp)=1.32 v(xota_main.tail)=2.009 v(xota_main.sa)=1.679
-+ v(xota_main.xr1.dt)=0 v(xota_main.sb)=1.655 v(xota_main.xr2.dt)=0 v(xota_main.fa)={range_sel < 0.5 ? 0.5959 : 0.5975}
++ v(xota_main.xr3.dt)=0 v(xota_main.vcp)=1.32 v(xota_main.tail)=2.009
++ v(xota_main.fa)={range_sel < 0.5 ? 0.5959 : 0.5975}
 + v(sum)=0.3931 v(xota_main.fb)=0.598 v(gate_main)={range_sel < 0.5 ? 1.353 : 1.622} v(xota_main.db)=1.986
 + v(xota_main.pb)=2.835 v(xota_main.pa)=2.838 v(xota_main.tailx)=1.086 v(xota_main.ax)=0.6584
 + v(xota_main.bx)=3.097 v(xota_dump.vbn)=0.9611 v(xota_dump.vcn)=1.698 v(xota_dump.vcl)=1.119
-+ v(xota_dump.xr3.dt)=0 v(xota_dump.vcp)=1.293 v(xota_dump.tail)={range_sel < 0.5 ? 2.013 : 2.006} v(xota_dump.sa)={range_sel < 0.5 ? 1.687 : 1.677}
-+ v(xota_dump.xr1.dt)=0 v(xota_dump.sb)={range_sel < 0.5 ? 1.656 : 1.653} v(xota_dump.xr2.dt)=0 v(xota_dump.fa)={range_sel < 0.5 ? 0.5679 : 0.5716}
++ v(xota_dump.xr3.dt)=0 v(xota_dump.vcp)=1.293 v(xota_dump.tail)={range_sel < 0.5 ? 2.013 : 2.006}
++ v(xota_dump.fa)={range_sel < 0.5 ? 0.5679 : 0.5716}
 + v(dmp)={range_sel < 0.5 ? 0.4092 : 0.3955} v(xota_dump.fb)={range_sel < 0.5 ? 0.5843 : 0.5831} v(gate_dump)={range_sel < 0.5 ? 0.8644 : 0.9043} v(xota_dump.db)={range_sel < 0.5 ? 1.978 : 1.976}
 + v(xota_dump.pb)={range_sel < 0.5 ? 2.825 : 2.827} v(xota_dump.pa)={range_sel < 0.5 ? 2.824 : 2.826} v(xota_dump.tailx)={range_sel < 0.5 ? 1.086 : 1.085} v(xota_dump.ax)={range_sel < 0.5 ? 0.6483 : 0.6571}
 + v(xota_dump.bx)={range_sel < 0.5 ? 3.175 : 3.154} v(xcascode.floor_mid)=0.9769 v(xcascode.clk_n)=1.2 v(xcascode.delay_in)=1.5e-07

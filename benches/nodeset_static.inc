@@ -8,7 +8,9 @@
 * near its settled value at code 0. Values that move with the corner are
 * written as a line in shift = vdd - 1.2 V, fitted to the slow, typical and
 * fast corners. Nodes left floating between off devices (the preview pass
-* nodes, the inner nodes of the standard cells) get none.
+* nodes, the inner nodes of the standard cells) get none. The cascode gates
+* follow the code as well (codes 0, 1, 127 or 128, 254 and 255), because the
+* amplifiers' DC gain leaves Newton no path from a gate near its code 0 level.
 .param shift = {vdd - 1.2}
 
 * Bias generator
@@ -66,8 +68,8 @@
 * Output cascode and array nodes
 .nodeset
 + v(dmp)                     = {0.38 + 0.08 * shift}
-+ v(gate_dump)               = {range_sel > 0.5 ? 1.56 - 0.39 * shift : 1.29 - 0.65 * shift}
-+ v(gate_main)               = {range_sel > 0.5 ? 0.91 - 1.15 * shift : 0.86 - 1.22 * shift}
++ v(gate_dump)               = {range_sel > 0.5 ? (code < 1.5 ? 1.55 - 0.43 * shift : (code < 200 ? 1.39 - 0.57 * shift : (code < 254.5 ? 0.99 - 1.06 * shift : 0.88 - 1.27 * shift))) : (code < 1.5 ? 1.28 - 0.69 * shift : (code < 200 ? 1.20 - 0.78 * shift : (code < 254.5 ? 0.93 - 1.16 * shift : 0.83 - 1.38 * shift)))}
++ v(gate_main)               = {range_sel > 0.5 ? (code < 0.5 ? 0.91 - 1.21 * shift : (code < 1.5 ? 1.02 - 1.00 * shift : (code < 200 ? 1.43 - 0.50 * shift : 1.59 - 0.34 * shift))) : (code < 0.5 ? 0.87 - 1.32 * shift : (code < 1.5 ? 0.97 - 1.10 * shift : (code < 200 ? 1.23 - 0.71 * shift : 1.32 - 0.62 * shift)))}
 + v(iout)                    = {range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift}
 + v(sum)                     = {range_sel > 0.5 ? 0.39 + 0.08 * shift : 0.41 + 0.06 * shift}
 + v(xcascode.clk_n)          = {vdd}
@@ -96,33 +98,37 @@
 
 * Boost amplifiers
 .nodeset
-+ v(xota_dump.ax)            = {0.67 - 0.88 * shift}
-+ v(xota_dump.bx)            = {3.06 + 2.47 * shift}
-+ v(xota_dump.db)            = {1.98 + 2.91 * shift}
-+ v(xota_dump.fa)            = {0.61 - 1.39 * shift}
-+ v(xota_dump.fb)            = {0.61 - 1.37 * shift}
-+ v(xota_dump.pa)            = {2.8 + 1.69 * shift}
-+ v(xota_dump.pb)            = {2.8 + 1.71 * shift}
-+ v(xota_dump.sa)            = {1.67 - 0.32 * shift}
-+ v(xota_dump.sb)            = {1.67 - 0.32 * shift}
-+ v(xota_dump.tail)          = {2.01 - 1.39 * shift}
-+ v(xota_dump.tailx)         = {1.08 - 1.1 * shift}
-+ v(xota_dump.vbn)           = {0.96 - 0.52 * shift}
-+ v(xota_dump.vcl)           = {1.13 - 0.38 * shift}
-+ v(xota_dump.vcn)           = {1.73 - 2.3 * shift}
-+ v(xota_dump.vcp)           = {1.26 + 1.77 * shift}
-+ v(xota_main.ax)            = {range_sel > 0.5 ? 0.66 - 0.88 * shift : 0.65 - 0.88 * shift}
-+ v(xota_main.bx)            = {range_sel > 0.5 ? 3.08 + 2.44 * shift : 3.12 + 2.37 * shift}
-+ v(xota_main.db)            = {range_sel > 0.5 ? 1.98 + 2.91 * shift : 1.99 + 2.92 * shift}
-+ v(xota_main.fa)            = {range_sel > 0.5 ? 0.6 - 1.4 * shift : 0.59 - 1.41 * shift}
-+ v(xota_main.fb)            = {0.61 - 1.37 * shift}
-+ v(xota_main.pa)            = {2.8 + 1.69 * shift}
-+ v(xota_main.pb)            = {range_sel > 0.5 ? 2.8 + 1.71 * shift : 2.8 + 1.7 * shift}
-+ v(xota_main.sa)            = {range_sel > 0.5 ? 1.68 - 0.33 * shift : 1.69 - 0.35 * shift}
-+ v(xota_main.sb)            = {range_sel > 0.5 ? 1.67 - 0.32 * shift : 1.68 - 0.31 * shift}
-+ v(xota_main.tail)          = {range_sel > 0.5 ? 2.02 - 1.39 * shift : 2.03 - 1.4 * shift}
-+ v(xota_main.tailx)         = {1.08 - 1.1 * shift}
-+ v(xota_main.vbn)           = {0.96 - 0.52 * shift}
-+ v(xota_main.vcl)           = {1.13 - 0.38 * shift}
-+ v(xota_main.vcn)           = {1.73 - 2.3 * shift}
-+ v(xota_main.vcp)           = {1.26 + 1.77 * shift}
++ v(xota_dump.ax)            = {0.67 - 0.89 * shift}
++ v(xota_dump.bx)            = {3.15 + 2.45 * shift}
++ v(xota_dump.db)            = {1.96 + 2.91 * shift}
++ v(xota_dump.fa)            = {0.41 + 0.35 * shift}
++ v(xota_dump.fb)            = {0.42 + 0.40 * shift}
++ v(xota_dump.innl)          = {0.38 + 0.00 * shift}
++ v(xota_dump.pa)            = {2.83 + 2.06 * shift}
++ v(xota_dump.pb)            = {2.83 + 2.07 * shift}
++ v(xota_dump.sa)            = {2.03 - 0.09 * shift}
++ v(xota_dump.sb)            = {2.03 - 0.09 * shift}
++ v(xota_dump.tail)          = {2.08 - 0.28 * shift}
++ v(xota_dump.taill)         = {1.22 - 1.03 * shift}
++ v(xota_dump.tailx)         = {1.09 - 1.20 * shift}
++ v(xota_dump.vbn)           = {0.96 - 0.67 * shift}
++ v(xota_dump.vcl)           = {1.36 - 0.16 * shift}
++ v(xota_dump.vcn)           = {1.39 - 0.18 * shift}
++ v(xota_dump.vcp)           = {1.28 + 2.31 * shift}
++ v(xota_main.ax)            = {0.67 - 0.89 * shift}
++ v(xota_main.bx)            = {3.15 + 2.45 * shift}
++ v(xota_main.db)            = {1.96 + 2.91 * shift}
++ v(xota_main.fa)            = {0.41 + 0.35 * shift}
++ v(xota_main.fb)            = {0.42 + 0.40 * shift}
++ v(xota_main.innl)          = {0.38 + 0.00 * shift}
++ v(xota_main.pa)            = {2.83 + 2.06 * shift}
++ v(xota_main.pb)            = {2.83 + 2.07 * shift}
++ v(xota_main.sa)            = {2.03 - 0.09 * shift}
++ v(xota_main.sb)            = {2.03 - 0.09 * shift}
++ v(xota_main.tail)          = {2.08 - 0.28 * shift}
++ v(xota_main.taill)         = {1.22 - 1.03 * shift}
++ v(xota_main.tailx)         = {1.09 - 1.20 * shift}
++ v(xota_main.vbn)           = {0.96 - 0.67 * shift}
++ v(xota_main.vcl)           = {1.36 - 0.16 * shift}
++ v(xota_main.vcn)           = {1.39 - 0.18 * shift}
++ v(xota_main.vcp)           = {1.28 + 2.31 * shift}

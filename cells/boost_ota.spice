@@ -5,30 +5,45 @@
 .subckt boost_ota out inp inn ibias vddo vss
 
 * bias from the sunk reference
-XMb0   ibias ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ diode, 10 uA
-XMb1   vbn   ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA
-XMb2   vbn   vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=2  $ sink master
-XMb3   vcn   ibias vddo  vddo  sg13_hv_pmos w=2u   l=2u    ng=1  $ 5 uA
-XR3    vcn   vcl   vss   rhigh w=0.5u l=28u                      $ keeps the fold sinks saturated at fast
-XMb4   vcl   vcl   vss   vss   sg13_hv_nmos w=2u   l=4u    ng=1  $ sets fold nodes near 0.35 V
+XMb0   ibias ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ diode, takes ibias
+XMb1   vbn   ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 1:1
+XMb2   vbn   vbn   vss   vss   sg13_hv_nmos w=12u  l=6u    ng=2  $ sink master, L of the sinks
+XMb3   vcn   ibias vddo  vddo  sg13_hv_pmos w=2u   l=2u    ng=1  $ half of ibias
+XR3    vcn   vcl   vss   rppd  w=0.5u l=10u                     $ trims the fold level
+XMb4   vcl   vcl   vss   vss   sg13_hv_nmos w=1u   l=4u    ng=1  $ dense diode, fold nodes rise with temperature
 XMb5   vcp   vcp   vddo  vddo  sg13_hv_pmos w=1u   l=4u    ng=1  $ weak diode, wide swing
-XMb6   vcp   vbn   vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  $ 5 uA
+XMb6   vcp   vbn   vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  $ half of ibias
 
-* input pair
-XMt    tail  ibias vddo  vddo  sg13_hv_pmos w=16u  l=2u    ng=4  $ 40 uA
-XR1    tail  sa    vddo  rhigh w=0.5u l=4u                       $ degeneration, sets gm
-XR2    tail  sb    vddo  rhigh w=0.5u l=4u
-XM1    fa    inn   sa    sa    sg13_hv_pmos w=4u   l=1u    ng=1
-XM2    fb    inp   sb    sb    sg13_hv_pmos w=4u   l=1u    ng=1
+* main input pair
+* The rhigh degeneration falls with temperature and so holds the pair's gm,
+* and the loop's crossover, nearly flat from the cold slow corner to the hot
+* fast one. Its drop is small, so its mismatch adds under a millivolt.
+XMt    tail  ibias vddo  vddo  sg13_hv_pmos w=16u  l=2u    ng=4  $ 4 x ibias
+XR1    tail  sa    vddo  rhigh w=4u   l=6u                       $ about 2 kohm, wide for matching
+XR2    tail  sb    vddo  rhigh w=4u   l=6u
+XM1    fa    inn   sa    sa    sg13_hv_pmos w=8u   l=4u    ng=1  $ W/L 2 sets gm, 32 um2 for offset
+XM2    fb    inp   sb    sb    sg13_hv_pmos w=8u   l=4u    ng=1
+
+* slow input pair
+* A second pair sees inn through a 1.6 us low pass and adds about three times
+* the main pair's gm below some 100 kHz. The DC gm then divides the current
+* errors of the sinks and loads and the floor current on the gate, while the
+* loop's crossover stays with the main pair. A step on sum shorter than a few
+* hundred ns barely moves innl.
+XMtl   taill ibias vddo  vddo  sg13_hv_pmos w=8u   l=2u    ng=2  $ 2 x ibias
+XRl    inn   innl  vss   rhigh w=0.5u l=184u                     $ about 0.5 Mohm
+XCl    innl  vss   cap_cmim w=33u l=33u                           $ about 1.6 pF
+XM1l   fa    innl  taill taill sg13_hv_pmos w=40u  l=2u    ng=4  $ near weak inversion for gm, 80 um2 for offset
+XM2l   fb    inp   taill taill sg13_hv_pmos w=40u  l=2u    ng=4
 
 * folding sinks and cascodes
-XMn1   fa    vbn   vss   vss   sg13_hv_nmos w=18u  l=2u    ng=9  $ 45 uA, above the tail
-XMn2   fb    vbn   vss   vss   sg13_hv_nmos w=18u  l=2u    ng=9
-XMn3   out   vcn   fa    vss   sg13_hv_nmos w=10u  l=2u    ng=2  $ L 2u for gain
-XMn4   db    vcn   fb    vss   sg13_hv_nmos w=10u  l=2u    ng=2
+XMn1   fa    vbn   vss   vss   sg13_hv_nmos w=66u  l=6u    ng=6  $ 5.5 x ibias, 400 um2 for offset
+XMn2   fb    vbn   vss   vss   sg13_hv_nmos w=66u  l=6u    ng=6
+XMn3   out   vcn   fa    vss   sg13_hv_nmos w=10u  l=1u    ng=1  $ low VDSAT at the 1 LSB gate voltage, small fold node
+XMn4   db    vcn   fb    vss   sg13_hv_nmos w=10u  l=1u    ng=1
 
 * cascoded mirror load
-XMp3   pb    db    vddo  vddo  sg13_hv_pmos w=10u  l=2u    ng=2
+XMp3   pb    db    vddo  vddo  sg13_hv_pmos w=10u  l=2u    ng=2  $ small db node keeps the mirror pole high
 XMp4   pa    db    vddo  vddo  sg13_hv_pmos w=10u  l=2u    ng=2
 XMp5   db    vcp   pb    vddo  sg13_hv_pmos w=10u  l=2u    ng=2  $ L 2u for gain
 XMp6   out   vcp   pa    vddo  sg13_hv_pmos w=10u  l=2u    ng=2
@@ -36,13 +51,15 @@ XMp6   out   vcp   pa    vddo  sg13_hv_pmos w=10u  l=2u    ng=2
 * rising slew boost
 * The offset pair idles with inn at vsum_ref and Mk holds bx at vddo, so the
 * boost adds no gm or offset. It sources up to about 80 uA once inn falls
-* about 80 mV below inp, which the degenerated pair cannot.
-XMa0   tailx ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA
+* about 80 mV below inp, which the degenerated pair cannot. Mk sources 1.5
+* times ibias because the short Mr2 copies Mr1 about twice over from DIBL at
+* the fast corner, and a smaller Mk let Mbst leak 60 nA into out there.
+XMa0   tailx ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 1:1
 XMa1   ax    inn   tailx tailx sg13_hv_pmos w=2u   l=0.45u ng=1  $ 1 to 8 offset
 XMa2   vss   inp   tailx tailx sg13_hv_pmos w=16u  l=0.45u ng=2
 XMr1   ax    ax    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  $ short L for speed
 XMr2   bx    ax    vss   vss   sg13_hv_nmos w=3u   l=0.45u ng=1
-XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 10 uA dead zone
+XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=6u   l=2u    ng=1  $ dead zone, 1.5 x ibias
 XMx    bx    bx    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMbst  out   bx    vddo  vddo  sg13_hv_pmos w=8u   l=0.45u ng=2  $ 1 to 4
 
