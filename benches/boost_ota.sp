@@ -19,8 +19,9 @@ Vlimit  limit 0  0.275
 * Loops at one LSB of the 2 mA range, 1 mA and 8 mA
 * =============================================================================
 
-* The inductor closes the loop at DC and the capacitor drives inn alone in
-* AC, so the loop is broken at its own operating point.
+* A 0 V source in series with inn carries the test signal, so every loop stays
+* closed at DC and in the transient. An inductor break left the loops open in
+* the transient, where the slow pair's DC gain stopped it at its first step.
 * Each loop carries the series Cc and Rz that sit on the cascode gate in
 * output_cascode. Each amplifier sinks 13 uA from ibias, the current that the
 * bias generator delivers (12.3 uA to 13.3 uA over the corners).
@@ -34,9 +35,7 @@ Xrz_a   comp_a 0 0 rhigh w=0.5u l=20u
 Xcas_a  drain out_a reg_a 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_a  reg_a 0       1p
 Iload_a reg_a 0       7.84u
-Lbrk_a  reg_a inn_a   1e6
-Cbrk_a  inn_a ac_a    1
-Vac_a   ac_a  0       dc 0 ac 1
+Vinj_a  inn_a reg_a   dc 0 ac 1
 
 Vsup_b  vddo_b 0      {vddo}
 Ibias_b ibias_b 0     13u
@@ -47,9 +46,7 @@ Xrz_b   comp_b 0 0 rhigh w=0.5u l=20u
 Xcas_b  drain out_b reg_b 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_b  reg_b 0       1p
 Iload_b reg_b 0       1m
-Lbrk_b  reg_b inn_b   1e6
-Cbrk_b  inn_b ac_b    1
-Vac_b   ac_b  0       dc 0 ac 1
+Vinj_b  inn_b reg_b   dc 0 ac 1
 
 Vsup_c  vddo_c 0      {vddo}
 Ibias_c ibias_c 0     13u
@@ -60,9 +57,7 @@ Xrz_c   comp_c 0 0 rhigh w=0.5u l=20u
 Xcas_c  drain out_c reg_c 0 sg13_hv_nmos w=200u l=0.45u ng=20
 Csum_c  reg_c 0       1p
 Iload_c reg_c 0       8m
-Lbrk_c  reg_c inn_c   1e6
-Cbrk_c  inn_c ac_c    1
-Vac_c   ac_c  0       dc 0 ac 1
+Vinj_c  inn_c reg_c   dc 0 ac 1
 
 * =============================================================================
 * Closed loop for the slew step, 1 mA to 8 mA
@@ -114,18 +109,18 @@ alter vlimit dc = 0.275
 
 * loop gain
 ac dec 40 10 10g
-let gain_a = -v(reg_a)
-let gain_b = -v(reg_b)
-let gain_c = -v(reg_c)
+let gain_a = -v(reg_a)/v(inn_a)
+let gain_b = -v(reg_b)/v(inn_b)
+let gain_c = -v(reg_c)/v(inn_c)
 let mag_a = db(gain_a)
 let mag_b = db(gain_b)
 let mag_c = db(gain_c)
 let phase_a = 180/pi*cph(gain_a)
 let phase_b = 180/pi*cph(gain_b)
 let phase_c = 180/pi*cph(gain_c)
-let ota_a = db(v(out_a))
-let ota_b = db(v(out_b))
-let ota_c = db(v(out_c))
+let ota_a = db(v(out_a)/v(inn_a))
+let ota_b = db(v(out_b)/v(inn_b))
+let ota_c = db(v(out_c)/v(inn_c))
 let ugf_a = -1
 let ugf_b = -1
 let ugf_c = -1

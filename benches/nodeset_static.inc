@@ -9,8 +9,9 @@
 * written as a line in shift = vdd - 1.2 V, fitted to the slow, typical and
 * fast corners. Nodes left floating between off devices (the preview pass
 * nodes, the inner nodes of the standard cells) get none. The cascode gates
-* follow the code as well (codes 0, 1, 127 or 128, 254 and 255), because the
-* amplifiers' DC gain leaves Newton no path from a gate near its code 0 level.
+* follow the code as well (0, 1, 127 or 128, 254 and 255). From their code 0
+* levels the operating points at the other codes fell back to a transient
+* one, which doubled the stability testbench's CPU time at the slow corner.
 .param shift = {vdd - 1.2}
 
 * Bias generator
