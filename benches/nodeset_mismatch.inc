@@ -30,14 +30,14 @@
 + v(pd)=0.004967 v(xota_main.vbn)=0.9543 v(xota_main.vcn)=1.371 v(xota_main.vcl)=1.337
 + v(xota_main.xr3.dt)=0 v(xota_main.vcp)=1.34 v(xota_main.tail)=2.05 v(xota_main.sa)=1.997
 + v(xota_main.xr1.dt)=0 v(xota_main.sb)=1.995 v(xota_main.xr2.dt)=0 v(xota_main.fa)={range_sel < 0.5 ? 0.3983 : 0.4005}
-+ v(sum)=0.3669 v(xota_main.fb)=0.4039 v(xota_main.taill)=1.213 v(xota_main.innl)=0.366
-+ v(xota_main.xrl.dt)=0 v(xota_main.xcl.1)=0.366 v(gate_main)={range_sel < 0.5 ? 1.311 : 1.576} v(xota_main.db)=1.966
++ v(sum)=0.3669 v(xota_main.fb)=0.4039
++ v(gate_main)={range_sel < 0.5 ? 1.311 : 1.576} v(xota_main.db)=1.966
 + v(xota_main.pb)=2.866 v(xota_main.pa)=2.862 v(xota_main.tailx)=1.082 v(xota_main.ax)=0.6795
 + v(xota_main.bx)=3.155 v(xota_dump.vbn)=0.9526 v(xota_dump.vcn)=1.375 v(xota_dump.vcl)=1.341
 + v(xota_dump.xr3.dt)=0 v(xota_dump.vcp)=1.311 v(xota_dump.tail)={range_sel < 0.5 ? 2.058 : 2.055} v(xota_dump.sa)={range_sel < 0.5 ? 2.004 : 2}
 + v(xota_dump.xr1.dt)=0 v(xota_dump.sb)={range_sel < 0.5 ? 2.003 : 2} v(xota_dump.xr2.dt)=0 v(xota_dump.fa)={range_sel < 0.5 ? 0.3949 : 0.3975}
-+ v(dmp)={range_sel < 0.5 ? 0.3771 : 0.3701} v(xota_dump.fb)={range_sel < 0.5 ? 0.4117 : 0.4099} v(xota_dump.taill)={range_sel < 0.5 ? 1.218 : 1.214} v(xota_dump.innl)={range_sel < 0.5 ? 0.3762 : 0.3692}
-+ v(xota_dump.xrl.dt)=0 v(xota_dump.xcl.1)={range_sel < 0.5 ? 0.3762 : 0.3692} v(gate_dump)={range_sel < 0.5 ? 0.8259 : 0.8744} v(xota_dump.db)={range_sel < 0.5 ? 1.984 : 1.978}
++ v(dmp)={range_sel < 0.5 ? 0.3771 : 0.3701} v(xota_dump.fb)={range_sel < 0.5 ? 0.4117 : 0.4099}
++ v(gate_dump)={range_sel < 0.5 ? 0.8259 : 0.8744} v(xota_dump.db)={range_sel < 0.5 ? 1.984 : 1.978}
 + v(xota_dump.pb)={range_sel < 0.5 ? 2.833 : 2.837} v(xota_dump.pa)={range_sel < 0.5 ? 2.83 : 2.834} v(xota_dump.tailx)=1.084 v(xota_dump.ax)={range_sel < 0.5 ? 0.6719 : 0.6763}
 + v(xota_dump.bx)={range_sel < 0.5 ? 3.165 : 3.156} v(xcascode.floor_mid)=0.9802 v(xcascode.clk_n)=1.2 v(xcascode.delay_in)=1.424e-07
 + v(xcascode.delay_rc)=3.41e-06 v(xcascode.xr_delay.dt)=0 v(xcascode.xc_delay.1)=3.41e-06 v(xcascode.clk_late_n)=1.2

@@ -101,16 +101,14 @@
 .nodeset
 + v(xota_dump.ax)            = {0.67 - 0.89 * shift}
 + v(xota_dump.bx)            = {3.15 + 2.45 * shift}
-+ v(xota_dump.db)            = {1.96 + 2.91 * shift}
-+ v(xota_dump.fa)            = {0.41 + 0.35 * shift}
++ v(xota_dump.db)            = {1.98 + 2.94 * shift}
++ v(xota_dump.fa)            = {0.41 + 0.36 * shift}
 + v(xota_dump.fb)            = {0.42 + 0.40 * shift}
-+ v(xota_dump.innl)          = {0.38 + 0.00 * shift}
-+ v(xota_dump.pa)            = {2.83 + 2.06 * shift}
-+ v(xota_dump.pb)            = {2.83 + 2.07 * shift}
-+ v(xota_dump.sa)            = {2.03 - 0.09 * shift}
-+ v(xota_dump.sb)            = {2.03 - 0.09 * shift}
-+ v(xota_dump.tail)          = {2.08 - 0.28 * shift}
-+ v(xota_dump.taill)         = {1.22 - 1.03 * shift}
++ v(xota_dump.pa)            = {2.66 + 1.85 * shift}
++ v(xota_dump.pb)            = {2.66 + 1.87 * shift}
++ v(xota_dump.sa)            = {1.45 - 0.74 * shift}
++ v(xota_dump.sb)            = {1.45 - 0.74 * shift}
++ v(xota_dump.tail)          = {1.67 - 1.51 * shift}
 + v(xota_dump.tailx)         = {1.09 - 1.20 * shift}
 + v(xota_dump.vbn)           = {0.96 - 0.67 * shift}
 + v(xota_dump.vcl)           = {1.36 - 0.16 * shift}
@@ -118,16 +116,14 @@
 + v(xota_dump.vcp)           = {1.28 + 2.31 * shift}
 + v(xota_main.ax)            = {0.67 - 0.89 * shift}
 + v(xota_main.bx)            = {3.15 + 2.45 * shift}
-+ v(xota_main.db)            = {1.96 + 2.91 * shift}
-+ v(xota_main.fa)            = {0.41 + 0.35 * shift}
++ v(xota_main.db)            = {1.98 + 2.94 * shift}
++ v(xota_main.fa)            = {0.41 + 0.36 * shift}
 + v(xota_main.fb)            = {0.42 + 0.40 * shift}
-+ v(xota_main.innl)          = {0.38 + 0.00 * shift}
-+ v(xota_main.pa)            = {2.83 + 2.06 * shift}
-+ v(xota_main.pb)            = {2.83 + 2.07 * shift}
-+ v(xota_main.sa)            = {2.03 - 0.09 * shift}
-+ v(xota_main.sb)            = {2.03 - 0.09 * shift}
-+ v(xota_main.tail)          = {2.08 - 0.28 * shift}
-+ v(xota_main.taill)         = {1.22 - 1.03 * shift}
++ v(xota_main.pa)            = {2.66 + 1.85 * shift}
++ v(xota_main.pb)            = {2.66 + 1.87 * shift}
++ v(xota_main.sa)            = {1.45 - 0.74 * shift}
++ v(xota_main.sb)            = {1.45 - 0.74 * shift}
++ v(xota_main.tail)          = {1.67 - 1.51 * shift}
 + v(xota_main.tailx)         = {1.09 - 1.20 * shift}
 + v(xota_main.vbn)           = {0.96 - 0.67 * shift}
 + v(xota_main.vcl)           = {1.36 - 0.16 * shift}

@@ -10,50 +10,40 @@ XMb1   vbn   ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 1:1
 XMb2   vbn   vbn   vss   vss   sg13_hv_nmos w=12u  l=6u    ng=2  $ sink master, L of the sinks
 XMb3   vcn   ibias vddo  vddo  sg13_hv_pmos w=2u   l=2u    ng=1  $ half of ibias
 XR3    vcn   vcl   vss   rppd  w=0.5u l=10u                     $ trims the fold level
-XMb4   vcl   vcl   vss   vss   sg13_hv_nmos w=1u   l=4u    ng=1  $ dense diode, fold nodes rise with temperature
+XMb4   vcl   vcl   vss   vss   sg13_hv_nmos w=1u   l=4u    ng=1  $ dense diode, fold level rises with temperature
 XMb5   vcp   vcp   vddo  vddo  sg13_hv_pmos w=1u   l=4u    ng=1  $ weak diode, wide swing
 XMb6   vcp   vbn   vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  $ half of ibias
 
-* main input pair
+* input pair
 * The rhigh degeneration falls with temperature and so holds the pair's gm,
-* and the loop's crossover, nearly flat from the cold slow corner to the hot
-* fast one. Its drop is small, so its mismatch adds under a millivolt.
+* and the loops' crossover with it, within about 20 % from the cold slow
+* corner to the hot fast one. Its drop is small, so its mismatch adds under
+* 2 mV.
 XMt    tail  ibias vddo  vddo  sg13_hv_pmos w=16u  l=2u    ng=4  $ 4 x ibias
-XR1    tail  sa    vddo  rhigh w=4u   l=6u                       $ about 2 kohm, wide for matching
-XR2    tail  sb    vddo  rhigh w=4u   l=6u
-XM1    fa    inn   sa    sa    sg13_hv_pmos w=8u   l=4u    ng=1  $ W/L 2 sets gm, 32 um2 for offset
-XM2    fb    inp   sb    sb    sg13_hv_pmos w=8u   l=4u    ng=1
-
-* slow input pair
-* A second pair sees inn through a 1.6 us low pass and adds about three times
-* the main pair's gm below some 100 kHz. The DC gm then divides the current
-* errors of the sinks and loads and the floor current on the gate, while the
-* loop's crossover stays with the main pair. A step on sum shorter than a few
-* hundred ns barely moves innl.
-XMtl   taill ibias vddo  vddo  sg13_hv_pmos w=8u   l=2u    ng=2  $ 2 x ibias
-XRl    inn   innl  vss   rhigh w=0.5u l=184u                     $ about 0.5 Mohm
-XCl    innl  vss   cap_cmim w=33u l=33u                           $ about 1.6 pF
-XM1l   fa    innl  taill taill sg13_hv_pmos w=40u  l=2u    ng=4  $ near weak inversion for gm, 80 um2 for offset
-XM2l   fb    inp   taill taill sg13_hv_pmos w=40u  l=2u    ng=4
+XR1    tail  sa    vddo  rhigh w=4u   l=24u                      $ about 8 kohm, wide for matching
+XR2    tail  sb    vddo  rhigh w=4u   l=24u
+XM1    fa    inn   sa    sa    sg13_hv_pmos w=20u  l=2u    ng=1  $ 40 um2 for offset
+XM2    fb    inp   sb    sb    sg13_hv_pmos w=20u  l=2u    ng=1
 
 * folding sinks and cascodes
-XMn1   fa    vbn   vss   vss   sg13_hv_nmos w=66u  l=6u    ng=6  $ 5.5 x ibias, 400 um2 for offset
-XMn2   fb    vbn   vss   vss   sg13_hv_nmos w=66u  l=6u    ng=6
+XMn1   fa    vbn   vss   vss   sg13_hv_nmos w=54u  l=6u    ng=6  $ 4.5 x ibias, 324 um2 for offset
+XMn2   fb    vbn   vss   vss   sg13_hv_nmos w=54u  l=6u    ng=6
 XMn3   out   vcn   fa    vss   sg13_hv_nmos w=10u  l=1u    ng=1  $ low VDSAT at the 1 LSB gate voltage, small fold node
 XMn4   db    vcn   fb    vss   sg13_hv_nmos w=10u  l=1u    ng=1
 
 * cascoded mirror load
-XMp3   pb    db    vddo  vddo  sg13_hv_pmos w=10u  l=2u    ng=2  $ small db node keeps the mirror pole high
-XMp4   pa    db    vddo  vddo  sg13_hv_pmos w=10u  l=2u    ng=2
-XMp5   db    vcp   pb    vddo  sg13_hv_pmos w=10u  l=2u    ng=2  $ L 2u for gain
-XMp6   out   vcp   pa    vddo  sg13_hv_pmos w=10u  l=2u    ng=2
+XMp3   pb    db    vddo  vddo  sg13_hv_pmos w=8u   l=1.6u  ng=2  $ small db node keeps the mirror pole high
+XMp4   pa    db    vddo  vddo  sg13_hv_pmos w=8u   l=1.6u  ng=2
+XMp5   db    vcp   pb    vddo  sg13_hv_pmos w=10u  l=1u    ng=2  $ short for the mirror pole
+XMp6   out   vcp   pa    vddo  sg13_hv_pmos w=10u  l=1u    ng=2
 
 * rising slew boost
 * The offset pair idles with inn at vsum_ref and Mk holds bx at vddo, so the
 * boost adds no gm or offset. It sources up to about 80 uA once inn falls
-* about 80 mV below inp, which the degenerated pair cannot. Mk sources 1.5
-* times ibias because the short Mr2 copies Mr1 about twice over from DIBL at
-* the fast corner, and a smaller Mk let Mbst leak 60 nA into out there.
+* about 80 mV below inp, which the degenerated pair cannot. At the fast
+* corner the short Mr2 carries about twice its ratio of Mr1's current (DIBL
+* at 3.4 V), so Mk sources 1.5 times ibias. At 1 times ibias Mk barely held
+* bx, and Mbst leaked 55 nA into out.
 XMa0   tailx ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 1:1
 XMa1   ax    inn   tailx tailx sg13_hv_pmos w=2u   l=0.45u ng=1  $ 1 to 8 offset
 XMa2   vss   inp   tailx tailx sg13_hv_pmos w=16u  l=0.45u ng=2
