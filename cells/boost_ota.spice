@@ -42,14 +42,15 @@ XMp6   out   vcp   pa    vddo  sg13_hv_pmos w=10u  l=1u    ng=2
 * boost adds no gm or offset. It sources up to about 80 uA once inn falls
 * about 80 mV below inp, which the degenerated pair cannot. At the fast
 * corner the short Mr2 carries about twice its ratio of Mr1's current (DIBL
-* at 3.4 V), so Mk sources 1.5 times ibias. At 1 times ibias Mk barely held
-* bx, and Mbst leaked 55 nA into out.
+* at 3.4 V), so Mk sources 1.25 times ibias. At 1 times ibias Mk barely held
+* bx and Mbst leaked 55 nA into out. Mk also sets how hard the boost drives
+* a full-scale step, which trades the 8 mA step against the 2 mA one.
 XMa0   tailx ibias vddo  vddo  sg13_hv_pmos w=4u   l=2u    ng=1  $ 1:1
 XMa1   ax    inn   tailx tailx sg13_hv_pmos w=2u   l=0.45u ng=1  $ 1 to 8 offset
 XMa2   vss   inp   tailx tailx sg13_hv_pmos w=16u  l=0.45u ng=2
 XMr1   ax    ax    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  $ short L for speed
 XMr2   bx    ax    vss   vss   sg13_hv_nmos w=3u   l=0.45u ng=1
-XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=6u   l=2u    ng=1  $ dead zone, 1.5 x ibias
+XMk    bx    ibias vddo  vddo  sg13_hv_pmos w=5u   l=2u    ng=1  $ dead zone, 1.25 x ibias
 XMx    bx    bx    vddo  vddo  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMbst  out   bx    vddo  vddo  sg13_hv_pmos w=8u   l=0.45u ng=2  $ 1 to 4
 
