@@ -20,8 +20,7 @@ Vlimit  limit 0  0.275
 * =============================================================================
 
 * A 0 V source in series with inn carries the test signal, so every loop stays
-* closed at DC and in the transient. An inductor break left the loops open in
-* the transient, where the slow pair's DC gain stopped it at its first step.
+* closed at DC and in the transient, as in the static testbench.
 * Each loop carries the series Cc and Rz that sit on the cascode gate in
 * output_cascode. Each amplifier sinks 13 uA from ibias, the current that the
 * bias generator delivers (12.3 uA to 13.3 uA over the corners).
@@ -80,8 +79,8 @@ Bload_d reg_d 0       i = (1m + 7m*v(step)) * (1 - exp(-max(v(reg_d), 0)/0.05))
 * Output limits, input driven 100 mV either side of the reference
 * =============================================================================
 
-* One open-loop copy is driven low and then high, each by its own operating
-* point. Two railed copies in one deck stopped the transient at its first step.
+* One open-loop copy is driven low and then high by two operating points, so
+* the transient carries a single railed amplifier.
 Vsup_e  vddo_e 0      {vddo}
 Ibias_e ibias_e 0     13u
 Xota_e  out_e inp limit ibias_e vddo_e 0 boost_ota

@@ -294,32 +294,32 @@ The CI run of 02:07 UTC gave 5.84 mV on `sum` and 8.29 mV on `dmp` at the fast c
 
 | Corner | sum_regulation | dmp_regulation | zero_code_current | CPU time |
 |---|---|---|---|---|
-| typ | TYP_SUM | TYP_DMP | TYP_ZERO | TYP_CPU |
-| slow | SLOW_SUM | SLOW_DMP | SLOW_ZERO | SLOW_CPU |
-| fast | 2.19 mV | 3.79 mV | 1.57 uA | 166 s |
+| typ | 1.54 mV | 3.23 mV | 1.21 uA | 66 s |
+| slow | 1.03 mV | 2.43 mV | 0.93 uA | 93 s |
+| fast | 2.35 mV | 3.94 mV | 1.57 uA | 79 s |
 
-The worst points are still one LSB of the 2 mA range, where the floor follower is most active. At the slow and fast corners the first operating point of one range now falls back to a transient one, which costs 60 to 100 CPU-seconds a corner over the 63 s to 68 s before.
+The worst points are still one LSB of the 2 mA range, where the floor follower is most active, and `dmp` keeps about 1.6 mV more than `sum` there for the reason given in note 28. The dump side therefore stays above the 3.5 mV that would leave a margin at the fast corner.
 
 ## 64. Random offset of the boost amplifier (amplifier_offset_sample, boost_stability)
 
-In mismatch sample 1 the amplifiers held `sum` 29 mV and `dmp` up to 37 mV above `vsum_ref` (note 55). Forty mismatch samples of the amplifier alone, in a loop with its cascode at 1 mA at the typical corner, gave a sigma of 17.6 mV. Drawing one group of devices at a time gave 15.0 mV from the 0.5 um x 4 um rhigh degeneration (about 5 % sigma between the two resistors on a 0.22 V drop), 12.3 mV from the folding sinks and 2.7 mV from the mirror load, each divided by the degenerated pair's 39 uS, and 3.6 mV from the 4 um x 1 um input pair. Four designs were tried.
+In mismatch sample 1 the amplifiers held `sum` 29 mV and `dmp` up to 37 mV above `vsum_ref` (note 55). A hundred mismatch samples of the amplifier alone, in a loop with its cascode at 1 mA at the typical corner, gave a sigma of 21.6 mV. Drawing one group of devices at a time (40 samples each) gave 15.0 mV from the 0.5 um x 4 um rhigh degeneration (about 5 % sigma between the two resistors on a 0.22 V drop), 12.3 mV from the folding sinks and 2.7 mV from the mirror load, each divided by the degenerated pair's 39 uS, and 3.6 mV from the 4 um x 1 um input pair. Four designs were tried.
 
 1. Degeneration removed, input pair 12 um x 3 um, sinks 54 um x 6 um and load 10 um x 4 um gave a sigma of 2.6 mV. The pair's transconductance doubled and the loops' crossover with it. With the load back at 10 um x 2 um (3.5 mV) the stability testbench gave 43.9 degrees at the typical corner (loop_sum_2ma_1lsb) and 49.6 degrees at the fast corner. Without degeneration the transconductance also rises 1.9 times from the fast to the slow corner.
 2. A pair of 8 um x 4 um with a 2 kohm rhigh of 4 um x 6 um in each source held the crossover between 16 MHz and 28 MHz over the corners, and the amplifier's own loop at one LSB kept 55 to 62 degrees, but the sigma rose to 5.8 mV with the transconductance back near its first value.
 3. Design 2 with a second input pair (40 um x 2 um at twice ibias) whose inn gate sat behind a 0.5 Mohm, 1.6 pF low pass. Below about 200 kHz it added about three times the main pair's transconductance, while the crossover stayed with the main pair. The sigma was 1.95 mV, the code sweep gave 1.3 mV to 2.6 mV on both rows at every corner, and boost_stability gave 62.9, 60.0 and 57.5 degrees (typ, slow, fast). The settling testbench at the typical corner, though, gave 49.8 ns (8 mA) and 61.9 ns (2 mA) against 7.4 ns and 13.5 ns. The low pass holds the idle side's offset of about 10 mV from before the step and releases it over some 300 ns, so `sum` sat 14 mV low and the output about 1 LSB low for that time. Any slow path in the loop keeps such a memory, so the second pair was removed.
-4. One pair of 20 um x 2 um with an 8 kohm rhigh of 4 um x 24 um in each source, sinks of 54 um x 6 um, a mirror load of 8 um x 1.6 um and PMOS cascodes of 1 um length to keep the mirror pole high. Sixty samples give a sigma of 5.7 mV (3 sigma 17 mV): 2.3 mV from the sinks, 1.7 mV from the resistors, 1.1 mV from the pair and most of the rest from the load. The stability testbench gives the figures below, against 68.1, 73.4 and 57.9 degrees for boost_stability before. The cascode gates now have start values for each code of the testbench (benches/nodeset_static.inc). Without them the slow corner took 307 CPU-seconds on design 3, against 146 with them.
+4. One pair of 20 um x 2 um with an 8 kohm rhigh of 4 um x 24 um in each source, sinks of 54 um x 6 um, a mirror load of 8 um x 1.6 um and PMOS cascodes of 1 um length to keep the mirror pole high. Two hundred samples give a sigma of 4.7 mV (3 sigma 14 mV). Drawn one group at a time, the sinks give 2.3 mV, the resistors 1.7 mV, the pair 1.1 mV and the load most of the rest. The stability testbench gives the figures below, against 68.1, 73.4 and 57.9 degrees for boost_stability before. The cascode gates now have start values for each code of the testbench (benches/nodeset_static.inc). Without them the slow corner took 307 CPU-seconds on design 3, against 146 with them. On design 4 two operating points at the fast corner still fall back to a transient one, and the slow corner took 239 s and 360 s in two runs of nearly the same cell, against 161 s, 193 s and 176 s in the CI run.
 
 | Corner | boost_stability | bias_loop_stability | CPU time |
 |---|---|---|---|
-| typ | TYP_PM | TYP_BIAS | TYP_SCPU |
-| slow | SLOW_PM | SLOW_BIAS | SLOW_SCPU |
-| fast | 50.5 deg | 57.5 deg | 299 s |
+| typ | 56.1 deg | 56.5 deg | 148 s |
+| slow | 58.1 deg | 53.6 deg | 360 s |
+| fast | 50.3 deg | 57.5 deg | 273 s |
 
 The aim of 10 mV at 3 sigma is not reached. A larger transconductance would divide the sinks' and the load's current errors further, but it moves the crossover of the one LSB loops towards the poles of the fold nodes and the mirror. The same pair with the 10 um x 2 um load and 2 um PMOS cascodes gave 46.1 degrees at the fast corner, and a larger load for less offset lowers the mirror pole again. The offset stays listed with the new figure.
 
 ## 65. Full-scale steps on the amplifier of note 64 (settling_2ma, settle_repeat_2ma)
 
-The settling testbench at the typical corner gives the figures below for the amplifier of note 64 with three strengths of the rising slew boost's dead zone (Mk), against the CI run of 02:07 UTC. The 2 mA step overshoots by 21 % to 27 % and its current still moves by about 2 LSB some 15 ns after the switch, while `sum` sags by about 7 mV and recovers. A weaker dead zone helps the 2 mA step and hurts the 8 mA one, and no strength of Mk brings both single steps back to their earlier figures. The cause was not traced further. Mk stays at 1.25 times ibias, which keeps the 8 mA step within 0.3 ns of its earlier figure and the 2 mA step within the 40 ns of the specification and the 20 ns of the stretch row.
+The settling testbench at the typical corner gives the figures below for the amplifier of note 64 with three strengths of the rising slew boost's dead zone (Mk), against the CI run of 02:07 UTC. The 2 mA step overshoots by 21 % to 27 %, and with Mk at 1.5 times ibias its current is still 2 LSB low 17 ns after the switch, while `sum` sags by about 7 mV and recovers. A weaker dead zone helps the 2 mA step and hurts the 8 mA one, and no strength of Mk brings both single steps back to their earlier figures. The cause was not traced further. Mk stays at 1.25 times ibias, which keeps the 8 mA step within 0.3 ns of its earlier figure and the 2 mA step within the 40 ns of the specification and, at the typical corner, the 20 ns of the stretch row.
 
 | Mk | settling_8ma | settling_2ma | settle_repeat_8ma | settle_repeat_2ma |
 |---|---|---|---|---|
@@ -328,4 +328,4 @@ The settling testbench at the typical corner gives the figures below for the amp
 | 1.25 x ibias | 7.75 ns | 18.4 ns | 75.9 ns | 14.4 ns |
 | 1.5 x ibias | 8.41 ns | 20.0 ns | 90.2 ns | 18.4 ns |
 
-FAST_SETTLING
+At the fast corner, with Mk at 1.25 times ibias, the testbench gives 9.59 ns (8 mA) and 25.3 ns (2 mA) for the single steps and 87.1 ns and 25.0 ns for the repeated ones, against 10.0 ns, 16.7 ns, 98.1 ns and 16.4 ns in the CI run. With Mk at 1.5 times ibias the repeated 2 mA step at the fast corner stopped at 269 ns with a too small timestep at `iref`.
