@@ -395,3 +395,7 @@ The settling testbench at the typical corner gives the figures below for the amp
 | 1.5 x ibias | 8.41 ns | 20.0 ns | 90.2 ns | 18.4 ns |
 
 At the fast corner, with Mk at 1.25 times ibias, the testbench gives 9.59 ns (8 mA) and 25.3 ns (2 mA) for the single steps and 87.1 ns and 25.0 ns for the repeated ones, against 10.0 ns, 16.7 ns, 98.1 ns and 16.4 ns in the CI run. With Mk at 1.5 times ibias the repeated 2 mA step at the fast corner stopped at 269 ns with a too small timestep at `iref`.
+
+## 67. vsum_ref at the crossings (crossing_vsum_ref_hot)
+
+On the cells of the CI run of 02:07 UTC, the code sweep at the crossings gives `vsum_ref` from 0.326 V (ss_passives_bcs, ss at -40 C with bcs resistors) to 0.439 V (ss_high_hot, ss at 125 C with wcs resistors), against a window of 0.33 V to 0.42 V. The slow corner of CI, with the same transistors and temperature as ss_passives_bcs but wcs resistors, gives 0.3705 V, so the resistor corner alone moves `vsum_ref` by about 45 mV, and temperature at one resistor corner by about 70 mV. A margin of 0.20 V instead of 0.23 V (the rppd 60 um instead of 69 um long) gave 0.3406 V, 0.3386 V and 0.3588 V at the typical, slow and fast corners and 0.4055 V and 0.4000 V at ss_high_hot and ff_passives_wcs, which would leave ss_passives_bcs near 0.30 V. It also raised `sum` and `dmp` regulation at the fast corner (6.26 mV and 8.90 mV on the amplifier of the time, against 5.84 mV and 8.29 mV), so it was not kept. No fixed current across one resistor can hold a spread of about 113 mV inside a 90 mV window. The margin has to be taken as a ratio of like resistors, from a voltage that does not follow the process, and this is not built.
