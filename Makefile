@@ -117,12 +117,10 @@ crossings: all
 size:
 	$(PYTHON) tools/size_unit_cell.py
 
-# Start values of every node, from the operating points of full_scale and
-# reset_hold at the three corners and of the mismatch testbenches' first
-# sample. Rewrites benches/nodeset_dac.inc, benches/nodeset_reset.inc and
-# benches/nodeset_mismatch.inc, which are committed.
+# Start values of every node, from the operating points of full_scale at the
+# three corners and of the mismatch testbenches' first sample. Rewrites
+# benches/nodeset_dac.inc and benches/nodeset_mismatch.inc, which are committed.
 NODESET_RUNS := $(BUILD)/nodesets/dac/spec/full_scale
-RESET_RUNS   := $(BUILD)/nodesets/reset/spec/reset_hold
 # The runs start from the present values. A start value given by an
 # expression for a node that is gone stops ngspice, so after a cell loses a
 # node the files have to be emptied first, and the operating points then go
@@ -136,11 +134,6 @@ nodesets: all
 		--when "vdd > 1.26 && range_sel > 0.5" "$(NODESET_RUNS)/fast/run.log#1" \
 		--when "vdd > 1.26"                    "$(NODESET_RUNS)/fast/run.log#2" \
 		--when "range_sel < 0.5"               "$(NODESET_RUNS)/typ/run.log#2"
-	signoff sim signoff/bias_dac.toml reset_hold --corner typ,slow,fast -j 3 --out $(BUILD)/nodesets/reset
-	$(PYTHON) tools/nodeset.py "$(RESET_RUNS)/typ/run.log" benches/nodeset_reset.inc \
-		--source "reset_hold at the three corners" --per-line 2 --keep "xdac\.|iref$$" \
-		--when "vdd < 1.14" "$(RESET_RUNS)/slow/run.log" \
-		--when "vdd > 1.26" "$(RESET_RUNS)/fast/run.log"
 	signoff sim signoff/bias_dac.toml mismatch_8ma mismatch_2ma --corner typ --samples 2 -j 4 \
 		--out $(BUILD)/nodesets/mismatch
 	$(PYTHON) tools/nodeset.py "$(BUILD)/nodesets/mismatch/spec/mismatch_8ma/typ_sample_1/run.log" \

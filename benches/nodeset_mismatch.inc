@@ -4,6 +4,8 @@
 
 * Written by tools/nodeset.py from the initial solution of the mismatch testbenches at the typical corner, sample 1.
 * Do not edit. Regenerate with `make nodesets` after a change of the cells.
+* The values of the hold's clear gates, which moved to the top level (failure
+* note 62), were taken out by hand after this file was written.
 .nodeset v(vdd)=1.2 v(vddo)=3.3 v(idump)=3.3 v(iref)=0.4334
 + v(laser_pin)=1.5 v(iout)=1.5 v(range)={range_sel < 0.5 ? 0 : 1.2} v(xbias.nref)=0.12
 + v(xbias.ncopy)=0.1226 v(xbias.pgate)=0.6375 v(xbias.pdio)=1.08 v(xbias.pleg)=1.08

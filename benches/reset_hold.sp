@@ -1,14 +1,14 @@
 reset_hold
 * =============================================================================
-* reset_hold.sp   Reset with the clock held high, drivers preset on
+* reset_hold.sp   Reset with the clock held high, every driver on
 * =============================================================================
 
 .param range_sel     = 1
-.param reset_release = 1
-.param clock_start   = 1
+.param reset_release = 5n
+.param clock_start   = 10n
 .param clock_period  = 10n
 .param clock_pulses  = 0
-.param clock_high    = 1
+.param clock_high    = 0
 .param vdd_on        = 0
 .param vddo_on       = 0
 
@@ -17,45 +17,33 @@ reset_hold
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
 
-* code 255 at the inputs
-vcode0 code_src0 vdd 0
-vcode1 code_src1 vdd 0
-vcode2 code_src2 vdd 0
-vcode3 code_src3 vdd 0
-vcode4 code_src4 vdd 0
-vcode5 code_src5 vdd 0
-vcode6 code_src6 vdd 0
-vcode7 code_src7 vdd 0
+.include nodeset_dac.inc
 
-* Start values from this testbench's own operating point, since the array
-* conducts here and the shared start values hold code 0.
-.include nodeset_reset.inc
+* code 255 from 5 ns
+vcode0 code_src0 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode1 code_src1 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode2 code_src2 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode3 code_src3 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode4 code_src4 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode5 code_src5 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode6 code_src6 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode7 code_src7 0 pwl(0 0 5n 0 5.1n {vdd})
 
-* Every driver starts with its master and slave set to one, so the
-* operating point conducts and only rst_n can clear it.
-.ic v(xdac.xdriver0.xcore.master)={vdd} v(xdac.xdriver0.xcore.master_b)=0 v(xdac.xdriver0.xcore.slave)={vdd} v(xdac.xdriver0.xcore.slave_b)=0
-.ic v(xdac.xdriver1.xcore.master)={vdd} v(xdac.xdriver1.xcore.master_b)=0 v(xdac.xdriver1.xcore.slave)={vdd} v(xdac.xdriver1.xcore.slave_b)=0
-.ic v(xdac.xdriver2.xcore.master)={vdd} v(xdac.xdriver2.xcore.master_b)=0 v(xdac.xdriver2.xcore.slave)={vdd} v(xdac.xdriver2.xcore.slave_b)=0
-.ic v(xdac.xdriver3.xcore.master)={vdd} v(xdac.xdriver3.xcore.master_b)=0 v(xdac.xdriver3.xcore.slave)={vdd} v(xdac.xdriver3.xcore.slave_b)=0
-.ic v(xdac.xdriver4.xcore.master)={vdd} v(xdac.xdriver4.xcore.master_b)=0 v(xdac.xdriver4.xcore.slave)={vdd} v(xdac.xdriver4.xcore.slave_b)=0
-.ic v(xdac.xdriver5.xcore.master)={vdd} v(xdac.xdriver5.xcore.master_b)=0 v(xdac.xdriver5.xcore.slave)={vdd} v(xdac.xdriver5.xcore.slave_b)=0
-.ic v(xdac.xdriver6.xcore.master)={vdd} v(xdac.xdriver6.xcore.master_b)=0 v(xdac.xdriver6.xcore.slave)={vdd} v(xdac.xdriver6.xcore.slave_b)=0
-.ic v(xdac.xdriver7.xcore.master)={vdd} v(xdac.xdriver7.xcore.master_b)=0 v(xdac.xdriver7.xcore.slave)={vdd} v(xdac.xdriver7.xcore.slave_b)=0
-.ic v(xdac.xdriver8.xcore.master)={vdd} v(xdac.xdriver8.xcore.master_b)=0 v(xdac.xdriver8.xcore.slave)={vdd} v(xdac.xdriver8.xcore.slave_b)=0
-.ic v(xdac.xdriver9.xcore.master)={vdd} v(xdac.xdriver9.xcore.master_b)=0 v(xdac.xdriver9.xcore.slave)={vdd} v(xdac.xdriver9.xcore.slave_b)=0
-.ic v(xdac.xdriver10.xcore.master)={vdd} v(xdac.xdriver10.xcore.master_b)=0 v(xdac.xdriver10.xcore.slave)={vdd} v(xdac.xdriver10.xcore.slave_b)=0
-.ic v(xdac.xdriver11.xcore.master)={vdd} v(xdac.xdriver11.xcore.master_b)=0 v(xdac.xdriver11.xcore.slave)={vdd} v(xdac.xdriver11.xcore.slave_b)=0
-.ic v(xdac.xdriver12.xcore.master)={vdd} v(xdac.xdriver12.xcore.master_b)=0 v(xdac.xdriver12.xcore.slave)={vdd} v(xdac.xdriver12.xcore.slave_b)=0
-.ic v(xdac.xdriver13.xcore.master)={vdd} v(xdac.xdriver13.xcore.master_b)=0 v(xdac.xdriver13.xcore.slave)={vdd} v(xdac.xdriver13.xcore.slave_b)=0
-.ic v(xdac.xdriver14.xcore.master)={vdd} v(xdac.xdriver14.xcore.master_b)=0 v(xdac.xdriver14.xcore.slave)={vdd} v(xdac.xdriver14.xcore.slave_b)=0
-.ic v(xdac.xdriver15.xcore.master)={vdd} v(xdac.xdriver15.xcore.master_b)=0 v(xdac.xdriver15.xcore.slave)={vdd} v(xdac.xdriver15.xcore.slave_b)=0
-.ic v(xdac.xdriver16.xcore.master)={vdd} v(xdac.xdriver16.xcore.master_b)=0 v(xdac.xdriver16.xcore.slave)={vdd} v(xdac.xdriver16.xcore.slave_b)=0
-.ic v(xdac.xdriver17.xcore.master)={vdd} v(xdac.xdriver17.xcore.master_b)=0 v(xdac.xdriver17.xcore.slave)={vdd} v(xdac.xdriver17.xcore.slave_b)=0
-.ic v(xdac.xdriver18.xcore.master)={vdd} v(xdac.xdriver18.xcore.master_b)=0 v(xdac.xdriver18.xcore.slave)={vdd} v(xdac.xdriver18.xcore.slave_b)=0
+* Code 255 is loaded at 20 ns, the first rising edge after reset, and
+* switched on at 25 ns. A switch to vdd then holds clk high from 30 ns, and
+* a switch to vss asserts rst_n at 40 ns, so only the reset can clear the
+* drivers. The operating point has reset asserted and code 0 in the array,
+* as in the other testbenches. Presetting the drivers on by .ic against the
+* asserted reset gave an operating point that failed every fallback.
+vclk_stop  clk_stop  0 pwl(0 0 30n 0 30.1n 1)
+sclk_stop  clk       vdd clk_stop  0 control_switch
+vrst_fall  rst_fall  0 pwl(0 0 40n 0 40.1n 1)
+srst_fall  rst_n     0   rst_fall  0 control_switch
+.model control_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 .control
 save i(vmeas)
-tran 1n 200n
+tran 1n 250n
 wrdata reset_hold.txt i(vmeas)
 .endc
 

@@ -274,7 +274,7 @@ Every sample of the mismatch testbench cost about 330 CPU-seconds. Its operating
 
 ## 54. Operating points of the whole circuit through gmin and source stepping (CPU time)
 
-Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes. function_short now starts from the operating point with reset asserted instead of a 5 us power-up (472 instead of 558 CPU-seconds at the typical corner, and it runs to the end at the slow corner, where the power-up stopped at the range edge detector of note 51), and range_change sets range_sel to the range before the change so that its start values match the operating point, with the laser replica set for the range after it. The operating point of reset_hold holds every driver on by .ic, which the code-0 start values do not match, and at the slow and fast corners it still went through source stepping (274 and 302 CPU-seconds). Its own start values (benches/nodeset_reset.inc, from its operating points at the three corners) bring it to 44 CPU-seconds at every corner, with the same figure (0.217 LSB at slow and fast, 0.206 LSB at typical).
+Every operating point of the whole circuit failed Newton from the partial start values of the bias generator and converged only by dynamic gmin stepping or source stepping, which cost 40 to 80 CPU-seconds each, two to four times a bench and corner. Start values of every node of the DAC, taken from the two operating points of full_scale at each corner (benches/nodeset_dac.inc, chosen in the deck by vdd and range_sel), let Newton converge directly: full_scale took 105 CPU-seconds instead of 262 at the typical corner, settling 310 instead of 609, compliance 62 instead of 174, with the same figures. A start value given by an expression for a node that a deck does not have stops ngspice with a syntax error, so the file holds the nodes of the DAC and iref only, and it has to be written again (`make nodesets`) whenever a cell changes its nodes. function_short now starts from the operating point with reset asserted instead of a 5 us power-up (472 instead of 558 CPU-seconds at the typical corner, and it runs to the end at the slow corner, where the power-up stopped at the range edge detector of note 51), and range_change sets range_sel to the range before the change so that its start values match the operating point, with the laser replica set for the range after it. The operating point of reset_hold held every driver on by .ic against the asserted reset, which the code-0 start values do not match, and at the slow and fast corners it went through source stepping (274 and 302 CPU-seconds). Start values of its own operating point brought it to 44 CPU-seconds with the same figure, but after the cells of notes 58, 62 and 65 that operating point failed every fallback at the typical and slow corners. The testbench now reaches the same state by a transient instead: it starts from the shared operating point (reset asserted, code 0), loads code 255, holds `clk` high from 30 ns through a switch and asserts `rst_n` at 40 ns through another. It takes about 100 CPU-seconds a corner and gives 0.240 LSB (typical) and 0.276 LSB (slow) from 10 ns after the reset.
 
 ## 55. Main loop ringing in a mismatch sample (mismatch_dnl_2ma, function_corners)
 
@@ -399,3 +399,11 @@ At the fast corner, with Mk at 1.25 times ibias, the testbench gives 9.59 ns (8 
 ## 67. vsum_ref at the crossings (crossing_vsum_ref_hot)
 
 On the cells of the CI run of 02:07 UTC, the code sweep at the crossings gives `vsum_ref` from 0.326 V (ss_passives_bcs, ss at -40 C with bcs resistors) to 0.439 V (ss_high_hot, ss at 125 C with wcs resistors), against a window of 0.33 V to 0.42 V. The slow corner of CI, with the same transistors and temperature as ss_passives_bcs but wcs resistors, gives 0.3705 V, so the resistor corner alone moves `vsum_ref` by about 45 mV, and temperature at one resistor corner by about 70 mV. A margin of 0.20 V instead of 0.23 V (the rppd 60 um instead of 69 um long) gave 0.3406 V, 0.3386 V and 0.3588 V at the typical, slow and fast corners and 0.4055 V and 0.4000 V at ss_high_hot and ff_passives_wcs, which would leave ss_passives_bcs near 0.30 V. It also raised `sum` and `dmp` regulation at the fast corner (6.26 mV and 8.90 mV on the amplifier of the time, against 5.84 mV and 8.29 mV), so it was not kept. No fixed current across one resistor can hold a spread of about 113 mV inside a 90 mV window. The margin has to be taken as a ratio of like resistors, from a voltage that does not follow the process, and this is not built.
+
+## 68. Start-up at the slow corner on the merged cells (startup)
+
+With the hold of note 62 alone, every run of the start-up testbench went to the end at the slow corner (3.66 us). With the output cascode of notes 58 and 61 and the amplifier of note 65 added, the run with `vddo` first stops at 7.03 us with a too small timestep (node `iref`), 16 ns after the rising clock edge of 7.01 us and 11 ns after its falling edge. That is where the preview window of note 46 ends on its own RC delay at the slow corner, the same stop as in function_short at the fast corner in note 60, which a 0.5 ns step limit avoided there. The start-up testbench runs 11 us with clock edges 500 ns apart, and such a step limit over the whole run would multiply its time points many times, so it was not applied. The window's timed end needs a flip that the step control can follow, as the hold latch got in note 62. The typical and fast corners give 3.03 us and 2.53 us, so the row stays listed for the slow corner.
+
+## 69. Operating points of the static testbench on the merged cells (CPU time)
+
+On the merged cells the code sweep took 890 CPU-seconds at the typical corner and the stability testbench 795, against 65 s and 148 s for the amplifier of note 65 with the earlier output cascode. Most sweep points and loops now fail gmin and source stepping and fall back to a transient operating point. Runs of the code sweep at the typical corner with parts of the output cascode changed show which parts cause it. The earlier cascode with the pull-down of note 61 added falls back at the first point, and so does the present cascode with the pull-down taken out but the pass and hold switches still driven from the inverter of note 58. The present cascode with neither converges without a fallback. Start values for the new nodes (`drop_main`, `on_main` and their dump twins, taken from the whole circuit's operating point), a 200 kohm resistor that holds `drop_main` at rest, and `gminsteps=0 srcsteps=0` did not help. Both parts are kept because they carry function_corners and the slow-corner settling, and the whole check runs above its CPU budget.
