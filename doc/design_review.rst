@@ -92,19 +92,19 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R10
      - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
      - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
-     - Fixed at every corner: ``vsum_ref`` 0.3705 V, 0.3705 V and 0.3866 V, headroom 164 mV, 185 mV and 125 mV (CI run of 02:07 UTC). The crossings give 0.439 V and 0.434 V hot with wcs resistors, above 0.42 V; listed, not mended (doc/crossings.md).
+     - Fixed at every corner: ``vsum_ref`` 0.3705 V, 0.3705 V and 0.3866 V, headroom 164 mV, 185 mV and 123 mV (CI run of 06:59 UTC). The crossings span 0.326 V (ss, -40 C, bcs resistors) to 0.439 V (ss, 125 C, wcs resistors), outside 0.33 V to 0.42 V; a smaller margin moved the span without narrowing it (failure note 67). Listed, not mended (doc/crossings.md).
    * - R11
      - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
      - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
-     - Fixed: 1.06 mV, 1.42 mV and 1.50 mV (CI run of 02:07 UTC). The cause at fast was the reference amplifier's load diode, sized for the 8 mA range; the loads now take more fingers on the 2 mA range (failure note 48).
+     - Fixed: 1.06 mV, 1.42 mV and 1.50 mV (CI run of 06:59 UTC). The cause at fast was the reference amplifier's load diode, sized for the 8 mA range; the loads now take more fingers on the 2 mA range (failure note 48).
    * - R12
      - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
-     - Fixed: 1.21 uA, 0.93 uA and 1.57 uA against 3.9 uA (CI run of 02:07 UTC).
+     - Fixed: 1.21 uA, 0.93 uA and 1.57 uA against 3.9 uA (CI run of 06:59 UTC).
    * - R13
      - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate.
      - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - The preview now opens at the switching edge (failure note 45) and a stopped clock ends the window after its own delay (failure note 46). The single steps settle in 7.4 ns and 10.0 ns (8 mA) at typical and fast, but 147 ns at slow, and settle_repeat_8ma reads 80.2 ns, 143 ns and 98.1 ns (CI run of 02:07 UTC), because the short collapse of ``sum`` at the switch leaves ``vbn`` high (failure note 47). Open and listed.
+     - The preview opens at the switching edge (failure note 45), a stopped clock ends the window after its own delay (failure note 46), and level shifters that flip at 1.08 V start it at the slow corner (failure note 58). The single steps settle in 9.1 ns, 10.1 ns and 10.3 ns (8 mA) and 18.4 ns, 15.6 ns and 25.5 ns (2 mA), and settle_repeat_2ma reads 15.8 ns, 17.4 ns and 27.7 ns (CI run of 06:59 UTC). settle_repeat_8ma reads 56.0 ns, 74.5 ns and 98.4 ns, because the short collapse of ``sum`` after the switch leaves ``vbn`` high for about 200 ns (failure notes 47 and 59, five attempts). Open and listed for settle_repeat_8ma.
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
@@ -112,31 +112,31 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R15
      - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
      - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
-     - Open and listed at fast: ``sum`` 5.8 mV and ``dmp`` 8.3 mV (typical 2.5 mV and 5.0 mV, slow 1.8 mV and 3.9 mV) (CI run of 02:07 UTC).
+     - Fixed: the amplifier's fold nodes are held saturated at fast and its input pair is wider (failure note 64). ``sum`` 1.54 mV, 1.03 mV and 2.17 mV, ``dmp`` 3.23 mV, 2.43 mV and 3.77 mV, function_corners 0.466 LSB, 0.515 LSB and 0.421 LSB (CI run of 06:59 UTC). The amplifier's random offset is 14 mV at three sigma against an aim of 10 mV (failure note 65), listed.
    * - R16
      - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
      - Row ``gate_skew`` from ``function_short`` at every corner.
-     - Fixed: 21.0 ps, 30.0 ps and 15.8 ps (CI run of 02:07 UTC). function_short starts from the operating point with start values of every node, so the slow corner runs to the end (failure notes 51 and 54).
+     - Fixed: 20.8 ps, 30.1 ps and 15.8 ps (CI run of 06:59 UTC). function_short starts from the operating point with start values of every node (failure notes 51 and 54) and limits its step to 0.5 ns, which keeps the fast run from stopping where the preview window ends (failure note 60).
    * - R17
      - Self-cascoded NMOS and PMOS mirrors keep the copying drains alike at every corner.
      - Rows ``full_scale_2ma`` and ``full_scale_8ma`` at every corner.
-     - Fixed: full_scale_8ma 8.025 mA, 7.909 mA and 8.059 mA, full_scale_2ma 2.007 mA, 1.978 mA and 2.034 mA (CI run of 02:07 UTC).
+     - Fixed: full_scale_8ma 8.025 mA, 7.909 mA and 8.056 mA, full_scale_2ma 2.007 mA, 1.978 mA and 2.033 mA (CI run of 06:59 UTC).
    * - R18
      - The stability bench includes codes 0 and 255 of both ranges for both loops.
      - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
-     - Fixed: boost loops 68.1, 73.4 and 57.9 degrees, vbn loop 56.3, 53.4 and 57.3 degrees (CI run of 02:07 UTC). The static testbench now has start values for every node and series loop breaks (failure note 49).
+     - Fixed: boost loops 56.2, 58.3 and 50.4 degrees, vbn loop 56.5, 53.6 and 57.5 degrees (CI run of 06:59 UTC). The static testbench has start values for every node and series loop breaks (failure note 49), but on the present output cascode many of its operating points fall back to a transient one (failure note 69).
    * - R19
      - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
      - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.
-     - Open and listed. In the corner run of 19:04 UTC range_recovery was met at typical and fast (3.28 us and 3.22 us) and range_overshoot was 8.9 % and 14.0 %. In the CI run every run stops at the hold's release with a too small timestep (failure note 52).
+     - range_recovery is fixed: 3.03 us, 3.63 us and 3.42 us (CI run of 06:59 UTC). The runs go to the end at every corner since the hold latch flips slowly and releases through a latch enabled by ``clk`` (failure note 62). range_overshoot is 22.0 %, 20.7 % and 23.8 %: the hold ends on a settled ``vbn``, and the peak is the overshoot of the full-scale launch after it (failure note 63). Open and listed.
    * - R20
      - The reference mirrors were sized for 1.25 % of full scale at three sigma.
      - ``mismatch``, 20 samples at every corner, row ``mismatch_full_scale`` (at most 3 %), with ``mismatch_dnl`` and ``mismatch_inl``.
-     - Fixed: the 20 samples of each range give full scale within 1.22 % (8 mA) and 1.66 % (2 mA), DNL 0.096 LSB and 0.164 LSB and INL 0.114 LSB and 0.187 LSB at worst (CI run of 02:07 UTC). Each range is a testbench of its own that holds the array's states in one transient (failure notes 53 and 56).
+     - Fixed: the 20 samples of each range give full scale within 1.06 % (8 mA) and 1.28 % (2 mA), DNL 0.081 LSB and 0.133 LSB and INL 0.105 LSB and 0.173 LSB at worst (CI run of 06:59 UTC). Each range is a testbench of its own that holds the array's states in one transient (failure notes 53 and 56).
    * - R21
      - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
      - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
-     - Open: the CI run took 9,434 CPU-seconds and 27 minutes on eight cores, against 9,000. Start values of every node removed the gmin and source stepping of the operating points (failure note 54), and the mismatch samples take about 30 CPU-seconds each instead of 300 (failure note 53).
+     - Open: the CI run of 06:59 UTC took 11,546 CPU-seconds and 36 minutes on eight cores, against 9,000. Start values removed the stepping of the whole circuit's operating points (failure note 54), the mismatch samples take about 30 CPU-seconds each (failure note 53), range_change runs at the default tolerance (failure note 62) and reset_hold no longer needs an operating point against the asserted reset. The excess is the static testbench, whose operating points fall back to transient ones on the present output cascode (failure note 69).
 
 3. Findings of the revised plan
 ===============================
@@ -154,25 +154,25 @@ The revised plan was read against the specification before it was built. The tab
    * - R22
      - The hold drives ``clear_n``, which clears the decoder's register as well as every driver, and is latched once per range change, so the waiting code goes out as an ordinary launch with its preview.
      - ``range_change`` rows.
-     - Built. Its rows are open with R19.
+     - Built. The hold and ``rst_n`` now leave reset just after a rising edge of ``clk`` (failure note 62). Its rows are open with R19.
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.
-     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 2.53 us at typical and 2.21 us at fast (CI run of 02:07 UTC). Open and listed at slow, where a run stops at the hold's release (failure note 52).
+     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 3.03 us at typical and 2.53 us at fast (CI run of 06:59 UTC). At slow the run with ``vddo`` first stops where the preview window ends on its own delay (failure note 68). Open and listed at slow.
    * - R24
-     - The preview only raises the gaining side's gate, to a level just below its full-scale value. The losing side's gate is left to its amplifier.
+     - The preview only raises the gaining side's gate, to a level just below its full-scale value. Nothing acts on the losing side before the switching edge. After it, the losing side's gate is pulled down only while its release sink is on and its node is lifted (failure note 61).
      - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.
-     - Fixed: ``switch_drain_peak`` 1.13 V, 1.21 V and 1.23 V (CI run of 02:07 UTC).
+     - Fixed: ``switch_drain_peak`` 1.20 V, 1.26 V and 1.17 V (CI run of 06:59 UTC).
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - The preview now opens at the switching edge and the lv release sinks are stretched (failure note 45). With a falling slew boost in the amplifier as well, function_corners read 0.678 LSB and 0.528 LSB at typical and fast, but the boost made the main loop ring in a mismatch sample and was taken out again (failure note 55). function_corners is 0.912 LSB, 2.20 LSB and 1.006 LSB (CI run of 02:07 UTC); open and listed.
+     - Fixed: function_corners 0.466 LSB, 0.515 LSB and 0.421 LSB (CI run of 06:59 UTC), with the preview working at the slow corner (failure note 58) and the losing side's gate pulled down while its release sink is on (failure note 61).
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.
-     - Covered at every corner (idle loops 59 to 156 degrees) (CI run of 02:07 UTC).
+     - Covered at every corner with the idle codes (CI run of 06:59 UTC).
 
 4. Open findings
 ================
 
-Six findings stay open. The settling of a full-scale step at the slow corner and every repeated 8 mA step are open since the preview waits for the switching edge (R13, failure note 47). function_corners is met at typical only (R25). The amplifiers miss sum_regulation and dmp_regulation at fast (R15). The range change and the start-up bench stop in ngspice at the hold's release (R19, R22, R23, failure note 52). The check is just above its CPU budget (R21). The crossings put ``vsum_ref`` above its limit hot with wcs resistors (R10). Every row that these leave unmet is listed with its best figure in the pending list.
+Five findings stay open. Every repeated 8 mA step settles late, because the short collapse of ``sum`` after the switching edge leaves ``vbn`` high (R13, failure note 59). A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The start-up bench stops at the slow corner where the preview window ends on its own delay (R23, failure note 68). The check runs above its CPU budget, mostly because the static testbench falls back to transient operating points on the present output cascode (R21, failure note 69). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.

@@ -43,45 +43,47 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` started at 02:07 UTC on 2026-12-26 on a clean clone of this revision's cells (commit 28aae40, whose pending list was then brought up to date from this run), every block a schematic and the unit array extracted from its drawn layout. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
+The figures below come from the `.ci/run` started at 06:59 UTC on 2026-12-26 on a clean clone of commit 8962666, every block a schematic and the unit array extracted from its drawn layout. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.007 mA | 1.978 mA | 2.034 mA | met |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.025 mA | 7.909 mA | 8.059 mA | met |
-| compliance_8ma | at most 1 % | | 0.108 % | | met |
-| settling_2ma | at most 40 ns | 13.5 ns | 123 ns | 16.7 ns | open |
-| settling_8ma | at most 40 ns | 7.4 ns | 147 ns | 10.0 ns | open |
-| power | at most 2.5 mW | 1.76 mW | | | met |
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.007 mA | 1.978 mA | 2.033 mA | met |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.025 mA | 7.909 mA | 8.056 mA | met |
+| compliance_8ma | at most 1 % | | 0.107 % | | met |
+| settling_2ma | at most 40 ns | 18.4 ns | 15.6 ns | 25.5 ns | met |
+| settling_8ma | at most 40 ns | 9.1 ns | 10.1 ns | 10.3 ns | met |
+| power | at most 2.5 mW | 1.78 mW | | | met |
 | function_typical | at most 1 LSB | outside CI | | | open |
-| function_corners | at most 1 LSB | 0.912 LSB | 2.20 LSB | 1.006 LSB | open |
-| boost_stability | at least 45 deg | 68.1 deg | 73.4 deg | 57.9 deg | met |
-| startup | at most 10 us | 2.53 us | stops | 2.21 us | open |
+| function_corners | at most 1 LSB | 0.466 LSB | 0.515 LSB | 0.421 LSB | met |
+| boost_stability | at least 45 deg | 56.2 deg | 58.3 deg | 50.4 deg | met |
+| startup | at most 10 us | 3.03 us | stops | 2.53 us | open |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
+
+The stretch rows settling_2ma_stretch and settling_8ma_stretch (at most 20 ns) are met at the typical and slow corners and missed on the 2 mA range at the fast corner (25.5 ns).
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | function_typical_2ma | at most 1 LSB | outside CI | | | open |
-| bias_loop_stability | at least 45 deg | 56.3 deg | 53.4 deg | 57.3 deg | met |
-| sum_regulation | at most 5 mV | 2.46 mV | 1.77 mV | 5.84 mV | open |
-| dmp_regulation | at most 5 mV | 4.99 mV | 3.85 mV | 8.29 mV | open |
-| reset_hold | at most 1 LSB | 0.21 LSB | 0.22 LSB | 0.22 LSB | met |
+| bias_loop_stability | at least 45 deg | 56.5 deg | 53.6 deg | 57.5 deg | met |
+| sum_regulation | at most 5 mV | 1.54 mV | 1.03 mV | 2.17 mV | met |
+| dmp_regulation | at most 5 mV | 3.23 mV | 2.43 mV | 3.77 mV | met |
+| reset_hold | at most 1 LSB | 0.240 LSB | 0.276 LSB | 0.259 LSB | met |
 | switch_headroom | at most 50 mV | 24.2 mV to 41.6 mV over the corners | | | met |
-| gate_skew | at most 50 ps | 21.0 ps | 30.0 ps | 15.8 ps | met |
-| settle_repeat_8ma | at most 40 ns | 80.2 ns | 143 ns | 98.1 ns | open |
-| settle_repeat_2ma | at most 40 ns | 18.4 ns | 42.0 ns | 16.4 ns | open |
-| switch_drain_peak | at most 1.32 V | 1.13 V | 1.21 V | 1.23 V | met |
+| gate_skew | at most 50 ps | 20.8 ps | 30.1 ps | 15.8 ps | met |
+| settle_repeat_8ma | at most 40 ns | 56.0 ns | 74.5 ns | 98.4 ns | open |
+| settle_repeat_2ma | at most 40 ns | 15.8 ns | 17.4 ns | 27.7 ns | met |
+| switch_drain_peak | at most 1.32 V | 1.20 V | 1.26 V | 1.17 V | met |
 | zero_code_current | at most 3.9 uA | 1.21 uA | 0.93 uA | 1.57 uA | met |
 | vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | 0.3705 V | 0.3866 V | met |
-| source_headroom | at least 50 mV | 163.8 mV | 185.3 mV | 124.7 mV | met |
+| source_headroom | at least 50 mV | 163.7 mV | 185.4 mV | 122.9 mV | met |
 | reference_regulation | at most 5 mV | 1.06 mV | 1.42 mV | 1.50 mV | met |
-| range_overshoot | at most 2 % | stops | stops | stops | open |
-| range_recovery | at most 10 us | stops | stops | stops | open |
-| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.096 LSB, 0.164 LSB | | | met |
-| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.114 LSB, 0.187 LSB | | | met |
-| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 1.22 %, 1.66 % | | | met |
+| range_overshoot | at most 2 % | 22.0 % | 20.7 % | 23.8 % | open |
+| range_recovery | at most 10 us | 3.03 us | 3.63 us | 3.42 us | met |
+| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.081 LSB, 0.133 LSB | | | met |
+| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.105 LSB, 0.173 LSB | | | met |
+| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 1.06 %, 1.28 % | | | met |
 
 The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample holds the 20 states of the array (segments 0 to n - 1 on the dump side) for 500 ns each in one transient from the operating point, one testbench a range, and the DNL and INL are built by summing the segment currents of each code.
 
@@ -89,7 +91,7 @@ The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIG
 
 The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
-Each run of that CI run took, in seconds from its deck's start to its last write with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 402, 397, 449; function_short 536, 518, 646; range_change 511, 580 (stops), 514 (stops); startup 467, 411 (stops), 433; full_scale 142, 139, 149; reset_hold 61, 274, 302; stability 161, 193, 176; code_sweep 67, 68, 63; compliance 55 (slow only); power 122 (typical only); the 20 samples of each mismatch testbench 664 (8 mA) and 573 (2 mA); the circuit fault 262. The whole `.ci/run` took 9,434 CPU-seconds and 27 minutes on eight cores, against an aim of 9,000 CPU-seconds. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
+Each run of that CI run took, in seconds from its deck's start to its last write with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 417, 434, 463; function_short 630, 659, 728; range_change 333, 366, 327; startup 530, 625 (stops), 519; full_scale 165, 163, 169; reset_hold 103, 108, 100; stability 869, 532, 213; code_sweep 925, 377, 58; compliance 65 (slow only); power 144 (typical only); the 20 samples of each mismatch testbench 611 (8 mA) and 536 (2 mA); the circuit fault's code sweep 137, 458, 44. The whole `.ci/run` took 11,546 CPU-seconds and 36 minutes on eight cores, against an aim of 9,000 CPU-seconds. Most of the excess is the static testbench (code_sweep, stability and the fault), whose operating points fall back to transient ones on the present output cascode (failure note 69). Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

@@ -19,7 +19,7 @@ The stability bench at ss_passives_bcs and ff_passives_wcs was started by the sa
 
 ## Figures
 
-All figures are from schematic runs (the unit cell and the drivers on their own, the code sweep and the stability bench on the static testbench of the analog blocks with the extracted array).
+All figures are from schematic runs, the unit cell and the drivers on their own, the amplifier on its own bench, and the code sweep and the stability bench on the static testbench of the analog blocks with the extracted array. The first three benches were run on an earlier revision of the cells, with the amplifier before failure note 65. The code sweep and the stability bench were run again by `signoff sim benches/crossings.toml BENCH --corner CORNER`, one bench and crossing a run, from 03:52 to 04:23 UTC on 2026-12-26 on the cells of the CI run of 02:07 UTC (before the amplifier of note 65 and the output cascode of notes 58 and 61).
 
 | Bench, figure | Limit | ff_low_hot | ss_high_hot | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
@@ -30,20 +30,20 @@ All figures are from schematic runs (the unit cell and the drivers on their own,
 | switch_driver, reset with the clock high | | 0.63 ns to 0.67 ns | 0.63 ns to 0.68 ns | 0.94 ns to 1.00 ns | 0.47 ns to 0.50 ns |
 | boost_ota, phase margin at one LSB | (boost_stability 45 deg) | 60.9 deg | 70.3 deg | 66.7 deg | 68.3 deg |
 | boost_ota, cascode gate at 8 mA | | 1.559 V | 1.733 V | 1.657 V | 1.561 V |
-| code_sweep, sum_regulation | at most 5 mV | 3.98 mV | 2.85 mV | no operating point | 6.47 mV (missed) |
-| code_sweep, dmp_regulation | at most 5 mV | 5.13 mV (missed) | 4.90 mV | no operating point | 9.57 mV (missed) |
-| code_sweep, zero_code_current | at most 3.9 uA | 1.52 uA | 1.32 uA | no operating point | 1.55 uA |
-| code_sweep, vsum_ref | 0.33 V to 0.42 V | 0.386 V | 0.439 V (missed) | no operating point | 0.434 V (missed) |
-| code_sweep, source_headroom | at least 50 mV | 112.9 mV | 161.0 mV | no operating point | 168.9 mV |
-| code_sweep, reference_regulation | at most 5 mV | 10.7 mV (missed) | 2.80 mV | no operating point | 11.6 mV (missed) |
-| stability, boost_stability | at least 45 deg | 55.2 deg | no figure (see below) | no figure (see below) | 68.4 deg |
-| stability, bias_loop_stability | at least 45 deg | 58.9 deg | no figure (see below) | no figure (see below) | 55.5 deg |
+| code_sweep, sum_regulation | at most 5 mV | 3.98 mV | 2.85 mV | 1.40 mV | 6.47 mV (missed) |
+| code_sweep, dmp_regulation | at most 5 mV | 5.13 mV (missed) | 4.90 mV | 3.11 mV | 9.57 mV (missed) |
+| code_sweep, zero_code_current | at most 3.9 uA | 1.56 uA | 1.32 uA | 0.93 uA | 1.58 uA |
+| code_sweep, vsum_ref | 0.33 V to 0.42 V | 0.386 V | 0.439 V (missed) | 0.326 V (missed) | 0.434 V (missed) |
+| code_sweep, source_headroom | at least 50 mV | 112.9 mV | 161.0 mV | 148.7 mV | 168.9 mV |
+| code_sweep, reference_regulation | at most 5 mV | 1.67 mV | 1.40 mV | 1.15 mV | 1.54 mV |
+| stability, boost_stability | at least 45 deg | | 63.6 deg | 65.6 deg | |
+| stability, bias_loop_stability | at least 45 deg | | 55.5 deg | 55.7 deg | |
+
+The stability bench was run again only where it had given no figure before. At ff_low_hot and ff_passives_wcs the earlier revision gave 55.2 deg and 68.4 deg (boost loops) and 58.9 deg and 55.5 deg (vbn loop).
 
 ## What the crossings found
 
-- `vsum_ref` rises to 0.434 V and 0.439 V hot with the wcs resistors (ss_high_hot, ff_passives_wcs), above its 0.42 V limit. The fixed margin is a current across an rppd resistor, and rppd at wcs and 125 C gives the largest drop. The sources keep their headroom there (161 mV and 169 mV), so the cells work, but the row is missed. It is not mended and is listed in signoff/pending (crossing_vsum_ref_hot).
-- The regulation offsets that miss at the fast corner (reference_regulation, sum_regulation, dmp_regulation) also miss at ff_low_hot and ff_passives_wcs: they follow the fast transistors hot, not the supply. They stay listed with those rows.
-- The code sweep finds no operating point at ss_passives_bcs, as at the slow corner of CI.
-- The stability bench at ss_high_hot had not finished after 30 minutes. Of the 16 loops it had written 9. Measured by hand with `python3 benches/measure.py stability` on those files, the first three give 51.5 deg (dump loop, code 0, 2 mA range), 113.6 deg and 91.3 deg, and the fourth (main loop at one LSB of the 2 mA range) reads a loop gain below unity at its lowest frequency, that is an operating point off regulation, as at the slow corner of CI.
-- The stability bench at ss_passives_bcs had not finished after 30 minutes either. It had written 15 of its 16 loops; measured one by one in the same way, 7 give 75 deg to 162 deg and 8 (among them every loop at code 255 and at one LSB of the 2 mA range) read a loop gain below unity at their lowest frequency. The static testbench's operating points at -40 C with ss transistors are off regulation, as at the slow corner of CI, so the stability rows there have no figure. This is listed in signoff/pending (crossing_stability_ss) with the slow-corner rows.
-- The unit cell, the drivers and the boost amplifier on its own bench keep their figures at every crossing.
+- `vsum_ref` spans 0.326 V (ss transistors at -40 C with bcs resistors) to 0.439 V (ss transistors at 125 C with wcs resistors), wider than its window of 0.33 V to 0.42 V. The margin is a fixed current across an rppd resistor, and the resistor corner alone moves it by about 45 mV. A smaller margin moved the whole span without narrowing it (failure note 67). This is not mended and is listed in signoff/pending (crossing_vsum_ref_hot).
+- The regulation offsets that missed at the fast corner also missed at ff_low_hot and ff_passives_wcs on these cells. The amplifier of failure note 65 meets sum_regulation and dmp_regulation at the fast corner of CI (2.17 mV and 3.77 mV). It has not been run at the crossings.
+- The static testbench now finds every operating point at ss_passives_bcs, and the stability bench gives figures at ss_high_hot and ss_passives_bcs, where it had not finished in 30 minutes before the start values of failure note 49. Because the amplifier and the output cascode have changed since, the item stays listed (crossing_stability_ss).
+- The unit cell, the drivers and the boost amplifier on its own bench kept their figures at every crossing on the earlier revision.
