@@ -29,8 +29,8 @@ vcode5 code_src5 0 pwl(0 0 5n 0 5.1n {vdd})
 vcode6 code_src6 0 pwl(0 0 5n 0 5.1n {vdd})
 vcode7 code_src7 0 pwl(0 0 5n 0 5.1n {vdd})
 
-* Code 255 is loaded at 20 ns, the first rising edge after reset, and
-* switched on at 25 ns. A switch to vdd then holds clk high from 30 ns, and
+* Code 255 is loaded at 20 ns, the first rising edge after clear_n rises,
+* and switched on at 25 ns. A switch to vdd then holds clk high from 30 ns, and
 * a switch to vss asserts rst_n at 40 ns, so only the reset can clear the
 * drivers. The operating point has reset asserted and code 0 in the array,
 * as in the other testbenches. Presetting the drivers on by .ic against the

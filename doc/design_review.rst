@@ -154,7 +154,7 @@ The revised plan was read against the specification before it was built. The tab
    * - R22
      - The hold drives ``clear_n``, which clears the decoder's register as well as every driver, and is latched once per range change, so the waiting code goes out as an ordinary launch with its preview.
      - ``range_change`` rows.
-     - Built. The hold and ``rst_n`` now leave reset just after a rising edge of ``clk`` (failure note 62). Its rows are open with R19.
+     - Built. The register and the drivers now leave the hold just after a rising edge of ``clk`` (failure note 62). Its rows are open with R19.
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.

@@ -8,7 +8,7 @@ The code is split into four binary LSBs and four MSBs, which are decoded into 15
 
 The array holds 255 unit cells, an lv NMOS source of W/L 16.26 um / 3.26 um under an lv NMOS switch pair of W/L 2.45 um / 0.26 um, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref`. A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`. From the falling edge that switches a step until the next rising edge, or a few ns if the clock stops, a follower lifts the gate of the side that gains current towards a level below its full-scale value, taken from a cascode replica, so `sum` or `dmp` recovers within a few ns of a full-scale step. Nothing acts before the edge, because the pin must hold the old code up to it. On the side that loses current an lv diode sink pulls the node back towards `vsum_ref` for a few ns. For the same time an hv NMOS whose gate is the lifted node pulls that side's cascode gate down, and the amplifier then takes the gate to its level.
 
-The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release, like that of `rst_n`, passes through a latch enabled by `clk`, so the register and the drivers leave reset just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
+The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release passes through a latch enabled by `clk`, so the register and the drivers leave a range-change hold just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
 
 ```
  code[7:0] --> decoder + register --> 19 drivers --> sw, swb
@@ -38,7 +38,7 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 | code0 to code7 | input | vdd | binary code, sampled on the rising edge of `clk` |
 | range | input | vdd | 0 selects 2 mA, 1 selects 8 mA, changed only at code 0 |
 | clk | input | vdd | 100 MHz clock |
-| rst_n | input | vdd | reset, active low, asserted at once and released at the next rising edge of `clk` |
+| rst_n | input | vdd | asynchronous reset, active low |
 | vdd, vddo, vss | supply | | core supply, output supply, ground |
 
 ## 3. Results
