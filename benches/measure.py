@@ -343,41 +343,44 @@ def overshoot_pct(time, current, step, hold_end, final):
     return max(0.0, float(np.max(current[inside])) - final) / size * 100.0
 
 
-def judge_step(time, current, step, hold_end):
-    """Settling time and overshoot of one step up, judged over its whole hold."""
-    final = held_final(time, current, step, hold_end)
-    inside = time <= hold_end
+def judge_window(time, current, step, stop, final):
+    """Settling time and overshoot of a step up to final, judged from step until the event at stop."""
+    inside = time < stop
     settle = settle_time(time[inside], current[inside], step, final, final / FULL_CODE)
-    return settle, overshoot_pct(time, current, step, hold_end, final)
+    return settle, overshoot_pct(time, current, step, stop, final)
 
 
 def command_settling(args):
-    """Single steps from settled code 0 in args.files, repeated steps in args.repeat_files."""
-    if len(args.repeat_files) != len(args.files):
-        raise MeasureError("one repeated-step file a label")
-    drain_peak = 0.0
-    for label, single, repeated in zip(args.labels.split(","), args.files, args.repeat_files):
-        runs = [read_wrdata(run_file(name), 4) for name in (single, repeated)]
-        (time, (current, *_)), (repeat_time, (repeat_current, *_)) = runs
-        settle, overshoot = judge_step(time, current, args.step, args.hold_end)
-        report(f"settle_{label}_ns", settle * 1e9)
-        report(f"overshoot_{label}_pct", overshoot)
-        settle, overshoot = judge_step(repeat_time, repeat_current, args.repeat, args.end)
-        report(f"settle_repeat_{label}_ns", settle * 1e9)
-        report(f"overshoot_repeat_{label}_pct", overshoot)
+    """One run a range: steps up at args.single, args.repeat and args.after_down.
 
-        lowest_sum = lowest_dump = math.inf
-        movement = peak = 0.0
-        for (run_time, (_, summing, dump, gate)), first in zip(runs, (args.step, args.repeat - 160e-9)):
-            after = run_time >= first
-            lowest_sum = min(lowest_sum, float(np.min(summing[after])))
-            lowest_dump = min(lowest_dump, float(np.min(dump[after])))
-            movement = max(movement, float(np.ptp(gate[after])))
-            # sum and dmp are the drains of every lv switch
-            peak = max(peak, float(np.max(summing)), float(np.max(dump)))
-        report(f"sum_lowest_{label}_v", lowest_sum)
-        report(f"dmp_lowest_{label}_v", lowest_dump)
-        report(f"vbn_movement_{label}_mv", movement * 1e3)
+    The run starts from a settled code 0, steps to 255 at args.single, back to
+    0 at args.down, to 255 at args.repeat, to 0 at args.down_again and to 255
+    at args.after_down, and holds that code to args.hold_end. Every step up is
+    judged against the value at the end of that hold, until the next event.
+    """
+    events = (args.single, args.down, args.repeat, args.down_again, args.after_down, args.hold_end)
+    if not all(early < late for early, late in zip(events, events[1:])):
+        raise MeasureError("the events must come in the order single, down, repeat, down again, after-down, hold end")
+    drain_peak = 0.0
+    for label, name in zip(args.labels.split(","), args.files):
+        time, (current, summing, dump, gate) = read_wrdata(run_file(name), 4)
+        final = held_final(time, current, args.after_down, args.hold_end)
+        single, single_overshoot = judge_window(time, current, args.single, args.down, final)
+        repeat, repeat_overshoot = judge_window(time, current, args.repeat, args.down_again, final)
+        after_down, after_down_overshoot = judge_window(time, current, args.after_down, args.hold_end, final)
+        report(f"settle_single_{label}_ns", single * 1e9)
+        report(f"settle_after_down_{label}_ns", after_down * 1e9)
+        report(f"settle_{label}_ns", max(single, after_down) * 1e9)
+        report(f"overshoot_{label}_pct", max(single_overshoot, after_down_overshoot))
+        report(f"settle_repeat_{label}_ns", repeat * 1e9)
+        report(f"overshoot_repeat_{label}_pct", repeat_overshoot)
+
+        after = time >= args.single
+        # sum and dmp are the drains of every lv switch
+        peak = max(float(np.max(summing)), float(np.max(dump)))
+        report(f"sum_lowest_{label}_v", float(np.min(summing[after])))
+        report(f"dmp_lowest_{label}_v", float(np.min(dump[after])))
+        report(f"vbn_movement_{label}_mv", float(np.ptp(gate[after])) * 1e3)
         report(f"switch_drain_peak_{label}_v", peak)
         drain_peak = max(drain_peak, peak)
     report("switch_drain_peak_v", drain_peak)
@@ -646,13 +649,14 @@ def main(argv=None):
     compliance.add_argument("file")
 
     settling = commands.add_parser("settling")
-    settling.add_argument("--step", type=float, required=True, help="single step from a settled code 0")
+    settling.add_argument("--single", type=float, required=True, help="step up from a settled code 0")
+    settling.add_argument("--down", type=float, required=True)
+    settling.add_argument("--repeat", type=float, required=True, help="step up 80 ns after a step down")
+    settling.add_argument("--down-again", type=float, required=True)
+    settling.add_argument("--after-down", type=float, required=True, help="step up 50 ns after a step down")
     settling.add_argument("--hold-end", type=float, required=True)
-    settling.add_argument("--repeat", type=float, required=True, help="step that follows another by 80 ns")
-    settling.add_argument("--end", type=float, required=True)
-    settling.add_argument("--repeat-files", nargs="+", required=True)
     settling.add_argument("--labels", required=True)
-    settling.add_argument("files", nargs="+")
+    settling.add_argument("files", nargs="+", help="one run a label")
 
     stability = commands.add_parser("stability")
     stability.add_argument("--apart", nargs=2, action="append", default=[], metavar=("PREFIX", "NAME"))

@@ -22,6 +22,8 @@
 + v(iref)                    = {0.43 - 0.27 * shift}
 + v(pd)                      = 0.01
 + v(vbn)                     = {range_sel > 0.5 ? 0.36 - 0.41 * shift : 0.25 - 0.64 * shift}
++ v(vbn_leg)                 = {range_sel > 0.5 ? 0.36 - 0.41 * shift : 0.25 - 0.64 * shift}
++ v(vbn_out)                 = {range_sel > 0.5 ? 0.36 - 0.41 * shift : 0.25 - 0.64 * shift}
 + v(vfl)                     = {1.66 - 2.42 * shift}
 + v(vsum_ref)                = {0.38 + 0.07 * shift}
 + v(xbias.aid)               = {vdd}
@@ -61,6 +63,7 @@
 + v(xbias.started)           = {vdd}
 + v(xbias.started_n)         = 0
 + v(xbias.tail)              = {range_sel > 0.5 ? 0.94 - 0.36 * shift : 0.94 - 0.38 * shift}
++ v(xbias.track_n)           = 0
 + v(xbias.win_hi)            = {range_sel > 0.5 ? 1.11 + 0.79 * shift : 1.1 + 0.72 * shift}
 + v(xbias.win_lo)            = {range_sel > 0.5 ? 0.07 + 0.05 * shift : 0.07 + 0.03 * shift}
 
@@ -71,6 +74,7 @@
 + v(gate_main)               = {range_sel > 0.5 ? (code < 0.5 ? 0.91 - 1.21 * shift : (code < 1.5 ? 1.02 - 1.00 * shift : (code < 200 ? 1.43 - 0.50 * shift : 1.59 - 0.34 * shift))) : (code < 0.5 ? 0.87 - 1.32 * shift : (code < 1.5 ? 0.97 - 1.10 * shift : (code < 200 ? 1.23 - 0.71 * shift : 1.32 - 0.62 * shift)))}
 + v(iout)                    = {range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift}
 + v(sum)                     = {range_sel > 0.5 ? 0.39 + 0.08 * shift : 0.41 + 0.06 * shift}
++ v(track)                   = {vdd}
 + v(xcascode.clk_n)          = {vdd}
 + v(xcascode.comp_dump)      = 0
 + v(xcascode.comp_main)      = 0
@@ -93,6 +97,7 @@
 + v(xcascode.shift_main_n)   = {vddo}
 + v(xcascode.sink_dmp)       = {range_sel > 0.5 ? 0.07 + 0.43 * shift : 0.07 + 0.44 * shift}
 + v(xcascode.sink_sum)       = {range_sel > 0.5 ? 0.08 + 0.4 * shift : 0.09 + 0.39 * shift}
++ v(xcascode.track_dir)      = {vdd}
 + v(xcascode.vpv)            = {range_sel > 0.5 ? 2.48 - 1.13 * shift : 2.1 - 1.71 * shift}
 
 * Boost amplifiers

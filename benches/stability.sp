@@ -14,7 +14,7 @@ stability
 .include nodeset_static.inc
 
 .control
-save v(sum) v(sum_sense) v(dmp) v(dmp_sense) v(vbn) v(vbn_leg)
+save v(sum) v(sum_sense) v(dmp) v(dmp_sense) v(vbn_out) v(vbn_leg)
 
 * sum loop at codes 0, 1, 128 and 255 of the 2 mA range and 0, 128 and 255 of 8 mA
 * Code 0 is the idle loop, whose cascode carries only the keep-alive current.
@@ -181,7 +181,7 @@ alterparam ac_bias = 1
 alterparam range_sel = 0
 reset
 ac dec 20 100 10g
-let ratio = v(vbn) / v(vbn_leg)
+let ratio = v(vbn_out) / v(vbn_leg)
 let ratio_re = real(ratio)
 let ratio_im = imag(ratio)
 wrdata loop_vbn_2ma.txt ratio_re ratio_im
@@ -189,7 +189,7 @@ wrdata loop_vbn_2ma.txt ratio_re ratio_im
 alterparam range_sel = 1
 reset
 ac dec 20 100 10g
-let ratio = v(vbn) / v(vbn_leg)
+let ratio = v(vbn_out) / v(vbn_leg)
 let ratio_re = real(ratio)
 let ratio_im = imag(ratio)
 wrdata loop_vbn_8ma.txt ratio_re ratio_im

@@ -18,11 +18,11 @@ vrange      range 0 {range_sel * vdd}
 * Analog blocks with static switch lines
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n iref range vdd vdd vddo 0
+xbias     vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n track iref range vdd vdd vddo 0
 + bias_generator
 xota_main gate_main vsum_ref sum_sense ibias_main vddo 0 boost_ota
 xota_dump gate_dump vsum_ref dmp_sense ibias_dump vddo 0 boost_ota
-xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn 0 0 0 vdd vddo 0
+xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track 0 0 0 vdd vddo 0
 + output_cascode
 xarray sum dmp vbn
 + sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18
@@ -81,8 +81,8 @@ bswb18  swb18  0 v = v(vdd) - v(sw18)
 * stays closed at DC and in a transient operating point. An inductor break
 * left the loops open whenever the operating point fell back to a transient
 * one. Each source sits where the load is the higher impedance: an amplifier
-* gate behind sum and dmp, and the leg's 6 pF of gates behind vbn, which the
-* array's 100 pF holds.
+* gate behind sum and dmp, and the leg's 6 pF of gates behind vbn_out, which
+* the array's 100 pF holds through the closed track switch.
 vinject_main sum_sense sum dc 0 ac {ac_main}
 vinject_dump dmp_sense dmp dc 0 ac {ac_dump}
-vinject_bias vbn_leg   vbn dc 0 ac {ac_bias}
+vinject_bias vbn_leg   vbn_out dc 0 ac {ac_bias}

@@ -61,11 +61,11 @@ xarray sum dmp vbn
 * Bias, gain-boost loops and output cascodes
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn vsum_ref vfl pd ibias_main ibias_dump hold_n iref range rst_n vdd vddo vss
-+ bias_generator
+xbias     vbn vbn_leg vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track iref range rst_n
++ vdd vddo vss bias_generator
 xota_main gate_main vsum_ref sum ibias_main vddo vss boost_ota
 xota_dump gate_dump vsum_ref dmp ibias_dump vddo vss boost_ota
-xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn up down clk vdd vddo vss
+xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track up down clk vdd vddo vss
 + output_cascode
 
 .ends bias_dac

@@ -2,8 +2,8 @@
 * bias_generator.spice   Source bias, summing reference, floors, flags
 * =============================================================================
 
-.subckt bias_generator vbn vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n iref range
-+ rst_n vdd vddo vss
+.subckt bias_generator vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track
++ iref range rst_n vdd vddo vss
 
 * -----------------------------------------------------------------------------
 * Reference mirrors
@@ -79,8 +79,8 @@ xw_ref     vsum_ref vss      cparasitic c=30f
 
 * Sixteen unit cells with their switches on take the 125.49 uA at sref. An
 * amplifier sets vbn so that sref equals vsum_ref, so the leg sees the same
-* drain voltage as the array. The top level ties vbn_leg to vbn, and a
-* testbench can open the loop there.
+* drain voltage as the array. The top level ties vbn_leg to the amplifier's
+* output vbn_out, and a testbench can open the loop there.
 xref0  sref sref vdd     vss vbn_leg vss unit_cell
 xref1  sref sref vdd     vss vbn_leg vss unit_cell
 xref2  sref sref vdd     vss vbn_leg vss unit_cell
@@ -105,16 +105,17 @@ xmn_rng    range_n range vss vss  sg13_lv_nmos w=0.5u l=0.13u
 * vbn amplifier
 * -----------------------------------------------------------------------------
 
-* Compensated by the gate capacitance of the array and the leg on vbn. The
-* offset grows with the drain difference of the two loads, so the load diode
-* is kept at the density of a unit source and its drain follows vbn. On the
-* 2 mA range three more fingers join each load and each window device.
+* Compensated by the gate capacitance of the array and the leg, which the
+* track switch joins at rest. The offset grows with the drain difference of
+* the two loads, so the load diode is kept at the density of a unit source
+* and its drain follows vbn. On the 2 mA range three more fingers join each
+* load and each window device.
 xmp_in_ref       mirror sref         tail vdd sg13_lv_pmos w=40u l=2u        ; long, drains differ by up to 0.2 V
-xmp_in_sum       vbn    vsum_ref     tail vdd sg13_lv_pmos w=40u l=2u
+xmp_in_sum       vbn_out vsum_ref    tail vdd sg13_lv_pmos w=40u l=2u
 xmn_load_d       mirror mirror       vss  vss sg13_lv_nmos w=3u  l=4u        ; unit-source density at 8 mA
-xmn_load         vbn    mirror       vss  vss sg13_lv_nmos w=3u  l=4u        ; matches the diode
+xmn_load         vbn_out mirror      vss  vss sg13_lv_nmos w=3u  l=4u        ; matches the diode
 xmn_load_d_extra mirror mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3   ; quarter density at 2 mA
-xmn_load_extra   vbn    mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3
+xmn_load_extra   vbn_out mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3
 
 * range_n passes the diode's gate to the extra fingers, range grounds them.
 * The loads are 4 um long, not 8 um, because the extra fingers put four times
@@ -122,16 +123,33 @@ xmn_load_extra   vbn    mirror_extra vss  vss sg13_lv_nmos w=9u  l=4u ng=3
 xmn_extra_on     mirror_extra range_n mirror vss sg13_lv_nmos w=1u l=1u      ; long, leaks little from the diode hot
 xmn_extra_off    mirror_extra range   vss    vss sg13_lv_nmos w=1u l=1u      ; only discharges gates
 
-xc_vbn     vbn   vss   cap_cmim w=30u l=30u                      ; holds vbn against switching kick
-xw_vbn     vbn   vss   cparasitic c=50f
-xw_sref    sref  vss   cparasitic c=30f
+xc_vbn     vbn_out vss cap_cmim w=30u l=30u                      ; holds the leg while the array is held
+xw_vbn     vbn     vss cparasitic c=50f
+xw_sref    sref    vss cparasitic c=30f
+
+* -----------------------------------------------------------------------------
+* Array line
+* -----------------------------------------------------------------------------
+
+* A full-scale step pulls sum or dmp low for a few ns, the sources enter
+* triode and kick the array's gates down by 20 mV to 40 mV. The kick returns
+* by itself once the drains recover, but a leg on the same line starves, and
+* the loop it drives left vbn 0.2 mV to 0.6 mV high for some 200 ns. The
+* output cascode's track line therefore opens this switch for the window of
+* every step, from the edge that switches it to the next rising edge, so the
+* array's line rides out the kick on its own 100 pF while the leg and the
+* amplifier hold theirs.
+xmn_track       vbn_out track   vbn     vss sg13_lv_nmos w=4u   l=0.13u  ; a few hundred ohm in series with the array's 100 pF
+xmn_track_dummy vbn_out track_n vbn_out vss sg13_lv_nmos w=2u   l=0.13u  ; takes back the leg side's half of the channel
+xmp_track_n     track_n track   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_track_n     track_n track   vss     vss sg13_lv_nmos w=0.3u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Start-up aid
 * -----------------------------------------------------------------------------
 
 * At power-up vbn is low, the leg is starved and sref sits at vdd. The aid
-* adds 15.7 uA into vbn until sref falls below about vdd - 0.5 V, well above
+* adds 15.7 uA into vbn_out until sref falls below about vdd - 0.5 V, well above
 * vsum_ref, then its latch turns it off until the next power-up. The detector
 * is referred to vdd, so it cannot trip while vdd is still ramping and sref
 * follows it.
@@ -143,7 +161,7 @@ xinv_det2   sref_low   sref_low_n vdd vss sg13g2_inv_1
 xnor_st1    started   good_n    started_n vdd vss sg13g2_nor2_1
 xnor_st2    started_n sref_low  started   vdd vss sg13g2_nor2_1
 
-xmp_aid_sw  vbn     started aid vdd sg13_lv_pmos w=1u l=1u          ; long, leaks under 1 nA at 125 C
+xmp_aid_sw  vbn_out started aid vdd sg13_lv_pmos w=1u l=1u          ; long, leaks under 1 nA at 125 C
 
 * -----------------------------------------------------------------------------
 * Range-change hold

@@ -2,7 +2,7 @@
 * output_cascode.spice   Output and dump cascodes with floors
 * =============================================================================
 
-.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn
+.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track
 + up down clk vdd vddo vss
 
 * -----------------------------------------------------------------------------
@@ -82,6 +82,18 @@ xmn_down_clk     nand_dn_a     clk_n         nand_dn_b vss sg13_lv_nmos w=0.9u l
 xmn_down_late    nand_dn_b     clk_late      vss       vss sg13_lv_nmos w=0.9u l=0.13u
 xmp_down_out     window_down   window_down_n vdd       vdd sg13_lv_pmos w=2u   l=0.13u
 xmn_down_out     window_down   window_down_n vss       vss sg13_lv_nmos w=1u   l=0.13u
+
+* vbn track line, low for the window of a step. clk_n sits next to the output
+* in the stack, so the line falls within 0.4 ns of the clock edge, before the
+* switch lines move.
+xmp_track_clk    track         clk_n         vdd        vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_track_up     track_dir     up            vdd        vdd sg13_lv_pmos w=1u   l=0.13u
+xmp_track_down   track         down          track_dir  vdd sg13_lv_pmos w=1u   l=0.13u
+xmp_track_late   track         clk_late      vdd        vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_track_clk    track         clk_n         track_a    vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_track_up     track_a       up            track_b    vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_track_down   track_a       down          track_b    vss sg13_lv_nmos w=0.9u l=0.13u
+xmn_track_late   track_b       clk_late      vss        vss sg13_lv_nmos w=0.9u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Release sinks

@@ -79,7 +79,7 @@ The plan was reviewed before design work, and a second reading of the plan added
 2. Findings of the first cut
 ============================
 
-The first cut on transistors was measured at one corner a run and read as a design review. The table below gives each finding, the fix that was made and the row or run that covers it now. Figures are from ``signoff run signoff/bias_dac.toml`` on the schematic blocks with the extracted unit array (run started at 14:28 UTC on 2026-12-25 on the merged cells, read from its per-run waveforms with the benches' own post commands where the run had not finished), unless the entry names a ``signoff sim`` run.
+The first cut on transistors was measured at one corner a run and read as a design review. The table below gives each finding, the fix that was made and the row or run that covers it now. Figures are from ``signoff run signoff/bias_dac.toml`` and ``signoff sim`` runs on the schematic blocks with the extracted unit array, started from 22:36 UTC on 2026-12-26 (README section 3), unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -92,19 +92,19 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R10
      - ``vsum_ref`` from a replica of one unit source and a quarter switch at the 8 mA density, plus 0.23 V across an rppd resistor.
      - ``code_sweep`` prints ``vsum_ref_low_v``, ``vsum_ref_high_v`` and ``source_headroom_mv``, held by the rows ``vsum_ref_low``, ``vsum_ref_high`` (0.33 V to 0.42 V) and ``source_headroom`` (at least 50 mV) at every corner.
-     - Fixed at every corner: ``vsum_ref`` 0.3705 V, 0.3705 V and 0.3866 V, headroom 164 mV, 185 mV and 123 mV (CI run of 06:59 UTC). The crossings span 0.326 V (ss, -40 C, bcs resistors) to 0.439 V (ss, 125 C, wcs resistors), outside 0.33 V to 0.42 V; a smaller margin moved the span without narrowing it (failure note 67). Listed, not mended (doc/crossings.md).
+     - Fixed at every corner: ``vsum_ref`` 0.3705 V, 0.3705 V and 0.3866 V, headroom 164 mV, 186 mV and 123 mV (runs from 22:36 UTC on 2026-12-26). The crossings span 0.326 V (ss, -40 C, bcs resistors) to 0.439 V (ss, 125 C, wcs resistors), outside 0.33 V to 0.42 V; a smaller margin moved the span without narrowing it (failure note 67). Listed, not mended (doc/crossings.md).
    * - R11
      - The start-up aid has its own latch and is off once ``sref`` has left ``vdd``. The reference amplifier's pair and loads were lengthened.
      - Row ``reference_regulation`` (at most 5 mV) from ``code_sweep`` at every corner.
-     - Fixed: 1.06 mV, 1.42 mV and 1.50 mV (CI run of 06:59 UTC). The cause at fast was the reference amplifier's load diode, sized for the 8 mA range; the loads now take more fingers on the 2 mA range (failure note 48).
+     - Fixed: 1.07 mV, 1.43 mV and 1.51 mV (runs from 22:36 UTC on 2026-12-26). The cause at fast was the reference amplifier's load diode, sized for the 8 mA range; the loads now take more fingers on the 2 mA range (failure note 48).
    * - R12
      - The always-on release clamps were replaced by release sinks that are enabled for a few ns after a step down.
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
-     - Fixed: 1.21 uA, 0.93 uA and 1.57 uA against 3.9 uA (CI run of 06:59 UTC).
+     - Fixed: 1.21 uA, 0.92 uA and 1.57 uA against 3.9 uA (runs from 22:36 UTC on 2026-12-26).
    * - R13
-     - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate.
-     - ``settling`` judges single steps from a settled code 0 and steps 80 ns after the step before against a 1.1 us hold, rows ``settling_2ma``, ``settling_8ma``, ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - The preview opens at the switching edge (failure note 45), a stopped clock ends the window after its own delay (failure note 46), and level shifters that flip at 1.08 V start it at the slow corner (failure note 58). The single steps settle in 9.1 ns, 10.1 ns and 10.3 ns (8 mA) and 18.4 ns, 15.6 ns and 25.5 ns (2 mA), and settle_repeat_2ma reads 15.8 ns, 17.4 ns and 27.7 ns (CI run of 06:59 UTC). settle_repeat_8ma reads 56.0 ns, 74.5 ns and 98.4 ns, because the short collapse of ``sum`` after the switch leaves ``vbn`` high for about 200 ns (failure notes 47 and 59, five attempts). Open and listed for settle_repeat_8ma.
+     - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate. A track switch keeps the reference leg off the array's kicked gates for the same window (failure note 70).
+     - ``settling`` runs a single step, a step 80 ns and a step 50 ns after a step down with the clock running, rows ``settling_2ma`` and ``settling_8ma`` (single and 50 ns), ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
+     - Fixed. The preview opens at the switching edge (failure note 45), a stopped clock ends the window after its own delay (failure note 46), and level shifters that flip at 1.08 V start it at the slow corner (failure note 58). settling_8ma reads 9.4 ns, 10.7 ns and 10.1 ns, settling_2ma 19.9 ns, 16.3 ns and 18.2 ns, settle_repeat_8ma 9.3 ns, 10.7 ns and 9.9 ns and settle_repeat_2ma 15.4 ns, 16.2 ns and 18.0 ns (runs from 22:36 UTC on 2026-12-26).
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.
@@ -112,31 +112,31 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R15
      - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
      - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
-     - Fixed: the amplifier's fold nodes are held saturated at fast and its input pair is wider (failure note 64). ``sum`` 1.54 mV, 1.03 mV and 2.17 mV, ``dmp`` 3.23 mV, 2.43 mV and 3.77 mV, function_corners 0.466 LSB, 0.515 LSB and 0.421 LSB (CI run of 06:59 UTC). The amplifier's random offset is 14 mV at three sigma against an aim of 10 mV (failure note 65), listed.
+     - Fixed: the amplifier's fold nodes are held saturated at fast and its input pair is wider (failure note 64). ``sum`` 1.54 mV, 1.04 mV and 2.17 mV, ``dmp`` 3.23 mV, 2.43 mV and 3.77 mV, function_corners 0.284 LSB, 0.429 LSB and 0.288 LSB (runs from 22:36 UTC on 2026-12-26). The amplifier's random offset is 14 mV at three sigma against an aim of 10 mV (failure note 65), listed.
    * - R16
      - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
      - Row ``gate_skew`` from ``function_short`` at every corner.
-     - Fixed: 20.8 ps, 30.1 ps and 15.8 ps (CI run of 06:59 UTC). function_short starts from the operating point with start values of every node (failure notes 51 and 54) and limits its step to 0.5 ns, which keeps the fast run from stopping where the preview window ends (failure note 60).
+     - Fixed: 20.8 ps, 29.7 ps and 15.8 ps (runs from 22:36 UTC on 2026-12-26). function_short starts from the operating point with start values of every node (failure notes 51 and 54) and limits its step to 0.5 ns, which keeps the fast run from stopping where the preview window ends (failure note 60).
    * - R17
      - Self-cascoded NMOS and PMOS mirrors keep the copying drains alike at every corner.
      - Rows ``full_scale_2ma`` and ``full_scale_8ma`` at every corner.
-     - Fixed: full_scale_8ma 8.025 mA, 7.909 mA and 8.056 mA, full_scale_2ma 2.007 mA, 1.978 mA and 2.033 mA (CI run of 06:59 UTC).
+     - Fixed: full_scale_8ma 8.021 mA, 7.888 mA and 8.053 mA, full_scale_2ma 2.006 mA, 1.975 mA and 2.032 mA (runs from 22:36 UTC on 2026-12-26).
    * - R18
      - The stability bench includes codes 0 and 255 of both ranges for both loops.
      - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
-     - Fixed: boost loops 56.2, 58.3 and 50.4 degrees, vbn loop 56.5, 53.6 and 57.5 degrees (CI run of 06:59 UTC). The static testbench has start values for every node and series loop breaks (failure note 49), but on the present output cascode many of its operating points fall back to a transient one (failure note 69).
+     - Fixed: boost loops 56.2, 58.3 and 50.4 degrees, vbn loop 83.5, 98.8 and 74.6 degrees (runs from 22:36 UTC on 2026-12-26). The static testbench has start values for every node and series loop breaks (failure note 49), but on the present output cascode many of its operating points fall back to a transient one (failure note 69).
    * - R19
      - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
      - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.
-     - range_recovery is fixed: 3.03 us, 3.63 us and 3.42 us (CI run of 06:59 UTC). The runs go to the end at every corner since the hold latch flips slowly and releases through a latch enabled by ``clk`` (failure note 62). range_overshoot is 22.0 %, 20.7 % and 23.8 %: the hold ends on a settled ``vbn``, and the peak is the overshoot of the full-scale launch after it (failure note 63). Open and listed.
+     - range_recovery is fixed: 3.02 us, 3.23 us and 3.42 us (runs from 22:36 UTC on 2026-12-26). The runs go to the end at every corner since the hold latch flips slowly and releases through a latch enabled by ``clk`` (failure note 62). range_overshoot is 21.6 %, 21.2 % and 23.7 %: the hold ends on a settled ``vbn``, and the peak is the overshoot of the full-scale launch after it (failure note 63). Open and listed.
    * - R20
      - The reference mirrors were sized for 1.25 % of full scale at three sigma.
      - ``mismatch``, 20 samples at every corner, row ``mismatch_full_scale`` (at most 3 %), with ``mismatch_dnl`` and ``mismatch_inl``.
-     - Fixed: the 20 samples of each range give full scale within 1.06 % (8 mA) and 1.28 % (2 mA), DNL 0.081 LSB and 0.133 LSB and INL 0.105 LSB and 0.173 LSB at worst (CI run of 06:59 UTC). Each range is a testbench of its own that holds the array's states in one transient (failure notes 53 and 56).
+     - Fixed: the 20 samples of each range give full scale within 0.83 % (8 mA) and 1.04 % (2 mA), DNL 0.084 LSB and 0.139 LSB and INL 0.111 LSB and 0.181 LSB at worst (runs from 22:36 UTC on 2026-12-26). Each range is a testbench of its own that holds the array's states in one transient (failure notes 53 and 56).
    * - R21
      - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
      - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
-     - Open: the CI run of 06:59 UTC took 11,546 CPU-seconds and 36 minutes on eight cores, against 9,000. Start values removed the stepping of the whole circuit's operating points (failure note 54), the mismatch samples take about 30 CPU-seconds each (failure note 53), range_change runs at the default tolerance (failure note 62) and reset_hold no longer needs an operating point against the asserted reset. The excess is the static testbench, whose operating points fall back to transient ones on the present output cascode (failure note 69).
+     - Open: the CI run of 06:59 UTC took 11,546 CPU-seconds and 36 minutes on eight cores, against 9,000. Start values removed the stepping of the whole circuit's operating points (failure note 54), the mismatch samples take about 30 CPU-seconds each (failure note 53), range_change runs at the default tolerance (failure note 62) and reset_hold no longer needs an operating point against the asserted reset. The excess is the static testbench, whose operating points fall back to transient ones on the present output cascode (failure note 69). The settling testbench now runs the clock through five steps, at about 1.25 times its earlier time with KLU (failure note 70).
 
 3. Findings of the revised plan
 ===============================
@@ -158,21 +158,21 @@ The revised plan was read against the specification before it was built. The tab
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.
-     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 3.03 us at typical and 2.53 us at fast (CI run of 06:59 UTC). At slow the run with ``vddo`` first stops where the preview window ends on its own delay (failure note 68). Open and listed at slow.
+     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 2.53 us, 3.03 us and 2.52 us (runs from 22:36 UTC on 2026-12-26). The run with ``vddo`` first, which stopped at the slow corner where the preview window ends on its own delay (failure note 68), runs to the end on the present cells. Fixed.
    * - R24
      - The preview only raises the gaining side's gate, to a level just below its full-scale value. Nothing acts on the losing side before the switching edge. After it, the losing side's gate is pulled down only while its release sink is on and its node is lifted (failure note 61).
      - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.
-     - Fixed: ``switch_drain_peak`` 1.20 V, 1.26 V and 1.17 V (CI run of 06:59 UTC).
+     - Fixed: ``switch_drain_peak`` 1.21 V, 1.26 V and 1.18 V (runs from 22:36 UTC on 2026-12-26).
    * - R25
      - A floor about 50 mV below the idle gate voltage from a replica, and a release sink enabled after a step down.
      - ``settle_repeat`` rows and ``function_corners``.
-     - Fixed: function_corners 0.466 LSB, 0.515 LSB and 0.421 LSB (CI run of 06:59 UTC), with the preview working at the slow corner (failure note 58) and the losing side's gate pulled down while its release sink is on (failure note 61).
+     - Fixed: function_corners 0.284 LSB, 0.429 LSB and 0.288 LSB (runs from 22:36 UTC on 2026-12-26), with the preview working at the slow corner (failure note 58) and the losing side's gate pulled down while its release sink is on (failure note 61).
    * - R26
      - The idle loop's margin comes from a zero in the compensation (Cc with Rz), not from a larger keep-alive.
      - ``boost_stability`` with the idle codes, every corner.
-     - Covered at every corner with the idle codes (CI run of 06:59 UTC).
+     - Covered at every corner with the idle codes (runs from 22:36 UTC on 2026-12-26).
 
 4. Open findings
 ================
 
-Five findings stay open. Every repeated 8 mA step settles late, because the short collapse of ``sum`` after the switching edge leaves ``vbn`` high (R13, failure note 59). A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The start-up bench stops at the slow corner where the preview window ends on its own delay (R23, failure note 68). The check runs above its CPU budget, mostly because the static testbench falls back to transient operating points on the present output cascode (R21, failure note 69). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.
+Three findings stay open. A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The check runs above its CPU budget, mostly because the static testbench falls back to transient operating points on the present output cascode (R21, failure note 69). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.

@@ -69,7 +69,9 @@ def test_settle_time_of_exponential(rising):
     assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
 
 
-STEP, HOLD_END, REPEAT, END = 105e-9, 1.2e-6, 265e-9, 1.385e-6
+SINGLE, DOWN, REPEAT, DOWN_AGAIN, AFTER_DOWN, HOLD_END = 105e-9, 185e-9, 265e-9, 345e-9, 395e-9, 1.495e-6
+FULL = 8e-3
+LSB = FULL / 255
 
 
 def step_response(elapsed, tau, zeta):
@@ -81,36 +83,39 @@ def step_response(elapsed, tau, zeta):
     return 1 - decay * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
 
 
-def settling_waveform(time, tau, zeta=None, drift=0.0, repeat=False):
-    """A step up at STEP held to HOLD_END, or steps at 105 ns, 185 ns (down) and REPEAT."""
+def settling_run(taus, zeta=None, tails=None, hold_end=HOLD_END):
+    """Steps up at SINGLE, REPEAT and AFTER_DOWN, code 0 from DOWN and DOWN_AGAIN.
+
+    taus: time constant of each of the three steps. zeta: one damping for all,
+    or one a step. tails: (amplitude, time constant) of a slow excess after
+    each, as left by a kicked bias line.
+    """
+    time = np.linspace(0, hold_end + 5e-9, 100001)
     current = np.zeros_like(time)
-    steps = ((105e-9, 185e-9), (REPEAT, time[-1] + 1)) if repeat else ((STEP, time[-1] + 1),)
-    for start, stop in steps:
+    tails = tails or [(0.0, 1e-9)] * 3
+    zetas = zeta if isinstance(zeta, (list, tuple)) else [zeta] * 3
+    for (start, stop), tau, damping, (amplitude, decay) in zip(
+            ((SINGLE, DOWN), (REPEAT, DOWN_AGAIN), (AFTER_DOWN, time[-1] + 1)), taus, zetas, tails):
         inside = (time >= start) & (time < stop)
-        current[inside] = 8e-3 * step_response(time[inside] - start, tau, zeta)
-    # a drift that the held value sees and a short judging window would not
-    current[time > steps[-1][0] + 500e-9] += drift
-    return current
+        elapsed = time[inside] - start
+        current[inside] = FULL * step_response(elapsed, tau, damping) + amplitude * np.exp(-elapsed / decay)
+    return time, current
 
 
-def settling_runs(tau, zeta=None, drift=0.0, end=END):
-    single = np.linspace(0, HOLD_END + 5e-9, 240001)
-    repeated = np.linspace(0, end, 240001)
-    return (single, settling_waveform(single, tau, zeta, drift)), (repeated, settling_waveform(repeated, tau, zeta, drift, True))
-
-
-def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
-    """waveforms: label to ((time, current), (time, current)) of the single and repeated runs, sum and dmp."""
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for label, (runs, summing, dump) in waveforms.items():
-        for kind, (time, current) in zip(("single", "repeat"), runs):
-            write_wrdata(tmp_path / f"{kind}_{label}.txt", time, current, np.full_like(time, summing),
-                         np.full_like(time, dump), np.full_like(time, 0.5))
+def settling_arguments(order, hold_end=HOLD_END):
     labels = order.split(",")
-    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
-                 "--end", str(end), "--labels", order, "--repeat-files"] + [f"repeat_{label}.txt" for label in labels]
-    arguments += ["--"] + [f"single_{label}.txt" for label in labels]
-    status = measure.main(arguments)
+    return ["settling", "--single", str(SINGLE), "--down", str(DOWN), "--repeat", str(REPEAT),
+            "--down-again", str(DOWN_AGAIN), "--after-down", str(AFTER_DOWN), "--hold-end", str(hold_end),
+            "--labels", order] + [f"steps_{label}.txt" for label in labels]
+
+
+def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, hold_end=HOLD_END):
+    """waveforms: label to ((time, current), sum, dmp)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for label, ((time, current), summing, dump) in waveforms.items():
+        write_wrdata(tmp_path / f"steps_{label}.txt", time, current, np.full_like(time, summing),
+                     np.full_like(time, dump), np.full_like(time, 0.5))
+    status = measure.main(settling_arguments(order, hold_end))
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
     return status, {name: float(value) for name, value in printed.items()}
@@ -118,13 +123,22 @@ def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, end=END):
 
 @pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
 def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
-    waveforms = {"8ma": (settling_runs(10e-9), 0.38, 0.58), "2ma": (settling_runs(4e-9), 0.48, 0.38)}
+    # 8 mA: the step after the step down is the slower, through a 6 LSB tail
+    # of 30 ns; 2 mA: the single step is the slower
+    slow_tail = [(0.0, 1e-9), (0.0, 1e-9), (6 * LSB, 30e-9)]
+    waveforms = {"8ma": (settling_run((4e-9, 6e-9, 4e-9), tails=slow_tail), 0.38, 0.58),
+                 "2ma": (settling_run((10e-9, 3e-9, 4e-9)), 0.48, 0.38)}
     status, printed = run_settling(tmp_path, monkeypatch, capsys, order, waveforms)
     assert status == 0
-    assert printed["settle_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
-    assert printed["settle_2ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_repeat_8ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
-    assert printed["overshoot_8ma_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["settle_single_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_after_down_8ma_ns"] == pytest.approx(30 * math.log(6), rel=5e-3)
+    assert printed["settle_8ma_ns"] == pytest.approx(30 * math.log(6), rel=5e-3)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(6 * math.log(255), rel=5e-3)
+    assert printed["settle_single_2ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["settle_after_down_2ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_2ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
+    assert printed["settle_repeat_2ma_ns"] == pytest.approx(3 * math.log(255), rel=5e-3)
+    assert printed["overshoot_2ma_pct"] == pytest.approx(0.0, abs=1e-6)
     assert printed["switch_drain_peak_8ma_v"] == pytest.approx(0.58)
     assert printed["switch_drain_peak_2ma_v"] == pytest.approx(0.48)
     assert printed["switch_drain_peak_v"] == pytest.approx(0.58)
@@ -132,18 +146,30 @@ def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
 
 
 def test_settling_command_late_drift(tmp_path, monkeypatch, capsys):
-    # 2 LSB that arrive 500 ns after each step, so a step settles only then
-    drift = 2 * 8e-3 / 255
-    waveforms = {"8ma": (settling_runs(4e-9, drift=drift), 0.38, 0.38)}
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    # 2 LSB that arrive 500 ns after the last step: that step settles only
+    # then, and the earlier steps end 2 LSB off the held value
+    time, current = settling_run((4e-9, 4e-9, 4e-9))
+    current[time > AFTER_DOWN + 500e-9] += 2 * LSB
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
+    assert status != 0
+    assert "settle_8ma_ns" not in printed
+
+
+def test_settling_command_late_drift_after_down(tmp_path, monkeypatch, capsys):
+    # the last step comes up 2 LSB short and reaches the held value 500 ns later
+    time, current = settling_run((4e-9, 4e-9, 4e-9))
+    current[(time >= AFTER_DOWN) & (time < AFTER_DOWN + 500e-9)] -= 2 * LSB
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
     assert status == 0
+    assert printed["settle_single_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_repeat_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_after_down_8ma_ns"] == pytest.approx(500, abs=0.1)
     assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
-    assert printed["settle_repeat_8ma_ns"] == pytest.approx(500, abs=0.1)
 
 
 def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
-    waveforms = {"8ma": (settling_runs(5e-9, zeta=0.5), 0.38, 0.38)}
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms)
+    run = settling_run((5e-9, 5e-9, 5e-9), zeta=0.5)
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)})
     assert status == 0
     # second order, zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
     expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
@@ -151,17 +177,34 @@ def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
     assert printed["overshoot_repeat_8ma_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("zetas", [(0.5, None, 0.7), (0.7, None, 0.5)])
+def test_settling_command_worst_overshoot(tmp_path, monkeypatch, capsys, zetas):
+    # the larger overshoot of the single step and the step after the step down
+    run = settling_run((5e-9, 5e-9, 5e-9), zeta=list(zetas))
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)})
+    assert status == 0
+    assert printed["overshoot_8ma_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+    assert printed["overshoot_repeat_8ma_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
-    waveforms = {"8ma": (settling_runs(4e-9, end=1.2e-6), 0.38, 0.38)}
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", waveforms, end=1.2e-6)
+    run = settling_run((4e-9, 4e-9, 4e-9), hold_end=1.38e-6)
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)}, hold_end=1.38e-6)
     assert status != 0
-    assert "settle_repeat_8ma_ns" not in printed
+    assert "settle_8ma_ns" not in printed
 
 
 def test_settling_command_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    arguments = ["settling", "--step", str(STEP), "--hold-end", str(HOLD_END), "--repeat", str(REPEAT),
-                 "--end", str(END), "--labels", "8ma", "--repeat-files", "absent.txt", "--", "absent.txt"]
+    assert measure.main(settling_arguments("8ma")) != 0
+
+
+def test_settling_command_swapped_times_fail(tmp_path, monkeypatch, capsys):
+    run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (settling_run((4e-9, 4e-9, 4e-9)), 0.38, 0.38)})
+    arguments = settling_arguments("8ma")
+    down = arguments.index("--down-again")
+    after = arguments.index("--after-down")
+    arguments[down + 1], arguments[after + 1] = arguments[after + 1], arguments[down + 1]
     assert measure.main(arguments) != 0
 
 

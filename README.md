@@ -8,7 +8,7 @@ The code is split into four binary LSBs and four MSBs, which are decoded into 15
 
 The array holds 255 unit cells, an lv NMOS source of W/L 16.26 um / 3.26 um under an lv NMOS switch pair of W/L 2.45 um / 0.26 um, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref`. A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`. From the falling edge that switches a step until the next rising edge, or a few ns if the clock stops, a follower lifts the gate of the side that gains current towards a level below its full-scale value, taken from a cascode replica, so `sum` or `dmp` recovers within a few ns of a full-scale step. Nothing acts before the edge, because the pin must hold the old code up to it. On the side that loses current an lv diode sink pulls the node back towards `vsum_ref` for a few ns. For the same time an hv NMOS whose gate is the lifted node pulls that side's cascode gate down, and the amplifier then takes the gate to its level.
 
-The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release passes through a latch enabled by `clk`, so the register and the drivers leave a range-change hold just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
+The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. The array's gates join the amplifier's output and the leg through a track switch, which opens for the window of every step, the same window in which the follower lifts a cascode gate. A full-scale step drives the sources into triode for a few ns and kicks the array's gates down by 20 mV to 40 mV, and with the switch open that kick returns by itself as the drains recover, while the leg and the amplifier hold their own level. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release passes through a latch enabled by `clk`, so the register and the drivers leave a range-change hold just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
 
 ```
  code[7:0] --> decoder + register --> 19 drivers --> sw, swb
@@ -43,55 +43,55 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` started at 06:59 UTC on 2026-12-26 on a clean clone of commit 8962666, every block a schematic and the unit array extracted from its drawn layout. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
+The figures below come from `signoff run signoff/bias_dac.toml` started at 22:36 UTC on 2026-12-26 on this revision, every block a schematic and the unit array extracted from its drawn layout. The settling testbench at every corner and the code sweep at the typical and slow corners come from `signoff sim` runs from 23:37 UTC, after the settling sequence was shortened and the static testbench got start values for its new nodes, and the long pattern from benches/long.toml at 22:38 UTC. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.007 mA | 1.978 mA | 2.033 mA | met |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.025 mA | 7.909 mA | 8.056 mA | met |
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.006 mA | 1.975 mA | 2.032 mA | met |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.021 mA | 7.888 mA | 8.053 mA | met |
 | compliance_8ma | at most 1 % | | 0.107 % | | met |
-| settling_2ma | at most 40 ns | 18.4 ns | 15.6 ns | 25.5 ns | met |
-| settling_8ma | at most 40 ns | 9.1 ns | 10.1 ns | 10.3 ns | met |
+| settling_2ma | at most 40 ns | 19.9 ns | 16.3 ns | 18.2 ns | met |
+| settling_8ma | at most 40 ns | 9.4 ns | 10.7 ns | 10.1 ns | met |
 | power | at most 2.5 mW | 1.78 mW | | | met |
-| function_typical | at most 1 LSB | outside CI | | | open |
-| function_corners | at most 1 LSB | 0.466 LSB | 0.515 LSB | 0.421 LSB | met |
+| function_typical | at most 1 LSB | 2.32 LSB, outside CI | | | missed |
+| function_corners | at most 1 LSB | 0.284 LSB | 0.429 LSB | 0.288 LSB | met |
 | boost_stability | at least 45 deg | 56.2 deg | 58.3 deg | 50.4 deg | met |
-| startup | at most 10 us | 3.03 us | stops | 2.53 us | open |
+| startup | at most 10 us | 2.53 us | 3.03 us | 2.52 us | met |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
-The stretch rows settling_2ma_stretch and settling_8ma_stretch (at most 20 ns) are met at the typical and slow corners and missed on the 2 mA range at the fast corner (25.5 ns).
+Each settling figure is the worse of two steps from code 0 to 255 in one run with the 100 MHz clock running: a single step from a code 0 held since the operating point, and a step taken after a step down and five clock periods at code 0. The stretch rows settling_2ma_stretch and settling_8ma_stretch (at most 20 ns) are met at every corner. The long pattern (function_typical and function_typical_2ma) runs outside CI, and at the typical corner it misses the 1 LSB code error on both ranges.
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| function_typical_2ma | at most 1 LSB | outside CI | | | open |
-| bias_loop_stability | at least 45 deg | 56.5 deg | 53.6 deg | 57.5 deg | met |
-| sum_regulation | at most 5 mV | 1.54 mV | 1.03 mV | 2.17 mV | met |
+| function_typical_2ma | at most 1 LSB | 5.84 LSB, outside CI | | | missed |
+| bias_loop_stability | at least 45 deg | 83.5 deg | 98.8 deg | 74.6 deg | met |
+| sum_regulation | at most 5 mV | 1.54 mV | 1.04 mV | 2.17 mV | met |
 | dmp_regulation | at most 5 mV | 3.23 mV | 2.43 mV | 3.77 mV | met |
-| reset_hold | at most 1 LSB | 0.240 LSB | 0.276 LSB | 0.259 LSB | met |
+| reset_hold | at most 1 LSB | 0.239 LSB | 0.275 LSB | 0.260 LSB | met |
 | switch_headroom | at most 50 mV | 24.2 mV to 41.6 mV over the corners | | | met |
-| gate_skew | at most 50 ps | 20.8 ps | 30.1 ps | 15.8 ps | met |
-| settle_repeat_8ma | at most 40 ns | 56.0 ns | 74.5 ns | 98.4 ns | open |
-| settle_repeat_2ma | at most 40 ns | 15.8 ns | 17.4 ns | 27.7 ns | met |
-| switch_drain_peak | at most 1.32 V | 1.20 V | 1.26 V | 1.17 V | met |
-| zero_code_current | at most 3.9 uA | 1.21 uA | 0.93 uA | 1.57 uA | met |
+| gate_skew | at most 50 ps | 20.8 ps | 29.7 ps | 15.8 ps | met |
+| settle_repeat_8ma | at most 40 ns | 9.3 ns | 10.7 ns | 9.9 ns | met |
+| settle_repeat_2ma | at most 40 ns | 15.4 ns | 16.2 ns | 18.0 ns | met |
+| switch_drain_peak | at most 1.32 V | 1.21 V | 1.26 V | 1.18 V | met |
+| zero_code_current | at most 3.9 uA | 1.21 uA | 0.92 uA | 1.57 uA | met |
 | vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | 0.3705 V | 0.3866 V | met |
-| source_headroom | at least 50 mV | 163.7 mV | 185.4 mV | 122.9 mV | met |
-| reference_regulation | at most 5 mV | 1.06 mV | 1.42 mV | 1.50 mV | met |
-| range_overshoot | at most 2 % | 22.0 % | 20.7 % | 23.8 % | open |
-| range_recovery | at most 10 us | 3.03 us | 3.63 us | 3.42 us | met |
-| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.081 LSB, 0.133 LSB | | | met |
-| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.105 LSB, 0.173 LSB | | | met |
-| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 1.06 %, 1.28 % | | | met |
+| source_headroom | at least 50 mV | 163.7 mV | 185.6 mV | 122.9 mV | met |
+| reference_regulation | at most 5 mV | 1.07 mV | 1.43 mV | 1.51 mV | met |
+| range_overshoot | at most 2 % | 21.6 % | 21.2 % | 23.7 % | open |
+| range_recovery | at most 10 us | 3.02 us | 3.23 us | 3.42 us | met |
+| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.084 LSB, 0.139 LSB | | | met |
+| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.111 LSB, 0.181 LSB | | | met |
+| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 0.83 %, 1.04 % | | | met |
 
 The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample holds the 20 states of the array (segments 0 to n - 1 on the dump side) for 500 ns each in one transient from the operating point, one testbench a range, and the DNL and INL are built by summing the segment currents of each code.
 
-The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in the same run): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
+The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS, run at 00:02 UTC on 2026-12-27): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
 The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
-Each run of that CI run took, in seconds from its deck's start to its last write with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 417, 434, 463; function_short 630, 659, 728; range_change 333, 366, 327; startup 530, 625 (stops), 519; full_scale 165, 163, 169; reset_hold 103, 108, 100; stability 869, 532, 213; code_sweep 925, 377, 58; compliance 65 (slow only); power 144 (typical only); the 20 samples of each mismatch testbench 611 (8 mA) and 536 (2 mA); the circuit fault's code sweep 137, 458, 44. The whole `.ci/run` took 11,546 CPU-seconds and 36 minutes on eight cores, against an aim of 9,000 CPU-seconds. Most of the excess is the static testbench (code_sweep, stability and the fault), whose operating points fall back to transient ones on the present output cascode (failure note 69). Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
+The last timed CI run, the `.ci/run` of 06:59 UTC on 2026-12-26 on the cells before the track switch, took in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 417, 434, 463; function_short 630, 659, 728; range_change 333, 366, 327; startup 530, 625 (stops), 519; full_scale 165, 163, 169; reset_hold 103, 108, 100; stability 869, 532, 213; code_sweep 925, 377, 58; compliance 65 (slow only); power 144 (typical only); the 20 samples of each mismatch testbench 611 (8 mA) and 536 (2 mA); the circuit fault's code sweep 137, 458, 44. That whole `.ci/run` took 11,546 CPU-seconds and 36 minutes on eight cores, against an aim of 9,000 CPU-seconds. Most of the excess is the static testbench (code_sweep, stability and the fault), whose operating points fall back to transient ones on the output cascode (failure note 69). The settling testbench of this revision runs the clock through five steps and 400 ns past the last one. At the typical corner it took 1,081 s beside six other runs on the same machine, where its earlier form took 676 s, and the KLU solver, which the deck sets, takes about 22 % less. The whole check has not been timed on this revision. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

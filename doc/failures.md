@@ -407,3 +407,27 @@ With the hold of note 62 alone, every run of the start-up testbench went to the 
 ## 69. Operating points of the static testbench on the merged cells (CPU time)
 
 On the merged cells the code sweep took 890 CPU-seconds at the typical corner and the stability testbench 795, against 65 s and 148 s for the amplifier of note 65 with the earlier output cascode. Most sweep points and loops now fail gmin and source stepping and fall back to a transient operating point. Runs of the code sweep at the typical corner with parts of the output cascode changed show which parts cause it. The earlier cascode with the pull-down of note 61 added falls back at the first point, and so does the present cascode with the pull-down taken out but the pass and hold switches still driven from the inverter of note 58. The present cascode with neither converges without a fallback. Start values for the new nodes (`drop_main`, `on_main` and their dump twins, taken from the whole circuit's operating point), a 200 kohm resistor that holds `drop_main` at rest, and `gminsteps=0 srcsteps=0` did not help. Both parts are kept because they carry function_corners and the slow-corner settling, and the whole check runs above its CPU budget.
+
+## 70. Step from code 0 soon after a step down (settling_2ma, settling_8ma, settle_repeat_8ma)
+
+The settling testbench used to judge the single step from a code 0 held since the operating point and, separately, three steps 80 ns apart with the clock stopped after the last one. A step from code 0 to 255 taken five clock periods after a step down was not in it. Run in that form with the clock running through the step and 400 ns after it (signoff sim at the typical corner, 20:30 UTC), it settled in 65.1 ns (8 mA) and 58.2 ns (2 mA), against 9.1 ns and 15.1 ns for the single step. At the step `vbn` still sat 0.23 mV (8 mA) and 0.21 mV (2 mA) high. The reference leg shares `vbn` with the array, so the array's kick of note 59 starves the leg, `sref` rises and the amplifier integrates that error. A loop with an integrator that sees the kick pays its area back whatever its bandwidth, so the tail cannot be tuned away. The leg has to be kept out of the kick. Four designs were tried.
+
+1. The array's gates fed from the leg's through rhigh, with the amplifier compensated by 3.75 pF from the leg's gates to `sref` (70 to 82 degrees). In a testbench of the bias generator and the extracted array with `sum` and `dmp` forced to 0.06 V for 1.5 ns three times, kept outside the project, the error 40 ns after the third dip fell from 2.6 LSB (8 mA) and 2.3 LSB (2 mA) to 0.26 LSB and 0.33 LSB with 10 kohm, 0.07 LSB and 0.09 LSB with 30 kohm and 0.02 LSB with 100 kohm, each decaying over 1 us to 11 us. The gates' current through the resistor, though, put full scale about 1.5 % (10 kohm), 4 % (30 kohm) and 13 % (100 kohm) low on both ranges. About 120 nA of that current is the 1 Gohm shunt of the testbenches on the internal gate nodes of the kit's transistors (0.74 nA a device against 30 pA of gate leakage at 27 C), which a real part does not have, and the remaining 12 nA of gate leakage still costs 0.12 mV at 10 kohm. Not kept.
+2. A switch between the amplifier's output and the array's gates, opened by a NOR of the output cascode's step windows, so the array's line rides out the kick on its own capacitance and returns by itself as the drains recover. At the typical corner the 8 mA step after the step down read 0.05 LSB off at 40 ns, but the 2 mA one 0.35 LSB. The NOR fell 0.12 ns after the switch lines had moved, so the leg saw the start of the kick, the switch's channel charge left the leg's side 0.3 mV low for the window, and the switch closed onto the dip of `sum` that the pass switch of the preview causes at the window's end.
+3. The track line from a gate of its own with `clk_n` next to its output, which falls 0.23 ns to 0.40 ns after the clock edge and ahead of the switch lines, held low until the release sinks let go (9 ns, 13 ns and 6.3 ns after the edge at the typical, slow and fast corners), and a half-size dummy switch on the leg's side. Every settling figure was met at every corner, but with a new code every clock the line would stay low for nearly the whole period, leaving the array's line to the shunt's current, and the start-up run with `vddo` first stopped at 4.485 us at the slow corner, in the `vdd` ramp, as the gate's three stacked PMOS came up.
+4. Design 3 without the release holds, so the line is low for the window alone. This is the circuit as built.
+
+With design 4 the settling testbench gives the figures below (signoff runs from 22:36 UTC on 2026-12-26, the clock running through every step and 400 ns past the last one). Each step is judged against the value held at the end of the run until the next event. The array's `vbn` is still kicked, by 4 mV to 6 mV (2 mA) and 22 mV to 27 mV (8 mA), but before the last step it sits 0.03 mV to 0.14 mV above its final value after four full-scale steps in 240 ns, against 0.21 mV and 0.23 mV after two steps 400 ns apart without the switch.
+
+| Step | Typical | Slow | Fast |
+|---|---|---|---|
+| single, 8 mA | 9.35 ns | 10.54 ns | 9.74 ns |
+| 80 ns after a step down, 8 mA | 9.26 ns | 10.74 ns | 9.94 ns |
+| 50 ns after a step down, 8 mA | 9.24 ns | 10.74 ns | 10.15 ns |
+| single, 2 mA | 19.86 ns | 15.22 ns | 18.16 ns |
+| 80 ns after a step down, 2 mA | 15.38 ns | 16.25 ns | 17.97 ns |
+| 50 ns after a step down, 2 mA | 15.44 ns | 16.25 ns | 17.71 ns |
+
+The 2 mA steps are now set by their own overshoot of 22 % to 27 % and the undershoot after it, which the vbn tail used to fill in. The switch's few hundred ohm in series with the array's gates adds a zero to the vbn loop, whose margin went from 56.5, 53.6 and 57.5 degrees to 83.5, 98.8 and 74.6 degrees. While the switch is open the leg's loop alone crosses at 10 MHz to 16 MHz with 12 to 60 degrees, and it has no margin (-21 degrees) on the 8 mA range at the slow corner, in AC runs of the static testbench with the track line held low, outside the project. The switch is open for at most one window, 5 ns at 100 MHz and 13 ns with the clock stopped at the slow corner, about a fifth of a period at that frequency, and in runs of the settling testbench that saved it the leg's side stayed within 1.6 mV of its final value. function_corners improved from 0.466, 0.515 and 0.421 LSB to 0.284, 0.429 and 0.288 LSB. The start-up run with `vddo` first, which stopped at 7.03 us at the slow corner (note 68), now runs to the end there and gives 3.03 us. Why the changed gates move that stop was not traced. The full scale at the slow corner fell from 7.909 mA to 7.888 mA, mostly from the testbenches' 1 Gohm shunt on the array's internal gate nodes (design 1), whose 130 nA now passes the switch.
+
+The settling testbench now holds one run a range, each with 71 clock periods, at about 40 time points a period. At the typical corner it took 1,081 s beside six other runs, where the earlier testbench took 676 s beside as many. With KLU instead of the default solver it took 930 s instead of 1,200 s beside one other run, with the same figures to the last digit, so the deck sets KLU, which leaves it at about 1.25 times its earlier time. The stability testbench at the crossings gave 47.5, 55.7 and 56.7 degrees for the boost loops and 79.1, 75.8 and 73.5 degrees for the vbn loop at ff_low_hot, ss_high_hot and ff_passives_wcs, and at ss_passives_bcs its operating point failed every fallback (signoff sim of benches/crossings.toml from 00:05 UTC on 2026-12-27).
