@@ -33,20 +33,26 @@ xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 
 .include nodeset_static.inc
 
-.csparam supply = {vdd}
+* A point of the sweep starts from the one before. With ngspice's default
+* limit of 50 Newton iterations a point (itl2), and with 200, points where one
+* side's amplifier leaves its idle level fell back to gmin stepping, source
+* stepping and the transient operating point, at minutes each. With 1000 and
+* the sweep from code 255 down, no point fell back at the three corners.
+.options itl2=1000
 
 .control
 
 echo "# range code iout sum dmp vsum_ref" > code_sweep.txt
 echo "# range code vsum_ref sref vds_on i_on vds_lo1 i_lo1 vds_lo2 i_lo2" > code_sweep_bias.txt
 foreach range 1 0
-  let level = $range * supply
-  let full_scale = 2m + $range * 6m
-  alter vrange dc = $&level
-  alter irep_source dc = $&full_scale
+  * each range starts from its own start values at code 255
+  alterparam range_sel = $range
+  alterparam code = 255
+  reset
 
-  * one code a step, so each point starts from the one before
-  dc vcode 0 255 1
+  * one code a step down; from code 0 up, points fell back at the typical
+  * corner even with itl2 = 1000
+  dc vcode 255 0 -1
   let code    = v(code_level)
   let iout    = i(vmeas)
   let summed  = v(sum)

@@ -12,6 +12,10 @@
 * follow the code as well (0, 1, 127 or 128, 254 and 255). From their code 0
 * levels the operating points at the other codes fell back to a transient
 * one, which doubled the stability testbench's CPU time at the slow corner.
+* So does the pin, through the laser law at the code's nominal current: from
+* its code 0 level every other code fell back as well. The logic nodes of the
+* output cascode's window and track gates get their levels at rest; without
+* them Newton failed even at code 0.
 .param shift = {vdd - 1.2}
 
 * Bias generator
@@ -72,21 +76,31 @@
 + v(dmp)                     = {0.38 + 0.08 * shift}
 + v(gate_dump)               = {range_sel > 0.5 ? (code < 1.5 ? 1.55 - 0.43 * shift : (code < 200 ? 1.39 - 0.57 * shift : (code < 254.5 ? 0.99 - 1.06 * shift : 0.88 - 1.27 * shift))) : (code < 1.5 ? 1.28 - 0.69 * shift : (code < 200 ? 1.20 - 0.78 * shift : (code < 254.5 ? 0.93 - 1.16 * shift : 0.83 - 1.38 * shift)))}
 + v(gate_main)               = {range_sel > 0.5 ? (code < 0.5 ? 0.91 - 1.21 * shift : (code < 1.5 ? 1.02 - 1.00 * shift : (code < 200 ? 1.43 - 0.50 * shift : 1.59 - 0.34 * shift))) : (code < 0.5 ? 0.87 - 1.32 * shift : (code < 1.5 ? 0.97 - 1.10 * shift : (code < 200 ? 1.23 - 0.71 * shift : 1.32 - 0.62 * shift)))}
-+ v(iout)                    = {range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift}
++ v(iout)                    = {code < 0.5 ? (range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift) : 1.5 + laser_vs * ln((exp(fs_nominal / laser_ik) - 1) / (exp(code * fs_nominal / 255 / laser_ik) - 1))}
 + v(sum)                     = {range_sel > 0.5 ? 0.39 + 0.08 * shift : 0.41 + 0.06 * shift}
 + v(track)                   = {vdd}
++ v(xcascode.clk_late)       = 0
++ v(xcascode.clk_late_n)     = {vdd}
 + v(xcascode.clk_n)          = {vdd}
 + v(xcascode.comp_dump)      = 0
 + v(xcascode.comp_main)      = 0
++ v(xcascode.delay_in)       = 0
++ v(xcascode.delay_rc)       = 0
 + v(xcascode.floor_mid)      = {0.98 - 1.08 * shift}
-+ v(xcascode.nand_dmp)       = 0
-+ v(xcascode.nand_sum)       = 0
++ v(xcascode.hold_dmp)       = 0
++ v(xcascode.hold_dmp_n)     = {vdd}
++ v(xcascode.hold_sum)       = 0
++ v(xcascode.hold_sum_n)     = {vdd}
++ v(xcascode.nand_dn_a)      = 0
++ v(xcascode.nand_dn_b)      = 0
++ v(xcascode.nand_up_a)      = 0
++ v(xcascode.nand_up_b)      = 0
 + v(xcascode.ota_bias)       = {range_sel > 0.5 ? 0.69 + 1.49 * shift : 0.81 + 1.66 * shift}
 + v(xcascode.ota_mirror)     = {range_sel > 0.5 ? 0.31 - 0.62 * shift : 0.24 - 0.76 * shift}
 + v(xcascode.ota_out)        = {range_sel > 0.5 ? 0.32 - 0.69 * shift : 0.24 - 0.86 * shift}
 + v(xcascode.ota_tail)       = {range_sel > 0.5 ? 0.88 - 0.26 * shift : 0.8 - 0.39 * shift}
 + v(xcascode.pv_foot)        = {0.38 + 0.06 * shift}
-+ v(xcascode.pv_gate)        = {range_sel > 0.5 ? 1.61 - 0.13 * shift : 1.32 - 0.55 * shift}
++ v(xcascode.pv_gate)        = {range_sel > 0.5 ? 1.43 - 0.27 * shift : 1.24 - 0.58 * shift}
 + v(xcascode.pv_leg)         = {range_sel > 0.5 ? 0.75 - 1.36 * shift : 0.85 - 1.23 * shift}
 + v(xcascode.pv_mirror)      = {range_sel > 0.5 ? 1.83 + 2.8 * shift : 2.25 + 3.27 * shift}
 + v(xcascode.release_dmp)    = 0
@@ -95,10 +109,16 @@
 + v(xcascode.shift_dump_n)   = {vddo}
 + v(xcascode.shift_main)     = 0
 + v(xcascode.shift_main_n)   = {vddo}
-+ v(xcascode.sink_dmp)       = {range_sel > 0.5 ? 0.07 + 0.43 * shift : 0.07 + 0.44 * shift}
-+ v(xcascode.sink_sum)       = {range_sel > 0.5 ? 0.08 + 0.4 * shift : 0.09 + 0.39 * shift}
++ v(xcascode.sink_dmp)       = {0.3 + 0.4 * shift}
++ v(xcascode.sink_sum)       = {0.3 + 0.4 * shift}
++ v(xcascode.track_a)        = {0.92 + 1.9 * shift}
++ v(xcascode.track_b)        = 0
 + v(xcascode.track_dir)      = {vdd}
-+ v(xcascode.vpv)            = {range_sel > 0.5 ? 2.48 - 1.13 * shift : 2.1 - 1.71 * shift}
++ v(xcascode.vpv)            = {range_sel > 0.5 ? 2.28 - 1.29 * shift : 2.0 - 1.75 * shift}
++ v(xcascode.window_down)    = 0
++ v(xcascode.window_down_n)  = {vdd}
++ v(xcascode.window_up)      = 0
++ v(xcascode.window_up_n)    = {vdd}
 
 * Boost amplifiers
 .nodeset

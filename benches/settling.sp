@@ -12,10 +12,6 @@ settling
 .param vdd_on        = 0
 .param vddo_on       = 0
 
-* KLU gives the same figures as the default sparse solver in about 22 % less
-* time, which the clocked steps need.
-.options klu
-
 .include fixture.inc
 .include laser.inc
 .include ../cells/bias_dac.spice

@@ -431,3 +431,13 @@ With design 4 the settling testbench gives the figures below (signoff runs from 
 The 2 mA steps are now set by their own overshoot of 22 % to 27 % and the undershoot after it, which the vbn tail used to fill in. The switch's few hundred ohm in series with the array's gates adds a zero to the vbn loop, whose margin went from 56.5, 53.6 and 57.5 degrees to 83.5, 98.8 and 74.6 degrees. While the switch is open the leg's loop alone crosses at 10 MHz to 16 MHz with 12 to 60 degrees, and it has no margin (-21 degrees) on the 8 mA range at the slow corner, in AC runs of the static testbench with the track line held low, outside the project. The switch is open for at most one window, 5 ns at 100 MHz and 13 ns with the clock stopped at the slow corner, about a fifth of a period at that frequency, and in runs of the settling testbench that saved it the leg's side stayed within 1.6 mV of its final value. function_corners improved from 0.466, 0.515 and 0.421 LSB to 0.284, 0.429 and 0.288 LSB. The start-up run with `vddo` first, which stopped at 7.03 us at the slow corner (note 68), now runs to the end there and gives 3.03 us. Why the changed gates move that stop was not traced. The full scale at the slow corner fell from 7.909 mA to 7.888 mA, mostly from the testbenches' 1 Gohm shunt on the array's internal gate nodes (design 1), whose 130 nA now passes the switch.
 
 The settling testbench now holds one run a range, each with 71 clock periods, at about 40 time points a period. At the typical corner it took 1,081 s beside six other runs, where the earlier testbench took 676 s beside as many. With KLU instead of the default solver it took 930 s instead of 1,200 s beside one other run, with the same figures to the last digit, so the deck sets KLU, which leaves it at about 1.25 times its earlier time. The stability testbench at the crossings gave 47.5, 55.7 and 56.7 degrees for the boost loops and 79.1, 75.8 and 73.5 degrees for the vbn loop at ff_low_hot, ss_high_hot and ff_passives_wcs, and at ss_passives_bcs its operating point failed every fallback (signoff sim of benches/crossings.toml from 00:05 UTC on 2026-12-27).
+
+## 71. The CI run of the track switch: CPU time and the planted dump-cascode fault (ci_cpu_time)
+
+The CI run of the cells of note 70 failed. The planted fault that leaves the dump cascode's gate on `gate_main` was not caught, because the faulted code sweep at the slow corner stopped with "Transient op failed, timestep too small" after 1,390 s, so dmp_regulation gave no value there. The run also took 19,710 CPU-seconds, against 11,546 for the run of 06:59 UTC on 2026-12-26. Single runs on this machine were about 1.7 times slower than in that run: function_short at the typical corner on the cells before the track switch took 1,162 s here against 630 s there. In a `.ci/run` of the same commit here, from each deck's start to its last write, the static testbench (code_sweep, stability and the fault) took 6,042 s, and every one of its runs fell back to transient operating points.
+
+The cause of the fallbacks lay in the start values, not in the circuit. An operating point of the static testbench at code 0 on the 2 mA range at the typical corner, given the converged values of every node as start values, converged in 14 Newton iterations; given those of the output cascode's own nodes alone, in 16. Of those, the logic nodes of the window and track gates (`clk_late`, `delay_in`, `delay_rc`, the hold and window lines and the inner nodes of the track gate), which had no start value, were enough. At the other codes the pin's start value, fixed at its code 0 level of about 2.6 V where the pin sits at 1.5 V to 1.9 V with current flowing, sent the operating point back to the fallbacks. With both in the start values, the operating points at codes 0, 1, 127, 128, 254 and 255 of both ranges converge by Newton at the slow and typical corners, and at the fast corner by Newton or gmin stepping, in 6 s to 25 s each. The stability testbench at the typical corner went from 1,396 s to 74 s with the same margins.
+
+The code sweep still fell back at points inside the sweep, where one side's amplifier leaves its idle level (note 53). Stepping down from code 255, each range from its own start values, with itl2 at 1000, no point of the healthy sweep fell back at any corner (42 s to 50 s per corner, against 200 s to 450 s), and the figures moved by 0.05 mV at most. The faulted sweep then runs to the end at all three corners (103 s, 272 s and 711 s at the fast, typical and slow corners) and gives a dmp offset of 449 mV to 591 mV against the limit of 5 mV. Upwards with itl2 at 500 it took 1,524 s at the slow corner, with two transient fallbacks.
+
+KLU, which the settling testbench already set, is now set for every deck. On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it.
