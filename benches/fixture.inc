@@ -7,6 +7,10 @@
 * from the start), and vdd_on and vddo_on, the start of each supply's 1 us
 * ramp (0 for a supply present from the start), and clock_period.
 
+* KLU solves the whole circuit's transients with the same figures as the
+* default sparse solver in about a third less time (failure note 71).
+.options klu
+
 * -----------------------------------------------------------------------------
 * Supplies and reference
 * -----------------------------------------------------------------------------

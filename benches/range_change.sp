@@ -10,6 +10,9 @@ range_change
 .param clock_period = 200n
 .param clock_pulses = 15
 
+* KLU, as in fixture.inc
+.options klu
+
 .include laser.inc
 .include ../cells/bias_dac.spice
 .include ../build/decoder/decoder.spice
