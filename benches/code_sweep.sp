@@ -38,7 +38,10 @@ xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 * side's amplifier leaves its idle level fell back to gmin stepping, source
 * stepping and the transient operating point, at minutes each. With 1000 and
 * the sweep from code 255 down, no point fell back at the three corners.
-.options itl2=1000
+* KLU, as in fixture.inc: the sweep of the planted dump-cascode fault at the
+* slow corner, whose points need gmin stepping, takes about twice as long
+* with the default solver (failure note 71).
+.options itl2=1000 klu
 
 .control
 

@@ -440,4 +440,4 @@ The cause of the fallbacks lay in the start values, not in the circuit. An opera
 
 The code sweep still fell back at points inside the sweep, where one side's amplifier leaves its idle level (note 53). Stepping down from code 255, each range from its own start values, with itl2 at 1000, no point of the healthy sweep fell back at any corner (42 s to 50 s per corner, against 200 s to 450 s), and the figures moved by 0.05 mV at most. The faulted sweep then runs to the end at all three corners (103 s, 272 s and 711 s at the fast, typical and slow corners) and gives a dmp offset of 449 mV to 591 mV against the limit of 5 mV. Upwards with itl2 at 500 it took 1,524 s at the slow corner, with two transient fallbacks.
 
-KLU, which the settling testbench already set, is now set for every transient of the whole circuit (benches/fixture.inc and range_change). On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it. A `.ci/run` with KLU set for every deck (04:27 UTC on 2026-12-27) gave the same figures to three digits everywhere, but each mismatch sample took about 110 s instead of about 50 s: one sample alone took 107.6 s with KLU and 39.2 s without. The static testbench gains nothing from it (the code sweep at the typical corner 46.6 s with KLU and 50.4 s without, the stability testbench at the fast corner over 156 s with it and 156 s without), so the mismatch and static testbenches keep the default solver.
+KLU, which the settling testbench already set, is now set for every transient of the whole circuit (benches/fixture.inc and range_change). On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it. A `.ci/run` with KLU set for every deck (04:27 UTC on 2026-12-27) gave the same figures to three digits everywhere, but each mismatch sample took about 110 s instead of about 50 s: one sample alone took 107.6 s with KLU and 39.2 s without. The stability testbench gains nothing from it (at the fast corner over 156 s with it and 156 s without), so it and the mismatch testbenches keep the default solver. The code sweep keeps KLU: the healthy sweep takes 46.6 s with it and 50.4 s without at the typical corner, but the faulted sweep at the slow corner, whose points need gmin stepping, took 711 s with it and had done only the 8 mA range after 17 minutes without it.
