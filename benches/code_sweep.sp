@@ -39,7 +39,7 @@ xrep_lo2   rep_lo2 rep_lo2 rep_drive 0 vbn 0 unit_cell
 * stepping and the transient operating point, at minutes each. With 1000 and
 * the sweep from code 255 down, no point fell back at the three corners.
 * KLU, as in fixture.inc: the sweep of the planted dump-cascode fault at the
-* slow corner, whose points need gmin stepping, takes about twice as long
+* slow corner, whose points need gmin stepping, took 711 s with it and 898 s
 * with the default solver (failure note 71).
 .options itl2=1000 klu
 

@@ -112,7 +112,7 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R15
      - The shunt clamp at the amplifier output was removed, and the fold nodes were lifted (note 28 of doc/failures.md).
      - Rows ``sum_regulation``, ``dmp_regulation`` and ``function_corners`` at every corner.
-     - Fixed: the amplifier's fold nodes are held saturated at fast and its input pair is wider (failure note 64). ``sum`` 1.54 mV, 1.04 mV and 2.17 mV, ``dmp`` 3.23 mV, 2.43 mV and 3.77 mV, function_corners 0.284 LSB, 0.429 LSB and 0.288 LSB (runs from 22:36 UTC on 2026-12-26). The amplifier's random offset is 14 mV at three sigma against an aim of 10 mV (failure note 65), listed.
+     - Fixed: the amplifier's fold nodes are held saturated at fast and its input pair is wider (failure note 64). ``sum`` 1.51 mV, 1.01 mV and 2.14 mV, ``dmp`` 3.23 mV, 2.48 mV and 3.83 mV, function_corners 0.284 LSB, 0.429 LSB and 0.288 LSB (the ``.ci/run`` of 05:31 UTC on 2026-12-27). The amplifier's random offset is 14 mV at three sigma against an aim of 10 mV (failure note 65), listed.
    * - R16
      - Every switch line has its own output stage, sized to its extracted load and trimmed once from the simulated crossings.
      - Row ``gate_skew`` from ``function_short`` at every corner.
@@ -136,7 +136,7 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R21
      - The long pattern runs as two benches side by side. The slowness of the slow corner came from its operating point (note 21 of doc/failures.md), not from a ringing loop.
      - The CPU time that ``.ci/run`` prints, and the per-bench times in the README.
-     - Open: the CI run of 06:59 UTC took 11,546 CPU-seconds and 36 minutes on eight cores, against 9,000. Start values removed the stepping of the whole circuit's operating points (failure note 54), the mismatch samples take about 30 CPU-seconds each (failure note 53), range_change runs at the default tolerance (failure note 62) and reset_hold no longer needs an operating point against the asserted reset. The excess is the static testbench, whose operating points fall back to transient ones on the present output cascode (failure note 69). The settling testbench now runs the clock through five steps, at about 1.25 times its earlier time with KLU (failure note 70).
+     - Open: the ``.ci/run`` of 05:31 UTC on 2026-12-27 took 14,614 CPU-seconds and 43 minutes on eight cores, against 9,000 and a ceiling of 12,000, on a machine whose single runs were about 1.7 times slower than in the run of 06:59 UTC on 2026-12-26 (11,546 CPU-seconds). The static testbench's operating points converge without transient fallbacks, and its share, the fault included, fell from 6,042 s to 1,641 s (failure note 71). Settling, function_short and startup take 8,054 s, the mismatch samples 2,175 s.
 
 3. Findings of the revised plan
 ===============================
@@ -175,4 +175,4 @@ The revised plan was read against the specification before it was built. The tab
 4. Open findings
 ================
 
-Three findings stay open. A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The check runs above its CPU budget, mostly because the static testbench falls back to transient operating points on the present output cascode (R21, failure note 69). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.
+Three findings stay open. A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The check runs above its CPU budget, 14,614 CPU-seconds in the last ``.ci/run``, most of it the clocked transients of the whole circuit (R21, failure note 71). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.

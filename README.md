@@ -43,7 +43,7 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/bias_dac.toml` started at 22:36 UTC on 2026-12-26 on this revision, every block a schematic and the unit array extracted from its drawn layout. The settling testbench at every corner and the code sweep at the typical and slow corners come from `signoff sim` runs from 23:37 UTC, after the settling sequence was shortened and the static testbench got start values for its new nodes, and the long pattern from benches/long.toml at 22:38 UTC. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
+The figures below come from the `.ci/run` of 05:31 UTC on 2026-12-27 on this revision (`signoff run signoff/bias_dac.toml` on a clean clone), every block a schematic and the unit array extracted from its drawn layout, and the long pattern from benches/long.toml at 22:38 UTC on 2026-12-26 on the same cells, before the testbenches set the KLU solver. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -67,8 +67,8 @@ The project adds rows of its own for findings of the design review. They are jud
 |---|---|---|---|---|---|
 | function_typical_2ma | at most 1 LSB | 5.84 LSB, outside CI | | | missed |
 | bias_loop_stability | at least 45 deg | 83.5 deg | 98.8 deg | 74.6 deg | met |
-| sum_regulation | at most 5 mV | 1.54 mV | 1.04 mV | 2.17 mV | met |
-| dmp_regulation | at most 5 mV | 3.23 mV | 2.43 mV | 3.77 mV | met |
+| sum_regulation | at most 5 mV | 1.51 mV | 1.01 mV | 2.14 mV | met |
+| dmp_regulation | at most 5 mV | 3.23 mV | 2.48 mV | 3.83 mV | met |
 | reset_hold | at most 1 LSB | 0.239 LSB | 0.275 LSB | 0.260 LSB | met |
 | switch_headroom | at most 50 mV | 24.2 mV to 41.6 mV over the corners | | | met |
 | gate_skew | at most 50 ps | 20.8 ps | 29.7 ps | 15.8 ps | met |
@@ -78,7 +78,7 @@ The project adds rows of its own for findings of the design review. They are jud
 | zero_code_current | at most 3.9 uA | 1.21 uA | 0.92 uA | 1.57 uA | met |
 | vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | 0.3705 V | 0.3866 V | met |
 | source_headroom | at least 50 mV | 163.7 mV | 185.6 mV | 122.9 mV | met |
-| reference_regulation | at most 5 mV | 1.07 mV | 1.43 mV | 1.51 mV | met |
+| reference_regulation | at most 5 mV | 1.07 mV | 1.43 mV | 1.50 mV | met |
 | range_overshoot | at most 2 % | 21.6 % | 21.2 % | 23.7 % | open |
 | range_recovery | at most 10 us | 3.02 us | 3.23 us | 3.42 us | met |
 | mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.084 LSB, 0.139 LSB | | | met |
@@ -87,11 +87,11 @@ The project adds rows of its own for findings of the design review. They are jud
 
 The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample holds the 20 states of the array (segments 0 to n - 1 on the dump side) for 500 ns each in one transient from the operating point, one testbench a range, and the DNL and INL are built by summing the segment currents of each code.
 
-The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS, run at 00:02 UTC on 2026-12-27): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
+The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in the same `.ci/run`): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
 The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
-The last timed CI run, the `.ci/run` of 06:59 UTC on 2026-12-26 on the cells before the track switch, took in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores, so close to its CPU time (typical, slow, fast): settling 417, 434, 463; function_short 630, 659, 728; range_change 333, 366, 327; startup 530, 625 (stops), 519; full_scale 165, 163, 169; reset_hold 103, 108, 100; stability 869, 532, 213; code_sweep 925, 377, 58; compliance 65 (slow only); power 144 (typical only); the 20 samples of each mismatch testbench 611 (8 mA) and 536 (2 mA); the circuit fault's code sweep 137, 458, 44. That whole `.ci/run` took 11,546 CPU-seconds and 36 minutes on eight cores, against an aim of 9,000 CPU-seconds. Most of the excess is the static testbench (code_sweep, stability and the fault), whose operating points fall back to transient ones on the output cascode (failure note 69). The settling testbench of this revision runs the clock through five steps and 400 ns past the last one. At the typical corner it took 1,081 s beside six other runs on the same machine, where its earlier form took 676 s, and the KLU solver, which the deck sets, takes about 22 % less. The whole check has not been timed on this revision. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
+The `.ci/run` of 05:31 UTC on 2026-12-27 took, in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores (typical, slow, fast): settling 989, 992, 1,152; function_short 899, 868, 994; startup 708, 743, 709; range_change 476, 470, 463; full_scale 216, 216, 219; reset_hold 122, 124, 128; stability 68, 70, 160; code_sweep 41, 56, 53; compliance 93 (slow only); power 195 (typical only); the 20 samples of each mismatch testbench 1,162 (8 mA) and 1,013 (2 mA); the circuit fault's code sweep 285, 796, 112. The whole `.ci/run` took 14,614 CPU-seconds and 43 minutes on eight cores, against an aim of 9,000 CPU-seconds and a ceiling of 12,000. The static testbench (code_sweep, stability and the fault) converges without transient fallbacks and takes 1,641 s of it (failure note 71); the clocked transients of the whole circuit take most of the rest. Single runs on this machine were about 1.7 times slower than in the `.ci/run` of 06:59 UTC on 2026-12-26, which took 11,546 CPU-seconds on the cells before the track switch: function_short at the typical corner on those cells took 1,162 s here against 630 s there. The transients of the whole circuit and the code sweep use the KLU solver, which gives the same figures in less time; the mismatch samples took more than twice as long with it. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

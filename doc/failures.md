@@ -438,6 +438,8 @@ The CI run of the cells of note 70 failed. The planted fault that leaves the dum
 
 The cause of the fallbacks lay in the start values, not in the circuit. An operating point of the static testbench at code 0 on the 2 mA range at the typical corner, given the converged values of every node as start values, converged in 14 Newton iterations; given those of the output cascode's own nodes alone, in 16. Of those, the logic nodes of the window and track gates (`clk_late`, `delay_in`, `delay_rc`, the hold and window lines and the inner nodes of the track gate), which had no start value, were enough. At the other codes the pin's start value, fixed at its code 0 level of about 2.6 V where the pin sits at 1.5 V to 1.9 V with current flowing, sent the operating point back to the fallbacks. With both in the start values, the operating points at codes 0, 1, 127, 128, 254 and 255 of both ranges converge by Newton at the slow and typical corners, and at the fast corner by Newton or gmin stepping, in 6 s to 25 s each. The stability testbench at the typical corner went from 1,396 s to 74 s with the same margins.
 
-The code sweep still fell back at points inside the sweep, where one side's amplifier leaves its idle level (note 53). Stepping down from code 255, each range from its own start values, with itl2 at 1000, no point of the healthy sweep fell back at any corner (42 s to 50 s per corner, against 200 s to 450 s), and the figures moved by 0.05 mV at most. The faulted sweep then runs to the end at all three corners (103 s, 272 s and 711 s at the fast, typical and slow corners) and gives a dmp offset of 449 mV to 591 mV against the limit of 5 mV. Upwards with itl2 at 500 it took 1,524 s at the slow corner, with two transient fallbacks.
+The code sweep still fell back at points inside the sweep, where one side's amplifier leaves its idle level (note 53). Stepping down from code 255, each range from its own start values, with itl2 at 1000, no point of the healthy sweep fell back at any corner (42 s to 50 s per corner, against 200 s to 450 s), and the figures moved by 0.06 mV at most. The faulted sweep then runs to the end at all three corners (103 s, 272 s and 711 s at the fast, typical and slow corners) and gives a dmp offset of 449 mV to 591 mV against the limit of 5 mV. Upwards with itl2 at 500 it took 1,524 s at the slow corner, with two transient fallbacks.
 
-KLU, which the settling testbench already set, is now set for every transient of the whole circuit (benches/fixture.inc and range_change). On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it. A `.ci/run` with KLU set for every deck (04:27 UTC on 2026-12-27) gave the same figures to three digits everywhere, but each mismatch sample took about 110 s instead of about 50 s: one sample alone took 107.6 s with KLU and 39.2 s without. The stability testbench gains nothing from it (at the fast corner over 156 s with it and 156 s without), so it and the mismatch testbenches keep the default solver. The code sweep keeps KLU: the healthy sweep takes 46.6 s with it and 50.4 s without at the typical corner, but the faulted sweep at the slow corner, whose points need gmin stepping, took 711 s with it and had done only the 8 mA range after 17 minutes without it.
+KLU, which the settling testbench already set, is now set for every transient of the whole circuit (benches/fixture.inc and range_change). On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it. A `.ci/run` with KLU set for every deck (04:27 UTC on 2026-12-27) gave the same figures within 0.001 LSB, 0.02 degrees and 1 ns, but each mismatch sample took about 110 s instead of about 50 s: one sample alone took 107.6 s with KLU and 39.2 s without. The stability testbench gains nothing from it (at the fast corner over 156 s with it and 156 s without), so it and the mismatch testbenches keep the default solver. The code sweep keeps KLU: the healthy sweep takes 46.6 s with it and 50.4 s without at the typical corner, and the faulted sweep at the slow corner, whose points need gmin stepping, 711 s with it and 898 s without, each a single run beside others.
+
+The `.ci/run` of 05:31 UTC on 2026-12-27 passed: the fault is caught at every corner (dmp offset 500 mV, 449 mV and 591 mV at the typical, slow and fast corners, no transient fallback), no testbench gave the transient-fallback note, and the whole check took 14,614 CPU-seconds, still above its ceiling of 12,000 on this machine (ci_cpu_time in the pending list).
