@@ -8,7 +8,7 @@
 * ramp (0 for a supply present from the start), and clock_period.
 
 * KLU solves the whole circuit's transients with the same figures as the
-* default sparse solver in about a third less time (failure note 71).
+* default sparse solver in 25 % to 31 % less time (failure note 71).
 .options klu
 
 * -----------------------------------------------------------------------------
