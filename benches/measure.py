@@ -351,27 +351,34 @@ def judge_window(time, current, step, stop, final):
 
 
 def command_settling(args):
-    """One run a range: steps up at args.single, args.repeat and args.after_down.
+    """One run a range: steps up at args.single, args.repeat, args.after_down and args.after_run.
 
     The run starts from a settled code 0, steps to 255 at args.single, back to
     0 at args.down, to 255 at args.repeat, to 0 at args.down_again and to 255
-    at args.after_down, and holds that code to args.hold_end. Every step up is
-    judged against the value at the end of that hold, until the next event.
+    at args.after_down. From args.run_start the code changes at every clock
+    edge, and it steps to 255 for the last time at args.after_run, 50 ns after
+    the step down that ends that run, and holds that code to args.hold_end.
+    Every step up is judged against the value at the end of that hold, until
+    the next event.
     """
-    events = (args.single, args.down, args.repeat, args.down_again, args.after_down, args.hold_end)
+    events = (args.single, args.down, args.repeat, args.down_again, args.after_down, args.run_start,
+              args.after_run, args.hold_end)
     if not all(early < late for early, late in zip(events, events[1:])):
-        raise MeasureError("the events must come in the order single, down, repeat, down again, after-down, hold end")
+        raise MeasureError("the events must come in the order single, down, repeat, down again, after-down, "
+                           "run start, after-run, hold end")
     drain_peak = 0.0
     for label, name in zip(args.labels.split(","), args.files):
         time, (current, summing, dump, gate) = read_wrdata(run_file(name), 4)
-        final = held_final(time, current, args.after_down, args.hold_end)
+        final = held_final(time, current, args.after_run, args.hold_end)
         single, single_overshoot = judge_window(time, current, args.single, args.down, final)
         repeat, repeat_overshoot = judge_window(time, current, args.repeat, args.down_again, final)
-        after_down, after_down_overshoot = judge_window(time, current, args.after_down, args.hold_end, final)
+        after_down, after_down_overshoot = judge_window(time, current, args.after_down, args.run_start, final)
+        after_run, after_run_overshoot = judge_window(time, current, args.after_run, args.hold_end, final)
         report(f"settle_single_{label}_ns", single * 1e9)
         report(f"settle_after_down_{label}_ns", after_down * 1e9)
-        report(f"settle_{label}_ns", max(single, after_down) * 1e9)
-        report(f"overshoot_{label}_pct", max(single_overshoot, after_down_overshoot))
+        report(f"settle_after_run_{label}_ns", after_run * 1e9)
+        report(f"settle_{label}_ns", max(single, after_down, after_run) * 1e9)
+        report(f"overshoot_{label}_pct", max(single_overshoot, after_down_overshoot, after_run_overshoot))
         report(f"settle_repeat_{label}_ns", repeat * 1e9)
         report(f"overshoot_repeat_{label}_pct", repeat_overshoot)
 
@@ -654,6 +661,9 @@ def main(argv=None):
     settling.add_argument("--repeat", type=float, required=True, help="step up 80 ns after a step down")
     settling.add_argument("--down-again", type=float, required=True)
     settling.add_argument("--after-down", type=float, required=True, help="step up 50 ns after a step down")
+    settling.add_argument("--run-start", type=float, required=True, help="first step of the run at every clock")
+    settling.add_argument("--after-run", type=float, required=True,
+                          help="step up 50 ns after the step down that ends the run")
     settling.add_argument("--hold-end", type=float, required=True)
     settling.add_argument("--labels", required=True)
     settling.add_argument("files", nargs="+", help="one run a label")

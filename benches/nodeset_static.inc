@@ -14,7 +14,7 @@
 * one, which doubled the stability testbench's CPU time at the slow corner.
 * So does the pin, through the laser law at the code's nominal current: from
 * its code 0 level every other code fell back as well. The logic nodes of the
-* output cascode's window and track gates get their levels at rest; without
+* output cascode's window, track and rest gates get their levels at rest; without
 * them Newton failed even at code 0.
 .param shift = {vdd - 1.2}
 
@@ -67,7 +67,9 @@
 + v(xbias.started)           = {vdd}
 + v(xbias.started_n)         = 0
 + v(xbias.tail)              = {range_sel > 0.5 ? 0.94 - 0.36 * shift : 0.94 - 0.38 * shift}
++ v(xbias.rest_n)            = 0
 + v(xbias.track_n)           = 0
++ v(xbias.vbn_mid)           = {range_sel > 0.5 ? 0.36 - 0.41 * shift : 0.25 - 0.64 * shift}
 + v(xbias.win_hi)            = {range_sel > 0.5 ? 1.11 + 0.79 * shift : 1.1 + 0.72 * shift}
 + v(xbias.win_lo)            = {range_sel > 0.5 ? 0.07 + 0.05 * shift : 0.07 + 0.03 * shift}
 
@@ -78,6 +80,7 @@
 + v(gate_main)               = {range_sel > 0.5 ? (code < 0.5 ? 0.91 - 1.21 * shift : (code < 1.5 ? 1.02 - 1.00 * shift : (code < 200 ? 1.43 - 0.50 * shift : 1.59 - 0.34 * shift))) : (code < 0.5 ? 0.87 - 1.32 * shift : (code < 1.5 ? 0.97 - 1.10 * shift : (code < 200 ? 1.23 - 0.71 * shift : 1.32 - 0.62 * shift)))}
 + v(iout)                    = {code < 0.5 ? (range_sel > 0.5 ? 1.96 - 0.49 * shift : 2.6 - 0.97 * shift) : 1.5 + laser_vs * ln((exp(fs_nominal / laser_ik) - 1) / (exp(code * fs_nominal / 255 / laser_ik) - 1))}
 + v(sum)                     = {range_sel > 0.5 ? 0.39 + 0.08 * shift : 0.41 + 0.06 * shift}
++ v(rest)                    = {vdd}
 + v(track)                   = {vdd}
 + v(xcascode.clk_late)       = 0
 + v(xcascode.clk_late_n)     = {vdd}
@@ -111,6 +114,8 @@
 + v(xcascode.shift_main_n)   = {vddo}
 + v(xcascode.sink_dmp)       = {0.3 + 0.4 * shift}
 + v(xcascode.sink_sum)       = {0.3 + 0.4 * shift}
++ v(xcascode.rest_hold)      = 0
++ v(xcascode.rest_set_n)     = {vdd}
 + v(xcascode.track_a)        = {0.92 + 1.9 * shift}
 + v(xcascode.track_b)        = 0
 + v(xcascode.track_dir)      = {vdd}

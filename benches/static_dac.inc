@@ -18,11 +18,11 @@ vrange      range 0 {range_sel * vdd}
 * Analog blocks with static switch lines
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n track iref range vdd vdd vddo 0
+xbias     vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump clear_n track rest iref range vdd vdd vddo 0
 + bias_generator
 xota_main gate_main vsum_ref sum_sense ibias_main vddo 0 boost_ota
 xota_dump gate_dump vsum_ref dmp_sense ibias_dump vddo 0 boost_ota
-xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track 0 0 0 vdd vddo 0
+xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track rest 0 0 0 0 vdd vddo 0
 + output_cascode
 xarray sum dmp vbn
 + sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18

@@ -10,7 +10,7 @@
 * -----------------------------------------------------------------------------
 
 xdecoder clk clear_n code0 code1 code2 code3 code4 code5 code6 code7
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 up down vdd vss decoder
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 up down big vdd vss decoder
 
 * -----------------------------------------------------------------------------
 * Reset release
@@ -61,11 +61,11 @@ xarray sum dmp vbn
 * Bias, gain-boost loops and output cascodes
 * -----------------------------------------------------------------------------
 
-xbias     vbn vbn_leg vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track iref range rst_n
+xbias     vbn vbn_leg vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track rest iref range rst_n
 + vdd vddo vss bias_generator
 xota_main gate_main vsum_ref sum ibias_main vddo vss boost_ota
 xota_dump gate_dump vsum_ref dmp ibias_dump vddo vss boost_ota
-xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track up down clk vdd vddo vss
+xcascode  iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track rest up down big clk vdd vddo vss
 + output_cascode
 
 .ends bias_dac

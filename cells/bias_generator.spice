@@ -2,7 +2,7 @@
 * bias_generator.spice   Source bias, summing reference, floors, flags
 * =============================================================================
 
-.subckt bias_generator vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track
+.subckt bias_generator vbn vbn_out vbn_leg vsum_ref vfl pd ibias_main ibias_dump hold_n track rest
 + iref range rst_n vdd vddo vss
 
 * -----------------------------------------------------------------------------
@@ -132,17 +132,27 @@ xw_sref    sref    vss cparasitic c=30f
 * -----------------------------------------------------------------------------
 
 * A full-scale step pulls sum or dmp low for a few ns, the sources enter
-* triode and kick the array's gates down by 20 mV to 40 mV. The kick returns
-* by itself once the drains recover, but a leg on the same line starves, and
-* the loop it drives left vbn 0.2 mV to 0.6 mV high for some 200 ns. The
-* output cascode's track line therefore opens this switch for the window of
-* every step, from the edge that switches it to the next rising edge, so the
-* array's line rides out the kick on its own 100 pF while the leg and the
-* amplifier hold theirs.
-xmn_track       vbn_out track   vbn     vss sg13_lv_nmos w=4u   l=0.13u  ; a few hundred ohm in series with the array's 100 pF
-xmn_track_dummy vbn_out track_n vbn_out vss sg13_lv_nmos w=2u   l=0.13u  ; takes back the leg side's half of the channel
+* triode and kick the array's gates down by about 4 mV (2 mA range) to 25 mV
+* (8 mA range). The kick returns by itself once the drains recover, some 15 ns
+* after the step on the 2 mA range, but a leg on the same line starves and
+* the loop it drives lifts vbn, which then takes some 200 ns to come back.
+* Two switches in series therefore cut the array's line from the amplifier's
+* side, so the line rides out the kick on its own 100 pF while the leg and
+* the amplifier hold theirs. The track switch opens for the window of every
+* step, from the edge that switches it to the next rising edge. The rest
+* switch opens with the window of a step of 32 LSB or more and stays open
+* until the output cascode's rest line rises, some 9 ns after the last such
+* window ends, so that a run of large steps at every clock, whose line never
+* returns within a period, does not reach the leg either (failure note 72).
+* Each dummy sits on the side that is joined to the leg when its switch moves.
+xmn_rest        vbn_out rest    vbn_mid vss sg13_lv_nmos w=8u   l=0.13u  ; half the track switch's resistance
+xmn_rest_dummy  vbn_out rest_n  vbn_out vss sg13_lv_nmos w=4u   l=0.13u  ; takes back the leg side's half of the channel
+xmn_track       vbn_mid track   vbn     vss sg13_lv_nmos w=4u   l=0.13u  ; a few hundred ohm in series with the array's 100 pF
+xmn_track_dummy vbn_mid track_n vbn_mid vss sg13_lv_nmos w=2u   l=0.13u  ; takes back the middle node's half of the channel
 xmp_track_n     track_n track   vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
 xmn_track_n     track_n track   vss     vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_rest_n      rest_n  rest    vdd     vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn_rest_n      rest_n  rest    vss     vss sg13_lv_nmos w=0.3u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Start-up aid

@@ -2,8 +2,8 @@
 * output_cascode.spice   Output and dump cascodes with floors
 * =============================================================================
 
-.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track
-+ up down clk vdd vddo vss
+.subckt output_cascode iout idump sum dmp gate_main gate_dump vfl vsum_ref pd vbn track rest
++ up down big clk vdd vddo vss
 
 * -----------------------------------------------------------------------------
 * Cascodes
@@ -94,6 +94,17 @@ xmn_track_clk    track         clk_n         track_a    vss sg13_lv_nmos w=0.9u 
 xmn_track_up     track_a       up            track_b    vss sg13_lv_nmos w=0.9u l=0.13u
 xmn_track_down   track_a       down          track_b    vss sg13_lv_nmos w=0.9u l=0.13u
 xmn_track_late   track_b       clk_late      vss        vss sg13_lv_nmos w=0.9u l=0.13u
+
+* vbn rest line, low from the window of a step of 32 LSB or more until about
+* 9 ns after that window ends (7 ns to 11 ns from the fast to the slow corner,
+* rppd against MIM). That outlasts the 5 ns between two windows at 100 MHz,
+* so a run of such steps holds the line low throughout, and it lets the
+* array's drains and gate line return after the last step before it rises.
+xset_rest        rest_set_n    window_up     window_down big vdd vss sg13g2_o21ai_1
+xmp_rest_set     rest_hold     rest_set_n    vdd        vdd sg13_lv_pmos w=2u   l=0.13u  ; fills the capacitor early in the window
+xr_rest          rest_hold     vss           vss        rppd w=0.5u l=65u                ; about 35 kohm, little spread with temperature
+xc_rest          rest_hold     vss           cap_cmim   w=16u l=16u                      ; about 380 fF
+xinv_rest        rest          rest_hold     vdd        vss sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Release sinks

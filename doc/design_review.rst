@@ -102,9 +102,9 @@ The first cut on transistors was measured at one corner a run and read as a desi
      - Row ``zero_code_current`` (at most 3.9 uA) from ``code_sweep`` at every corner.
      - Fixed: 1.21 uA, 0.92 uA and 1.57 uA against 3.9 uA (runs from 22:36 UTC on 2026-12-26).
    * - R13
-     - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate. A track switch keeps the reference leg off the array's kicked gates for the same window (failure note 70).
-     - ``settling`` runs a single step, a step 80 ns and a step 50 ns after a step down with the clock running, rows ``settling_2ma`` and ``settling_8ma`` (single and 50 ns), ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
-     - Fixed. The preview opens at the switching edge (failure note 45), a stopped clock ends the window after its own delay (failure note 46), and level shifters that flip at 1.08 V start it at the slow corner (failure note 58). settling_8ma reads 9.4 ns, 10.7 ns and 10.1 ns, settling_2ma 19.9 ns, 16.3 ns and 18.2 ns, settle_repeat_8ma 9.3 ns, 10.7 ns and 9.9 ns and settle_repeat_2ma 15.4 ns, 16.2 ns and 18.0 ns (runs from 22:36 UTC on 2026-12-26).
+     - A follower lifts the gaining side's cascode gate towards a level below its full-scale value from a cascode replica, from the falling edge that switches the step until the next rising edge or a delay of its own. The compensation network's middle node is grounded while the follower drives the gate. A track switch keeps the reference leg off the array's kicked gates for the same window (failure note 70), and a rest switch in series until 9 ns past the window of any step of 32 LSB or more (failure note 72).
+     - ``settling`` runs a single step, a step 80 ns and a step 50 ns after a step down and a step 50 ns after a run of full-scale steps at every clock, with the clock running, rows ``settling_2ma`` and ``settling_8ma`` (single and both 50 ns steps), ``settle_repeat_2ma`` and ``settle_repeat_8ma``, and prints the overshoot.
+     - Fixed. The preview opens at the switching edge (failure note 45), a stopped clock ends the window after its own delay (failure note 46), and level shifters that flip at 1.08 V start it at the slow corner (failure note 58). settling_8ma reads 9.4 ns, 11.0 ns and 9.8 ns, settling_2ma 20.2 ns, 19.5 ns and 17.7 ns, settle_repeat_8ma 9.3 ns, 11.0 ns and 9.7 ns and settle_repeat_2ma 15.2 ns, 15.7 ns and 17.5 ns (copies of the signoff deck from 12:26 UTC on 2026-12-27).
    * - R14
      - The unit cell was re-sized on the two amplifiers' offsets at three sigma, with sigma(I)/I at most 1.15 % on the 2 mA range: W/L 16.26 um / 3.26 um, 53 um2, sigma 0.87 %.
      - The sizing record tools/size_unit_cell_samples.csv: 96 ngspice samples, the first feasible point at sample 58 and the chosen one at sample 79.

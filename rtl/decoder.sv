@@ -8,7 +8,8 @@ module decoder (
     input  logic [7:0]  code,
     output logic [18:0] q,
     output logic        up,
-    output logic        down
+    output logic        down,
+    output logic        big
 );
 
     logic [18:0] lines;
@@ -25,18 +26,22 @@ module decoder (
 
     // retiming register, cleared to the dump side
     // up and down give the direction of the step that the drivers take at the
-    // next falling edge, half a period ahead, for the cascode gates.
+    // next falling edge, half a period ahead, for the cascode gates. big
+    // marks a step of 32 LSB or more, whose kick of the array's gate line the
+    // bias generator rides out with that line cut from its amplifier.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             q       <= '0;
             applied <= '0;
             up      <= 1'b0;
             down    <= 1'b0;
+            big     <= 1'b0;
         end else begin
             q       <= lines;
             applied <= code;
             up      <= (code > applied);
             down    <= (code < applied);
+            big     <= ((code > applied) ? code - applied : applied - code) >= 8'd32;
         end
     end
 

@@ -69,7 +69,8 @@ def test_settle_time_of_exponential(rising):
     assert settle == pytest.approx(tau * math.log(255), rel=1e-3)
 
 
-SINGLE, DOWN, REPEAT, DOWN_AGAIN, AFTER_DOWN, HOLD_END = 105e-9, 185e-9, 265e-9, 345e-9, 395e-9, 1.495e-6
+SINGLE, DOWN, REPEAT, DOWN_AGAIN, AFTER_DOWN = 105e-9, 185e-9, 265e-9, 345e-9, 395e-9
+RUN_START, AFTER_RUN, HOLD_END = 475e-9, 825e-9, 1.83e-6
 FULL = 8e-3
 LSB = FULL / 255
 
@@ -84,18 +85,23 @@ def step_response(elapsed, tau, zeta):
 
 
 def settling_run(taus, zeta=None, tails=None, hold_end=HOLD_END):
-    """Steps up at SINGLE, REPEAT and AFTER_DOWN, code 0 from DOWN and DOWN_AGAIN.
+    """Steps up at SINGLE, REPEAT, AFTER_DOWN and AFTER_RUN, code 0 from DOWN and DOWN_AGAIN.
 
-    taus: time constant of each of the three steps. zeta: one damping for all,
-    or one a step. tails: (amplitude, time constant) of a slow excess after
-    each, as left by a kicked bias line.
+    From RUN_START the current alternates between full scale and zero every
+    10 ns, ending at zero 50 ns before AFTER_RUN. taus: time constant of each
+    of the four steps. zeta: one damping for all, or one a step. tails:
+    (amplitude, time constant) of a slow excess after each, as left by a
+    kicked bias line.
     """
-    time = np.linspace(0, hold_end + 5e-9, 100001)
+    time = np.linspace(0, hold_end + 5e-9, 200001)
     current = np.zeros_like(time)
-    tails = tails or [(0.0, 1e-9)] * 3
-    zetas = zeta if isinstance(zeta, (list, tuple)) else [zeta] * 3
+    tails = tails or [(0.0, 1e-9)] * 4
+    zetas = zeta if isinstance(zeta, (list, tuple)) else [zeta] * 4
+    run = (time >= RUN_START) & (time < AFTER_RUN - 50e-9)
+    current[run] = FULL * (np.floor((time[run] - RUN_START) / 10e-9) % 2 == 1)
     for (start, stop), tau, damping, (amplitude, decay) in zip(
-            ((SINGLE, DOWN), (REPEAT, DOWN_AGAIN), (AFTER_DOWN, time[-1] + 1)), taus, zetas, tails):
+            ((SINGLE, DOWN), (REPEAT, DOWN_AGAIN), (AFTER_DOWN, RUN_START), (AFTER_RUN, time[-1] + 1)),
+            taus, zetas, tails):
         inside = (time >= start) & (time < stop)
         elapsed = time[inside] - start
         current[inside] = FULL * step_response(elapsed, tau, damping) + amplitude * np.exp(-elapsed / decay)
@@ -105,7 +111,8 @@ def settling_run(taus, zeta=None, tails=None, hold_end=HOLD_END):
 def settling_arguments(order, hold_end=HOLD_END):
     labels = order.split(",")
     return ["settling", "--single", str(SINGLE), "--down", str(DOWN), "--repeat", str(REPEAT),
-            "--down-again", str(DOWN_AGAIN), "--after-down", str(AFTER_DOWN), "--hold-end", str(hold_end),
+            "--down-again", str(DOWN_AGAIN), "--after-down", str(AFTER_DOWN), "--run-start", str(RUN_START),
+            "--after-run", str(AFTER_RUN), "--hold-end", str(hold_end),
             "--labels", order] + [f"steps_{label}.txt" for label in labels]
 
 
@@ -123,19 +130,22 @@ def run_settling(tmp_path, monkeypatch, capsys, order, waveforms, hold_end=HOLD_
 
 @pytest.mark.parametrize("order", ["8ma,2ma", "2ma,8ma"])
 def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
-    # 8 mA: the step after the step down is the slower, through a 6 LSB tail
-    # of 30 ns; 2 mA: the single step is the slower
-    slow_tail = [(0.0, 1e-9), (0.0, 1e-9), (6 * LSB, 30e-9)]
-    waveforms = {"8ma": (settling_run((4e-9, 6e-9, 4e-9), tails=slow_tail), 0.38, 0.58),
-                 "2ma": (settling_run((10e-9, 3e-9, 4e-9)), 0.48, 0.38)}
+    # 8 mA: the step after the run is the slowest, through a 6 LSB tail of
+    # 30 ns, and the step after the step down has a 4 LSB tail; 2 mA: the
+    # single step is the slowest
+    slow_tails = [(0.0, 1e-9), (0.0, 1e-9), (4 * LSB, 30e-9), (6 * LSB, 30e-9)]
+    waveforms = {"8ma": (settling_run((4e-9, 6e-9, 2e-9, 2e-9), tails=slow_tails), 0.38, 0.58),
+                 "2ma": (settling_run((10e-9, 3e-9, 4e-9, 5e-9)), 0.48, 0.38)}
     status, printed = run_settling(tmp_path, monkeypatch, capsys, order, waveforms)
     assert status == 0
     assert printed["settle_single_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_after_down_8ma_ns"] == pytest.approx(30 * math.log(6), rel=5e-3)
+    assert printed["settle_after_down_8ma_ns"] == pytest.approx(30 * math.log(4), rel=5e-3)
+    assert printed["settle_after_run_8ma_ns"] == pytest.approx(30 * math.log(6), rel=5e-3)
     assert printed["settle_8ma_ns"] == pytest.approx(30 * math.log(6), rel=5e-3)
     assert printed["settle_repeat_8ma_ns"] == pytest.approx(6 * math.log(255), rel=5e-3)
     assert printed["settle_single_2ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
     assert printed["settle_after_down_2ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_after_run_2ma_ns"] == pytest.approx(5 * math.log(255), rel=5e-3)
     assert printed["settle_2ma_ns"] == pytest.approx(10 * math.log(255), rel=5e-3)
     assert printed["settle_repeat_2ma_ns"] == pytest.approx(3 * math.log(255), rel=5e-3)
     assert printed["overshoot_2ma_pct"] == pytest.approx(0.0, abs=1e-6)
@@ -145,30 +155,55 @@ def test_settling_command_known_steps(tmp_path, monkeypatch, capsys, order):
     assert printed["sum_lowest_2ma_v"] == pytest.approx(0.48)
 
 
+@pytest.mark.parametrize("worst", ["after_down", "after_run"])
+def test_settling_command_worst_of_the_later_steps(tmp_path, monkeypatch, capsys, worst):
+    # a 4 LSB tail of 20 ns on one of the two steps after a step down and a
+    # 2 LSB tail on the other: the figure is the 4 LSB one, in both orders
+    big, small = (4 * LSB, 20e-9), (2 * LSB, 20e-9)
+    tails = [(0.0, 1e-9), (0.0, 1e-9)] + ([big, small] if worst == "after_down" else [small, big])
+    run = settling_run((4e-9, 4e-9, 2e-9, 2e-9), tails=tails)
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)})
+    assert status == 0
+    assert printed[f"settle_{worst}_8ma_ns"] == pytest.approx(20 * math.log(4), rel=5e-3)
+    assert printed["settle_8ma_ns"] == pytest.approx(20 * math.log(4), rel=5e-3)
+
+
 def test_settling_command_late_drift(tmp_path, monkeypatch, capsys):
     # 2 LSB that arrive 500 ns after the last step: that step settles only
     # then, and the earlier steps end 2 LSB off the held value
-    time, current = settling_run((4e-9, 4e-9, 4e-9))
-    current[time > AFTER_DOWN + 500e-9] += 2 * LSB
+    time, current = settling_run((4e-9, 4e-9, 4e-9, 4e-9))
+    current[time > AFTER_RUN + 500e-9] += 2 * LSB
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
     assert status != 0
     assert "settle_8ma_ns" not in printed
 
 
 def test_settling_command_late_drift_after_down(tmp_path, monkeypatch, capsys):
-    # the last step comes up 2 LSB short and reaches the held value 500 ns later
-    time, current = settling_run((4e-9, 4e-9, 4e-9))
-    current[(time >= AFTER_DOWN) & (time < AFTER_DOWN + 500e-9)] -= 2 * LSB
+    # the step after the step down comes up 2 LSB short for 60 ns
+    time, current = settling_run((4e-9, 4e-9, 4e-9, 4e-9))
+    current[(time >= AFTER_DOWN) & (time < AFTER_DOWN + 60e-9)] -= 2 * LSB
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
     assert status == 0
     assert printed["settle_single_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
     assert printed["settle_repeat_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_after_down_8ma_ns"] == pytest.approx(500, abs=0.1)
+    assert printed["settle_after_down_8ma_ns"] == pytest.approx(60, abs=0.1)
+    assert printed["settle_after_run_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_8ma_ns"] == pytest.approx(60, abs=0.1)
+
+
+def test_settling_command_late_drift_after_run(tmp_path, monkeypatch, capsys):
+    # the last step comes up 2 LSB short and reaches the held value 500 ns later
+    time, current = settling_run((4e-9, 4e-9, 4e-9, 4e-9))
+    current[(time >= AFTER_RUN) & (time < AFTER_RUN + 500e-9)] -= 2 * LSB
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
+    assert status == 0
+    assert printed["settle_after_down_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed["settle_after_run_8ma_ns"] == pytest.approx(500, abs=0.1)
     assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
 
 
 def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
-    run = settling_run((5e-9, 5e-9, 5e-9), zeta=0.5)
+    run = settling_run((5e-9, 5e-9, 5e-9, 5e-9), zeta=0.5)
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)})
     assert status == 0
     # second order, zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %
@@ -177,10 +212,10 @@ def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):
     assert printed["overshoot_repeat_8ma_pct"] == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.parametrize("zetas", [(0.5, None, 0.7), (0.7, None, 0.5)])
+@pytest.mark.parametrize("zetas", [(0.5, None, 0.7, 0.7), (0.7, None, 0.7, 0.5)])
 def test_settling_command_worst_overshoot(tmp_path, monkeypatch, capsys, zetas):
-    # the larger overshoot of the single step and the step after the step down
-    run = settling_run((5e-9, 5e-9, 5e-9), zeta=list(zetas))
+    # the larger overshoot of the single step and the steps after a step down
+    run = settling_run((5e-9, 5e-9, 5e-9, 5e-9), zeta=list(zetas))
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)})
     assert status == 0
     assert printed["overshoot_8ma_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
@@ -188,8 +223,8 @@ def test_settling_command_worst_overshoot(tmp_path, monkeypatch, capsys, zetas):
 
 
 def test_settling_command_short_hold_fails(tmp_path, monkeypatch, capsys):
-    run = settling_run((4e-9, 4e-9, 4e-9), hold_end=1.38e-6)
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)}, hold_end=1.38e-6)
+    run = settling_run((4e-9, 4e-9, 4e-9, 4e-9), hold_end=1.7e-6)
+    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (run, 0.38, 0.38)}, hold_end=1.7e-6)
     assert status != 0
     assert "settle_8ma_ns" not in printed
 
@@ -199,12 +234,14 @@ def test_settling_command_missing_file_fails(tmp_path, monkeypatch):
     assert measure.main(settling_arguments("8ma")) != 0
 
 
-def test_settling_command_swapped_times_fail(tmp_path, monkeypatch, capsys):
-    run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": (settling_run((4e-9, 4e-9, 4e-9)), 0.38, 0.38)})
+@pytest.mark.parametrize("pair", [("--down-again", "--after-down"), ("--run-start", "--after-run")])
+def test_settling_command_swapped_times_fail(tmp_path, monkeypatch, capsys, pair):
+    run_settling(tmp_path, monkeypatch, capsys, "8ma",
+                 {"8ma": (settling_run((4e-9, 4e-9, 4e-9, 4e-9)), 0.38, 0.38)})
     arguments = settling_arguments("8ma")
-    down = arguments.index("--down-again")
-    after = arguments.index("--after-down")
-    arguments[down + 1], arguments[after + 1] = arguments[after + 1], arguments[down + 1]
+    first = arguments.index(pair[0])
+    second = arguments.index(pair[1])
+    arguments[first + 1], arguments[second + 1] = arguments[second + 1], arguments[first + 1]
     assert measure.main(arguments) != 0
 
 

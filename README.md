@@ -4,11 +4,11 @@ tutelary-bias-dac is an 8-bit current-steering DAC on IHP SG13G2 that sinks the 
 
 ## 1. Design
 
-The code is split into four binary LSBs and four MSBs, which are decoded into 15 thermometer lines. A retiming register of sg13g2_stdcell flip-flops launches the decoded code on the rising edge of the 100 MHz clock, together with `up` and `down`, which tell the analog side which way the next step goes. Each of the 19 segments has a falling-edge master-slave switch driver. Every output stage is sized to the extracted load of its own line, so the sw/swb crossings of all lines fall within a few tens of picoseconds, near 70 % to 85 % of `vdd`, and one switch of every pair always conducts. `rst_n` forces every driver to the dump side with or without a clock.
+The code is split into four binary LSBs and four MSBs, which are decoded into 15 thermometer lines. A retiming register of sg13g2_stdcell flip-flops launches the decoded code on the rising edge of the 100 MHz clock, together with `up` and `down`, which tell the analog side which way the next step goes, and `big`, which marks a step of 32 LSB or more. Each of the 19 segments has a falling-edge master-slave switch driver. Every output stage is sized to the extracted load of its own line, so the sw/swb crossings of all lines fall within a few tens of picoseconds, near 70 % to 85 % of `vdd`, and one switch of every pair always conducts. `rst_n` forces every driver to the dump side with or without a clock.
 
 The array holds 255 unit cells, an lv NMOS source of W/L 16.26 um / 3.26 um under an lv NMOS switch pair of W/L 2.45 um / 0.26 um, in segments of 16 x 15, 8, 4, 2 and 1 cells placed in common-centroid order inside a ring of dummy cells. One side of every pair joins `sum`, the other `dmp`. An hv NMOS cascode carries `sum` to the pin `iout`, and a folded-cascode gain-boost amplifier on `vddo` drives its gate to hold `sum` at `vsum_ref`. A replica cascode with its own amplifier holds `dmp` the same way and returns the dump current through `idump`. From the falling edge that switches a step until the next rising edge, or a few ns if the clock stops, a follower lifts the gate of the side that gains current towards a level below its full-scale value, taken from a cascode replica, so `sum` or `dmp` recovers within a few ns of a full-scale step. Nothing acts before the edge, because the pin must hold the old code up to it. On the side that loses current an lv diode sink pulls the node back towards `vsum_ref` for a few ns. For the same time an hv NMOS whose gate is the lifted node pulls that side's cascode gate down, and the amplifier then takes the gate to its level.
 
-The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. The array's gates join the amplifier's output and the leg through a track switch, which opens for the window of every step, the same window in which the follower lifts a cascode gate. A full-scale step drives the sources into triode for a few ns and kicks the array's gates down by 20 mV to 40 mV, and with the switch open that kick returns by itself as the drains recover, while the leg and the amplifier hold their own level. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release passes through a latch enabled by `clk`, so the register and the drivers leave a range-change hold just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
+The bias generator copies the 50 uA at `iref` through self-cascoded mirrors into a reference leg of 4 unit cells (8 mA range) or 16 (2 mA range). A small amplifier sets the sources' gate line `vbn` so that the leg's drains sit at `vsum_ref`, the voltage the array sees. The array's gates join the amplifier's output and the leg through two switches in series. The track switch opens for the window of every step, the same window in which the follower lifts a cascode gate. The rest switch opens with the window of a step of 32 LSB or more and closes about 9 ns after the last such window ends (7 ns to 11 ns over the corners), so a run of large steps at every clock keeps it open throughout. A full-scale step drives the sources into triode for a few ns and kicks the array's gates down by about 4 mV (2 mA range) to 25 mV (8 mA range), and with the line cut off that kick returns by itself as the drains recover, while the leg and the amplifier hold their own level. `vsum_ref` comes from a replica of one unit source and its switch at the 8 mA density plus 0.23 V across a resistor, about 0.37 V at every corner. A start-up aid with its own latch charges `vbn` at power-up. A change of `range` clears the register and holds every driver at the dump side until the reference loop regulates again. The hold's latch is slowed by its own capacitance, and its release passes through a latch enabled by `clk`, so the register and the drivers leave a range-change hold just after a rising edge. The generator also supplies the amplifier bias, the cascode gate floor and `pd`, which holds both cascode gates at `vss` until the bias is good.
 
 ```
  code[7:0] --> decoder + register --> 19 drivers --> sw, swb
@@ -43,23 +43,23 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of 05:31 UTC on 2026-12-27 on this revision (`signoff run signoff/bias_dac.toml` on a clean clone), every block a schematic and the unit array extracted from its drawn layout, and the long pattern from benches/long.toml at 22:38 UTC on 2026-12-26 on the same cells, before the testbenches set the KLU solver. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
+The figures below come from the `.ci/run` of 05:31 UTC on 2026-12-27 (`signoff run signoff/bias_dac.toml` on a clean clone), every block a schematic and the unit array extracted from its drawn layout, on the cells before the rest switch; the settling rows come from copies of the settling testbench's signoff deck run with ngspice at each corner from 12:26 UTC on 2026-12-27 on the present cells, and the long pattern from benches/long.toml from 11:47 UTC on the same day, with the rest switch's one-shot still on an rhigh resistor, which one-LSB steps never set. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | full_scale_2ma | 1.94 mA to 2.06 mA | 2.006 mA | 1.975 mA | 2.032 mA | met |
 | full_scale_8ma | 7.76 mA to 8.24 mA | 8.021 mA | 7.888 mA | 8.053 mA | met |
 | compliance_8ma | at most 1 % | | 0.107 % | | met |
-| settling_2ma | at most 40 ns | 19.9 ns | 16.3 ns | 18.2 ns | met |
-| settling_8ma | at most 40 ns | 9.4 ns | 10.7 ns | 10.1 ns | met |
+| settling_2ma | at most 40 ns | 20.2 ns | 19.5 ns | 17.7 ns | met |
+| settling_8ma | at most 40 ns | 9.4 ns | 11.0 ns | 9.8 ns | met |
 | power | at most 2.5 mW | 1.78 mW | | | met |
-| function_typical | at most 1 LSB | 2.32 LSB, outside CI | | | missed |
+| function_typical | at most 1 LSB | 2.33 LSB, outside CI | | | missed |
 | function_corners | at most 1 LSB | 0.284 LSB | 0.429 LSB | 0.288 LSB | met |
 | boost_stability | at least 45 deg | 56.2 deg | 58.3 deg | 50.4 deg | met |
 | startup | at most 10 us | 2.53 us | 3.03 us | 2.52 us | met |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
-Each settling figure is the worse of two steps from code 0 to 255 in one run with the 100 MHz clock running: a single step from a code 0 held since the operating point, and a step taken after a step down and five clock periods at code 0. The stretch rows settling_2ma_stretch and settling_8ma_stretch (at most 20 ns) are met at every corner. The long pattern (function_typical and function_typical_2ma) runs outside CI, and at the typical corner it misses the 1 LSB code error on both ranges.
+Each settling figure is the worst of three steps from code 0 to 255 in one run with the 100 MHz clock running: a single step from a code 0 held since the operating point, a step taken after a step down and five clock periods at code 0, and the same step after a run of 29 clock periods in which the code alternates between 0 and 255 at every clock edge. The stretch row settling_8ma_stretch (at most 20 ns) is met at every corner, and settling_2ma_stretch at the slow and fast corners; at the typical corner the single 2 mA step takes 20.2 ns, set by its own undershoot. The long pattern (function_typical and function_typical_2ma) runs outside CI, and at the typical corner it misses the 1 LSB code error on both ranges.
 
 The project adds rows of its own for findings of the design review. They are judged the same way.
 

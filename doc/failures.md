@@ -443,3 +443,30 @@ The code sweep still fell back at points inside the sweep, where one side's ampl
 KLU, which the settling testbench already set, is now set for every transient of the whole circuit (benches/fixture.inc and range_change). On single runs at the typical corner it gave the same figures to the last printed digit: function_short took 830 s against 1,200 s for the same run without it, and full_scale, reset_hold and range_change took 216 s, 131 s and 403 s against 289 s, 176 s and 583 s in the `.ci/run` of the same commit without it. A `.ci/run` with KLU set for every deck (04:27 UTC on 2026-12-27) gave the same figures within 0.001 LSB, 0.02 degrees and 1 ns, but each mismatch sample took about 110 s instead of about 50 s: one sample alone took 107.6 s with KLU and 39.2 s without. The stability testbench gains nothing from it (at the fast corner over 156 s with it and 156 s without), so it and the mismatch testbenches keep the default solver. The code sweep keeps KLU: the healthy sweep takes 46.6 s with it and 50.4 s without at the typical corner, and the faulted sweep at the slow corner, whose points need gmin stepping, 711 s with it and 898 s without, each a single run beside others.
 
 The `.ci/run` of 05:31 UTC on 2026-12-27 passed: the fault is caught at every corner (dmp offset 500 mV, 449 mV and 591 mV at the typical, slow and fast corners, no transient fallback), no testbench gave the transient-fallback note, and the whole check took 14,614 CPU-seconds, still above its ceiling of 12,000 on this machine (ci_cpu_time in the pending list).
+
+## 72. Step from code 0 after a run of full-scale steps at every clock (settling_2ma, settling_8ma)
+
+The settling testbench took at most one full-scale step in any 50 ns. With the code alternating between 0 and 255 at every clock edge for 29 clock periods, ending at 255, then 255 to 0, five clock periods at code 0 and 0 to 255, the last step settled in 95.2 ns on the 2 mA range at the typical corner (signoff sim of the settling testbench from 10:44 UTC on 2026-12-27, on the cells of note 70), and on the 8 mA range in 15.2 ns, 0.86 LSB high 40 ns after the edge. Before the last step `vbn` sat 1.07 mV (2 mA) and 0.55 mV (8 mA) above its final value. The track switch of note 70 closes at the rising edge 5 ns after each step, but on the 2 mA range the array's line returns only some 15 ns after a step, as `sum` recovers, so with a step at every clock it is never back when the switch closes. Each close hands the leg a line that is still kicked low, the leg starves, `sref` integrates it (16.7 mV high early in the run) and the amplifier lifts `vbn`. Over the run the loop settles where the leg's average on the closed switch is right, which leaves the line about 1 mV high once the kicks stop, and the loop takes some 200 ns to remove it.
+
+Three designs were tried. The first two ran in copies of a shorter testbench (the run from a code 0 held since the operating point, then the step down and the step up 50 ns later, judged against the last 40 ns of a 400 ns hold) with the track line driven from a source, outside the project.
+
+1. The switch closed later, 8 ns and 7 ns after each step instead of 5 ns. The last step on the 2 mA range at the typical corner took 89.3 ns and 98.7 ns, against 96.7 ns in the same testbench with the track gate, since the line has not returned 8 ns after a step either.
+2. The switch held open from the first step of the run until 15 ns after its last step. The last step took 24.0 ns (2 mA) and 10.0 ns (8 mA) and the leg's side stayed within 0.1 mV over the run, but the array's line, floating for 305 ns, drooped by 0.29 mV and left the 2 mA step 0.82 LSB low 40 ns after the edge.
+3. Design 2 as a circuit. The decoder marks a step of 32 LSB or more (`big`). Its window sets a one-shot in the output cascode whose `rest` line stays low until some time after the window ends, longer than the 5 ns between two windows at 100 MHz, and `rest` opens a second switch, 8 um wide with a 4 um dummy on the amplifier's side, in series with the track switch, whose dummy now sits on the node between the two. A one-LSB step, as in the long pattern, still opens only the track switch for its window, so the line never floats for longer than a run of large steps lasts. With an rhigh of 70 um across 95 fF the line rose 16 ns after the window (9 ns at the fast corner, 27 ns at the slow one, in a testbench of the one-shot alone). In the shorter testbench the last 2 mA step then took 28.2 ns at the typical corner, 18.6 ns at the fast one and 136.0 ns at the slow one, and the 8 mA step 12.1 ns (slow) and 18.2 ns (fast).
+
+The slow 2 mA figure came from the droop of the floating line: 0.29 mV there is 2 LSB, since the 2 mA sources run near weak inversion at -40 C. With the shunt at 1 Tohm instead of 1 Gohm the same testbench kept the line within 0.02 mV (slow) and 0.01 mV (typical) of its final value and gave 15.4 ns and 20.8 ns, so the droop is the shunt's current, about 1 nA per volt from each of some 300 internal gate nodes on the line, which no part has. The settling testbench therefore sets 1 Tohm; the transistors' own gate and junction leakage stays in the models, and its operating points still converge by Newton from the start values. In the whole settling testbench at the typical corner the rhigh one-shot gave 21.0 ns for the single 2 mA step and 19.6 ns for the step 80 ns after a step down (signoff sim from 12:04 UTC), against 19.9 ns and 15.4 ns on the cells of note 70: with the line cut off for 21 ns after a lone step, the loop no longer lifts `vbn` while the output undershoots, and at the slow corner the single step took 22.0 ns. An rppd of 65 um across 380 fF, with a 2 um set transistor, lets the line rise about 9 ns after the window ends (7 ns to 11 ns), with little spread because rppd changes little with temperature. That is the circuit as built, and the whole settling testbench gives the figures below (copies of the signoff deck at each corner run with ngspice outside signoff, from 12:26 UTC on 2026-12-27).
+
+| Step | Typical | Slow | Fast |
+|---|---|---|---|
+| single, 8 mA | 9.35 ns | 10.82 ns | 9.37 ns |
+| 80 ns after a step down, 8 mA | 9.29 ns | 10.96 ns | 9.65 ns |
+| 50 ns after a step down, 8 mA | 9.25 ns | 10.96 ns | 9.78 ns |
+| 50 ns after a run, 8 mA | 9.06 ns | 10.57 ns | 9.47 ns |
+| single, 2 mA | 20.19 ns | 19.50 ns | 17.68 ns |
+| 80 ns after a step down, 2 mA | 15.23 ns | 15.68 ns | 17.47 ns |
+| 50 ns after a step down, 2 mA | 15.33 ns | 15.73 ns | 17.26 ns |
+| 50 ns after a run, 2 mA | 15.33 ns | 15.71 ns | 17.35 ns |
+
+The single 2 mA step at the typical corner, 0.3 ns slower than before, misses the 20 ns stretch aim: its undershoot of 1.36 LSB, 18 ns after the edge, is the ring of `sum` (0.3725 V to 0.3688 V), with `vbn` only 0.06 mV low. With the line cut off for up to 310 ns, the leg's loop runs alone for that time. Note 70 read no margin for it at the slow corner on 8 mA from an AC run; in the transient of the shorter testbench with the rhigh one-shot the leg's side stayed within 0.12 mV over the run there, with no growing ring. The stability testbench gives 94.4 degrees for the vbn loop at the typical corner with the two switches in series (rhigh one-shot), against 83.5 with the track switch alone. The long pattern, whose one-LSB steps leave the rest switch closed, gives 2.33 LSB (8 mA) and 5.84 LSB (2 mA) at the typical corner (signoff sim of benches/long.toml from 11:47 UTC on 2026-12-27, rhigh one-shot), against 2.32 LSB and 5.84 LSB on the cells of note 70 before the benches set KLU.
+
+The settling testbench's run per range grew from 71 to 114 clock periods and from 1.5 us to 1.835 us. At the typical corner both ranges took more than the 30 minutes that signoff allows a run by default, beside six other runs, so the bench now allows 60.
