@@ -69,19 +69,21 @@ xdac iout idump iref code0 code1 code2 code3 code4 code5 code6 code7
 * Runs
 * -----------------------------------------------------------------------------
 
+* The step is held to 2 ns: with 10 ns the 2 mA to 8 mA run stopped at the
+* slow corner with a too small timestep at the launch (failure note 72).
 .control
 save i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 8 mA to 2 mA
 alter irep_source dc = 2m
-tran 2n 5.2u 0 10n
+tran 2n 5.2u 0 2n
 wrdata range_down.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 
 * 2 mA to 8 mA
 alterparam range_sel = 0
 reset
 alter irep_source dc = 8m
-tran 2n 5.2u 0 10n
+tran 2n 5.2u 0 2n
 wrdata range_up.txt i(vmeas) v(xdac.vbn) v(xdac.clear_n)
 .endc
 

@@ -54,12 +54,15 @@ wrdata startup_final.txt i(vmeas)
 * through the power-up. The hold ends at a rising edge and the code goes out
 * at the next one. A period of 500 ns delays the launch by at most two periods
 * and keeps the edges few, since every edge costs as much as a step.
+* With vdd first the run stopped at the slow corner in the middle of the vdd
+* ramp with a too small timestep, unless the step is held to 2 ns (failure
+* note 72).
 alterparam vdd_on = 1u
 alterparam vddo_on = 4u
 alterparam reset_release = 5.5u
 alterparam clock_start = 5.51u
 reset
-tran 10n 11u
+tran 10n 11u 0 2n
 wrdata startup_vdd_first.txt i(vmeas) v(xdac.sum) v(xdac.dmp)
 
 alterparam vdd_on = 4u

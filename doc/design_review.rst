@@ -175,4 +175,4 @@ The revised plan was read against the specification before it was built. The tab
 4. Open findings
 ================
 
-Three findings stay open. A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The check runs above its CPU budget, 14,614 CPU-seconds in the last ``.ci/run``, most of it the clocked transients of the whole circuit (R21, failure note 71). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.
+Three findings stay open. A code written 1 us after a range change overshoots by about 20 %, the overshoot of a full-scale launch (R19, failure note 63). The check runs above its CPU budget, 14,690 CPU-seconds in the ``.ci/run`` of 12:56 UTC on 2026-12-27, most of it the clocked transients of the whole circuit (R21, failure notes 71 and 72). The crossings put ``vsum_ref`` outside its window (R10, failure note 67). Every row that these leave unmet is listed with its best figure in the pending list.

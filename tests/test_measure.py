@@ -178,28 +178,19 @@ def test_settling_command_late_drift(tmp_path, monkeypatch, capsys):
     assert "settle_8ma_ns" not in printed
 
 
-def test_settling_command_late_drift_after_down(tmp_path, monkeypatch, capsys):
-    # the step after the step down comes up 2 LSB short for 60 ns
+@pytest.mark.parametrize("late, other, start, short", [("after_down", "after_run", AFTER_DOWN, 60e-9),
+                                                      ("after_run", "after_down", AFTER_RUN, 500e-9)])
+def test_settling_command_late_step(tmp_path, monkeypatch, capsys, late, other, start, short):
+    # one of the steps after a step down comes up 2 LSB short for a while
     time, current = settling_run((4e-9, 4e-9, 4e-9, 4e-9))
-    current[(time >= AFTER_DOWN) & (time < AFTER_DOWN + 60e-9)] -= 2 * LSB
+    current[(time >= start) & (time < start + short)] -= 2 * LSB
     status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
     assert status == 0
     assert printed["settle_single_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
     assert printed["settle_repeat_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_after_down_8ma_ns"] == pytest.approx(60, abs=0.1)
-    assert printed["settle_after_run_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_8ma_ns"] == pytest.approx(60, abs=0.1)
-
-
-def test_settling_command_late_drift_after_run(tmp_path, monkeypatch, capsys):
-    # the last step comes up 2 LSB short and reaches the held value 500 ns later
-    time, current = settling_run((4e-9, 4e-9, 4e-9, 4e-9))
-    current[(time >= AFTER_RUN) & (time < AFTER_RUN + 500e-9)] -= 2 * LSB
-    status, printed = run_settling(tmp_path, monkeypatch, capsys, "8ma", {"8ma": ((time, current), 0.38, 0.38)})
-    assert status == 0
-    assert printed["settle_after_down_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
-    assert printed["settle_after_run_8ma_ns"] == pytest.approx(500, abs=0.1)
-    assert printed["settle_8ma_ns"] == pytest.approx(500, abs=0.1)
+    assert printed[f"settle_{other}_8ma_ns"] == pytest.approx(4 * math.log(255), rel=5e-3)
+    assert printed[f"settle_{late}_8ma_ns"] == pytest.approx(short * 1e9, abs=0.1)
+    assert printed["settle_8ma_ns"] == pytest.approx(short * 1e9, abs=0.1)
 
 
 def test_settling_command_overshoot(tmp_path, monkeypatch, capsys):

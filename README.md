@@ -43,20 +43,20 @@ The top level `bias_dac` (cells/bias_dac.spice) has these ports.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of 05:31 UTC on 2026-12-27 (`signoff run signoff/bias_dac.toml` on a clean clone), every block a schematic and the unit array extracted from its drawn layout, on the cells before the rest switch; the settling rows come from copies of the settling testbench's signoff deck run with ngspice at each corner from 12:26 UTC on 2026-12-27 on the present cells, and the long pattern from benches/long.toml from 11:47 UTC on the same day, with the rest switch's one-shot still on an rhigh resistor, which one-LSB steps never set. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
+The figures below come from the `.ci/run` of 12:56 UTC on 2026-12-27 (`signoff run signoff/bias_dac.toml` on a clean clone), every block a schematic and the unit array extracted from its drawn layout. In that run the start-up run with `vdd` first and the 2 mA to 8 mA range change stopped at the slow corner with a too small timestep; those runs now hold the time step to 2 ns (both runs of the range-change testbench), and the startup and range rows come from copies of that run's decks with the shorter step, run with ngspice outside signoff from 13:49 UTC: both range-change runs at each corner, and the `vdd`-first start-up run at each corner beside the other two start-up runs of the `.ci/run`. The long pattern comes from benches/long.toml from 11:47 UTC on the same day, with the rest switch's one-shot still on an rhigh resistor, which one-LSB steps never set. A row is judged at the typical (tt, 1.20 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C) and fast (ff, 1.32 V, 3.6 V, 125 C) corners unless the specification names fewer. "Stops" means that ngspice stopped the run with a too small timestep at that corner. The range crossings are in doc/crossings.md.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| full_scale_2ma | 1.94 mA to 2.06 mA | 2.006 mA | 1.975 mA | 2.032 mA | met |
-| full_scale_8ma | 7.76 mA to 8.24 mA | 8.021 mA | 7.888 mA | 8.053 mA | met |
+| full_scale_2ma | 1.94 mA to 2.06 mA | 2.006 mA | 1.973 mA | 2.032 mA | met |
+| full_scale_8ma | 7.76 mA to 8.24 mA | 8.019 mA | 7.880 mA | 8.052 mA | met |
 | compliance_8ma | at most 1 % | | 0.107 % | | met |
 | settling_2ma | at most 40 ns | 20.2 ns | 19.5 ns | 17.7 ns | met |
 | settling_8ma | at most 40 ns | 9.4 ns | 11.0 ns | 9.8 ns | met |
 | power | at most 2.5 mW | 1.78 mW | | | met |
 | function_typical | at most 1 LSB | 2.33 LSB, outside CI | | | missed |
-| function_corners | at most 1 LSB | 0.284 LSB | 0.429 LSB | 0.288 LSB | met |
+| function_corners | at most 1 LSB | 0.304 LSB | 0.487 LSB | 0.298 LSB | met |
 | boost_stability | at least 45 deg | 56.2 deg | 58.3 deg | 50.4 deg | met |
-| startup | at most 10 us | 2.53 us | 3.03 us | 2.52 us | met |
+| startup | at most 10 us | 2.53 us | 3.12 us | 2.52 us | met |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
 Each settling figure is the worst of three steps from code 0 to 255 in one run with the 100 MHz clock running: a single step from a code 0 held since the operating point, a step taken after a step down and five clock periods at code 0, and the same step after a run of 29 clock periods in which the code alternates between 0 and 255 at every clock edge. The stretch row settling_8ma_stretch (at most 20 ns) is met at every corner, and settling_2ma_stretch at the slow and fast corners; at the typical corner the single 2 mA step takes 20.2 ns, set by its own undershoot. The long pattern (function_typical and function_typical_2ma) runs outside CI, and at the typical corner it misses the 1 LSB code error on both ranges.
@@ -66,24 +66,24 @@ The project adds rows of its own for findings of the design review. They are jud
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | function_typical_2ma | at most 1 LSB | 5.84 LSB, outside CI | | | missed |
-| bias_loop_stability | at least 45 deg | 83.5 deg | 98.8 deg | 74.6 deg | met |
-| sum_regulation | at most 5 mV | 1.51 mV | 1.01 mV | 2.14 mV | met |
+| bias_loop_stability | at least 45 deg | 94.4 deg | 89.7 deg | 82.4 deg | met |
+| sum_regulation | at most 5 mV | 1.51 mV | 1.02 mV | 2.14 mV | met |
 | dmp_regulation | at most 5 mV | 3.23 mV | 2.48 mV | 3.83 mV | met |
-| reset_hold | at most 1 LSB | 0.239 LSB | 0.275 LSB | 0.260 LSB | met |
+| reset_hold | at most 1 LSB | 0.240 LSB | 0.276 LSB | 0.260 LSB | met |
 | switch_headroom | at most 50 mV | 24.2 mV to 41.6 mV over the corners | | | met |
-| gate_skew | at most 50 ps | 20.8 ps | 29.7 ps | 15.8 ps | met |
-| settle_repeat_8ma | at most 40 ns | 9.3 ns | 10.7 ns | 9.9 ns | met |
-| settle_repeat_2ma | at most 40 ns | 15.4 ns | 16.2 ns | 18.0 ns | met |
-| switch_drain_peak | at most 1.32 V | 1.21 V | 1.26 V | 1.18 V | met |
+| gate_skew | at most 50 ps | 20.9 ps | 31.0 ps | 15.8 ps | met |
+| settle_repeat_8ma | at most 40 ns | 9.3 ns | 11.0 ns | 9.7 ns | met |
+| settle_repeat_2ma | at most 40 ns | 15.2 ns | 15.7 ns | 17.5 ns | met |
+| switch_drain_peak | at most 1.32 V | 1.21 V | 1.27 V | 1.18 V | met |
 | zero_code_current | at most 3.9 uA | 1.21 uA | 0.92 uA | 1.57 uA | met |
 | vsum_ref_low, vsum_ref_high | 0.33 V to 0.42 V | 0.3705 V | 0.3705 V | 0.3866 V | met |
 | source_headroom | at least 50 mV | 163.7 mV | 185.6 mV | 122.9 mV | met |
 | reference_regulation | at most 5 mV | 1.07 mV | 1.43 mV | 1.50 mV | met |
-| range_overshoot | at most 2 % | 21.6 % | 21.2 % | 23.7 % | open |
+| range_overshoot | at most 2 % | 21.3 % | 21.1 % | 24.2 % | open |
 | range_recovery | at most 10 us | 3.02 us | 3.23 us | 3.42 us | met |
-| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.084 LSB, 0.139 LSB | | | met |
-| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.111 LSB, 0.181 LSB | | | met |
-| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 0.83 %, 1.04 % | | | met |
+| mismatch_dnl_8ma, mismatch_dnl_2ma | at most 0.5 LSB | 0.095 LSB, 0.164 LSB | | | met |
+| mismatch_inl_8ma, mismatch_inl_2ma | at most 1 LSB | 0.140 LSB, 0.234 LSB | | | met |
+| mismatch_full_scale_8ma, mismatch_full_scale_2ma | at most 3 % | 0.87 %, 0.94 % | | | met |
 
 The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical corner. Each sample holds the 20 states of the array (segments 0 to n - 1 on the dump side) for 500 ns each in one transient from the operating point, one testbench a range, and the DNL and INL are built by summing the segment currents of each code.
 
@@ -91,7 +91,7 @@ The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIG
 
 The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
-The `.ci/run` of 05:31 UTC on 2026-12-27 took, in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores (typical, slow, fast): settling 989, 992, 1,152; function_short 899, 868, 994; startup 708, 743, 709; range_change 476, 470, 463; full_scale 216, 216, 219; reset_hold 122, 124, 128; stability 68, 70, 160; code_sweep 41, 56, 53; compliance 93 (slow only); power 195 (typical only); the 20 samples of each mismatch testbench 1,162 (8 mA) and 1,013 (2 mA); the circuit fault's code sweep 285, 796, 112. The whole `.ci/run` took 14,614 CPU-seconds and 43 minutes on eight cores, against an aim of 9,000 CPU-seconds and a ceiling of 12,000. The static testbench (code_sweep, stability and the fault) converges without transient fallbacks and takes 1,641 s of it (failure note 71); the clocked transients of the whole circuit take most of the rest. Single runs on this machine were about 1.7 times slower than in the `.ci/run` of 06:59 UTC on 2026-12-26, which took 11,546 CPU-seconds on the cells before the track switch: function_short at the typical corner on those cells took 1,162 s here against 630 s there. The transients of the whole circuit and the code sweep use the KLU solver, which gives the same figures in less time; the mismatch samples took more than twice as long with it. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
+The `.ci/run` of 12:56 UTC on 2026-12-27 took, in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores (typical, slow, fast): settling 1,795, 1,878, 2,162; function_short 721, 712, 793; startup 565, 415 (stopped), 531; range_change 369, 334 (stopped), 369; full_scale 170, 172, 183; reset_hold 93, 96, 98; stability 55, 55, 162; code_sweep 35, 36, 34; compliance 78 (slow only); power 155 (typical only); the 20 samples of each mismatch testbench about 770 (8 mA) and 690 (2 mA); the circuit fault's code sweep 337, 731, 46. The whole `.ci/run` took 14,690 CPU-seconds and 50 minutes on eight cores, against an aim of 9,000 CPU-seconds and a ceiling of 12,000. The settling testbench, which runs 114 clock periods and 35 full-scale steps a range, is the largest part, and signoff allows it 60 minutes a run. The start-up run with `vdd` first and the range-change runs now hold their time step to 2 ns, which the run above did not yet do. The transients of the whole circuit and the code sweep use the KLU solver, which gives the same figures in less time; the mismatch samples took more than twice as long with it. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 
 ## 4. Use
 

@@ -470,3 +470,5 @@ The slow 2 mA figure came from the droop of the floating line: 0.29 mV there is 
 The single 2 mA step at the typical corner, 0.3 ns slower than before, misses the 20 ns stretch aim: its undershoot of 1.36 LSB, 18 ns after the edge, is the ring of `sum` (0.3725 V to 0.3688 V), with `vbn` only 0.06 mV low. With the line cut off for up to 310 ns, the leg's loop runs alone for that time. Note 70 read no margin for it at the slow corner on 8 mA from an AC run; in the transient of the shorter testbench with the rhigh one-shot the leg's side stayed within 0.12 mV over the run there, with no growing ring. The stability testbench gives 94.4 degrees for the vbn loop at the typical corner with the two switches in series (rhigh one-shot), against 83.5 with the track switch alone. The long pattern, whose one-LSB steps leave the rest switch closed, gives 2.33 LSB (8 mA) and 5.84 LSB (2 mA) at the typical corner (signoff sim of benches/long.toml from 11:47 UTC on 2026-12-27, rhigh one-shot), against 2.32 LSB and 5.84 LSB on the cells of note 70 before the benches set KLU.
 
 The settling testbench's run per range grew from 71 to 114 clock periods and from 1.5 us to 1.835 us. At the typical corner both ranges took more than the 30 minutes that signoff allows a run by default, beside six other runs, so the bench now allows 60.
+
+The `.ci/run` of 12:56 UTC on 2026-12-27 on these cells gave every settling figure of the table above to the last digit, but failed: at the slow corner the start-up run with `vdd` first stopped with a too small timestep at 1.485 us, in the middle of the `vdd` ramp (node `iref`), and the 2 mA to 8 mA range change at 3.122 us, 12 ns after the launch (node `laser_pin`). Both runs had gone through on the cells of note 70. In copies of the two decks the range change went through with the time step held to 2 ns (a copy with reltol at 1e-4 was stopped before it got there); the start-up run went through with the step held to 2 ns and with gmin at 1e-10, stopped at 7.01 us with reltol at 1e-4 and at 4.48 us with a tighter abstol and vntol, and stopped where it had with the step held to 10 ns. Both testbenches now hold those runs to 2 ns, which gives startup 2.53 us, 3.12 us and 2.52 us, range_recovery 3.02 us, 3.23 us and 3.42 us and range_overshoot 21.3 %, 21.1 % and 24.2 % at the typical, slow and fast corners. The last is 0.5 points above the 23.7 % of the cells of note 70 at the fast corner (21.6 % and 21.2 % at the others), and the long pattern's 2.33 LSB is 0.01 LSB above its earlier 2.32 LSB, so two listed misses grew slightly; their cause was not traced. The same run gave function_corners 0.304 LSB, 0.487 LSB and 0.298 LSB (0.284, 0.429 and 0.288 before) and the vbn loop 94.4, 89.7 and 82.4 degrees in the stability testbench's voltage injection. The mismatch samples give other figures (2 mA INL 0.234 LSB against 0.181 LSB), since the new devices shift the draws of the fixed seeds. The check took 14,690 CPU-seconds, the settling testbench 5,835 s of it.
