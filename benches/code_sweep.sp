@@ -8,6 +8,7 @@ code_sweep
 .param ac_main   = 0
 .param ac_dump   = 0
 .param ac_bias   = 0
+.param ac_bias_i = 0
 
 .include laser.inc
 .include static_dac.inc

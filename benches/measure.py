@@ -256,6 +256,23 @@ def phase_margin(frequency, real, imaginary):
     return float(phase[index] + share * (phase[index + 1] - phase[index]))
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio of a loop from a voltage and a current injection at one point.
+
+    Both ratios are in the convention of phase_margin, -T: the voltage one is
+    v_return / v_injected, the current one i_return / i_injected. Middlebrook
+    (Measurement of loop gain in feedback systems, 1975):
+    1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti), so
+    T = (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances on either side.
+    """
+    voltage = -np.asarray(voltage_ratio)
+    current = -np.asarray(current_ratio)
+    denominator = voltage + current + 2.0
+    if np.any(np.abs(denominator) == 0.0):
+        raise MeasureError("the two injections cancel: Tv + Ti = -2")
+    return -(voltage * current - 1.0) / denominator
+
+
 def power(vdd, vdd_current, vddo, vddo_current, steered_current):
     """Supply power with the steered cell current at the dump pin taken out."""
     return vdd * vdd_current + vddo * (vddo_current - steered_current)
@@ -394,14 +411,28 @@ def command_settling(args):
 
 
 def command_stability(args):
-    """Worst margin of the gain-boost loops, and apart from it that of the loops named by --apart."""
+    """Worst margin of the gain-boost loops, and apart from it that of the loops named by --apart.
+
+    A file holds one loop's return ratio by a voltage injection; --double
+    names a loop measured by a voltage and a current injection at one point.
+    """
     groups = {"phase_margin_deg": []}
     for prefix, name in args.apart:
         groups.setdefault(name, [])
+    loops = []
     for file in args.files:
         label = os.path.splitext(os.path.basename(file))[0]
         frequency, (real, imaginary) = read_wrdata(run_file(file), 2)
-        margin = phase_margin(frequency, real, imaginary)
+        loops.append((label, frequency, real + 1j * imaginary))
+    for label, voltage_file, current_file in args.double:
+        frequency, (real, imaginary) = read_wrdata(run_file(voltage_file), 2)
+        current_frequency, (current_real, current_imaginary) = read_wrdata(run_file(current_file), 2)
+        if len(current_frequency) != len(frequency) or not np.allclose(current_frequency, frequency, rtol=1e-9):
+            raise MeasureError(f"{voltage_file} and {current_file} are not on the same frequencies")
+        ratio = double_injection(real + 1j * imaginary, current_real + 1j * current_imaginary)
+        loops.append((label, frequency, ratio))
+    for label, frequency, ratio in loops:
+        margin = phase_margin(frequency, ratio.real, ratio.imag)
         report(f"{label}_deg", margin)
         group = next((name for prefix, name in args.apart if label.startswith(prefix)), "phase_margin_deg")
         groups[group].append(margin)
@@ -670,7 +701,9 @@ def main(argv=None):
 
     stability = commands.add_parser("stability")
     stability.add_argument("--apart", nargs=2, action="append", default=[], metavar=("PREFIX", "NAME"))
-    stability.add_argument("files", nargs="+")
+    stability.add_argument("--double", nargs=3, action="append", default=[],
+                           metavar=("LABEL", "VOLTAGE_FILE", "CURRENT_FILE"))
+    stability.add_argument("files", nargs="*")
 
     startup = commands.add_parser("startup")
     startup.add_argument("--supply-up", type=float, required=True)

@@ -40,12 +40,19 @@ save i(vmeas) v(xdac.sum) v(xdac.dmp)
 * 5 us and the code loaded, held until 9 us so that vbn has settled. Its
 * start is the power-up itself, since the operating point of the whole DAC
 * with its supplies present fails at the slow corner.
+*
+* Every run holds its time step to 2 ns. Without it ngspice stopped with a
+* too small timestep at the slow corner in the run with both supplies
+* together, at 0.96 us where the boost amplifiers wake near the top of the
+* ramps, and in the run with vdd first, in the vdd ramp (failure note 72),
+* and at the fast corner in the run with vddo first, at the clock edge of
+* 8.01 us (failure note 73).
 alterparam vdd_on = 10n
 alterparam vddo_on = 10n
 alterparam reset_release = 5u
 alterparam clock_start = 5.01u
 reset
-tran 10n 9u
+tran 10n 9u 0 2n
 wrdata startup_final.txt i(vmeas)
 
 * The later supply is up at 5 us in both orders, 3 us after the first one.
@@ -54,9 +61,6 @@ wrdata startup_final.txt i(vmeas)
 * through the power-up. The hold ends at a rising edge and the code goes out
 * at the next one. A period of 500 ns delays the launch by at most two periods
 * and keeps the edges few, since every edge costs as much as a step.
-* With vdd first the run stopped at the slow corner in the middle of the vdd
-* ramp with a too small timestep, unless the step is held to 2 ns (failure
-* note 72).
 alterparam vdd_on = 1u
 alterparam vddo_on = 4u
 alterparam reset_release = 5.5u
@@ -68,7 +72,7 @@ wrdata startup_vdd_first.txt i(vmeas) v(xdac.sum) v(xdac.dmp)
 alterparam vdd_on = 4u
 alterparam vddo_on = 1u
 reset
-tran 10n 11u
+tran 10n 11u 0 2n
 wrdata startup_vddo_first.txt i(vmeas) v(xdac.sum) v(xdac.dmp)
 .endc
 

@@ -2,7 +2,7 @@
 * static_dac.inc   Analog blocks of the DAC with static switch lines
 * =============================================================================
 
-* A deck sets range_sel, code, ac_main, ac_dump and ac_bias.
+* A deck sets range_sel, code, ac_main, ac_dump, ac_bias and ac_bias_i.
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -80,9 +80,11 @@ bswb18  swb18  0 v = v(vdd) - v(sw18)
 * Each loop carries its test signal on a 0 V source in series, so every loop
 * stays closed at DC and in a transient operating point. An inductor break
 * left the loops open whenever the operating point fell back to a transient
-* one. Each source sits where the load is the higher impedance: an amplifier
-* gate behind sum and dmp, and the leg's 6 pF of gates behind vbn_out, which
-* the array's 100 pF holds through the closed track switch.
+* one. The boost loops' sources sit where the load is the higher impedance,
+* an amplifier gate behind sum and dmp. The vbn loop has no such side, since
+* the track switches hold the array's 100 pF away from vbn_out near its
+* crossover, so it takes a current injection at the same point as well.
 vinject_main sum_sense sum dc 0 ac {ac_main}
 vinject_dump dmp_sense dmp dc 0 ac {ac_dump}
 vinject_bias vbn_leg   vbn_out dc 0 ac {ac_bias}
+iinject_bias 0         vbn_out dc 0 ac {ac_bias_i}

@@ -105,11 +105,15 @@ xmn_rng    range_n range vss vss  sg13_lv_nmos w=0.5u l=0.13u
 * vbn amplifier
 * -----------------------------------------------------------------------------
 
-* Compensated by the gate capacitance of the array and the leg, which the
-* track switch joins at rest. The offset grows with the drain difference of
-* the two loads, so the load diode is kept at the density of a unit source
-* and its drain follows vbn. On the 2 mA range three more fingers join each
-* load and each window device.
+* Compensated at its own output by 40 pF behind 1 kohm, whose zero holds the
+* phase near crossover, and by the gate capacitance of the array and the leg,
+* which the switches below join at rest. Without the 40 pF the loop leaned on
+* the array's 100 pF, which the switches' 2.3 kohm hides near crossover at the
+* slow corner (31 degrees on the 8 mA range), and the leg's loop alone, while
+* the switches are open, had almost no margin (failure note 73). The offset
+* grows with the drain difference of the two loads, so the load diode is kept
+* at the density of a unit source and its drain follows vbn. On the 2 mA range
+* three more fingers join each load and each window device.
 xmp_in_ref       mirror sref         tail vdd sg13_lv_pmos w=40u l=2u        ; long, drains differ by up to 0.2 V
 xmp_in_sum       vbn_out vsum_ref    tail vdd sg13_lv_pmos w=40u l=2u
 xmn_load_d       mirror mirror       vss  vss sg13_lv_nmos w=3u  l=4u        ; unit-source density at 8 mA
@@ -124,6 +128,8 @@ xmn_extra_on     mirror_extra range_n mirror vss sg13_lv_nmos w=1u l=1u      ; l
 xmn_extra_off    mirror_extra range   vss    vss sg13_lv_nmos w=1u l=1u      ; only discharges gates
 
 xc_vbn     vbn_out vss cap_cmim w=30u l=30u                      ; holds the leg while the array is held
+xr_comp    vbn_out vcomp vss rppd w=1u l=3.6u                    ; 1.0 kohm, zero at 4 MHz
+xc_comp    vcomp   vss  cap_cmim w=163u l=163u                   ; 40 pF, 58 to 67 degrees with the switches open
 xw_vbn     vbn     vss cparasitic c=50f
 xw_sref    sref    vss cparasitic c=30f
 

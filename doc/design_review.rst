@@ -124,7 +124,7 @@ The first cut on transistors was measured at one corner a run and read as a desi
    * - R18
      - The stability bench includes codes 0 and 255 of both ranges for both loops.
      - Rows ``boost_stability`` and ``bias_loop_stability`` at every corner.
-     - Fixed: boost loops 56.2, 58.3 and 50.4 degrees, vbn loop 83.5, 98.8 and 74.6 degrees (runs from 22:36 UTC on 2026-12-26). The static testbench has start values for every node and series loop breaks (failure note 49), but on the present output cascode many of its operating points fall back to a transient one (failure note 69).
+     - Fixed: boost loops 56.2, 58.3 and 50.4 degrees; vbn loop 85.3, 82.3 and 76.3 degrees by voltage and current injection, amplifier compensated at its output (failure note 73; signoff sim, 17:12 UTC, 2026-12-27).
    * - R19
      - A range change clears the register and holds every driver at the dump side until the reference loop regulates again, with a 0.4 us delay after the window first reads regulated.
      - ``range_change`` in both directions with code 255 written 1 us after the change, rows ``range_overshoot`` (at most 2 %) and ``range_recovery`` (at most 10 us) at every corner.

@@ -4,6 +4,8 @@
 
 import math
 import os
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -306,6 +308,116 @@ def test_stability_keeps_apart_loops_separate(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["phase_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 100e6), abs=0.5)
     assert float(printed["bias_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 5e6), abs=0.5)
+
+
+# A loop broken where neither side is of low impedance: an amplifier of
+# transconductance gm, whose input follows the break's leg side through a
+# 3 MHz pole, drives 1 Mohm and 10 pF in parallel with 5 kohm in series with
+# 100 pF; the leg side is 2 pF. The return ratio of gm is
+# T = gm H (Zout || Zin), and each injection reads it with an error.
+def bilateral_loop(frequency):
+    s = 2j * np.pi * frequency
+    gm, follow = 1e-3, 1 / (1 + s / (2 * np.pi * 3e6))
+    out = 1 / (1 / 1e6 + s * 10e-12 + 1 / (5e3 + 1 / (s * 100e-12)))
+    leg = 1 / (s * 2e-12)
+    exact = -gm * follow * out * leg / (out + leg)
+    voltage = -out * (gm * follow + 1 / leg)   # v_out / v_leg, source in series
+    current = -leg * (1 / out + gm * follow)   # i_from_out / i_into_leg, 1 A at the break
+    return exact, voltage, current
+
+
+def write_double(tmp_path, frequency, voltage, current, current_frequency=None):
+    write_wrdata(tmp_path / "loop_v.txt", frequency, voltage.real, voltage.imag)
+    axis = frequency if current_frequency is None else current_frequency
+    write_wrdata(tmp_path / "loop_i.txt", axis, current.real, current.imag)
+
+
+def test_double_injection_gives_the_return_ratio():
+    frequency = np.logspace(2, 11, 2000)
+    exact, voltage, current = bilateral_loop(frequency)
+    assert np.allclose(measure.double_injection(voltage, current), exact, rtol=1e-9)
+    # each injection alone is off by more than the margin's tolerance
+    assert not np.allclose(voltage, exact, rtol=0.1)
+    assert not np.allclose(current, exact, rtol=0.1)
+
+
+def test_stability_double_injection_margin(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 2000)
+    exact, voltage, current = bilateral_loop(frequency)
+    write_double(tmp_path, frequency, voltage, current)
+    ratio = two_pole_ratio(frequency, 1000, 1e4, 100e6)
+    write_wrdata(tmp_path / "loop_a.txt", frequency, ratio.real, ratio.imag)
+    assert measure.main(["stability", "--apart", "bias", "bias_margin_deg",
+                         "--double", "bias_b", "loop_v.txt", "loop_i.txt", "loop_a.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = measure.phase_margin(frequency, exact.real, exact.imag)
+    assert 50 < expected < 56
+    assert float(printed["bias_b_deg"]) == pytest.approx(expected, abs=0.5)
+    assert float(printed["bias_margin_deg"]) == pytest.approx(expected, abs=0.5)
+    # the voltage injection alone reads about 9 degrees high here
+    assert measure.phase_margin(frequency, voltage.real, voltage.imag) > expected + 5
+    assert float(printed["phase_margin_deg"]) == pytest.approx(expected_margin(1000, 1e4, 100e6), abs=0.5)
+
+
+# a current ratio off by a factor of 2 or of the wrong sign moves the margin
+# by more than the 0.5 degree tolerance of the known answer above
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_double_injection_moves_with_a_wrong_current(scale):
+    frequency = np.logspace(2, 11, 2000)
+    exact, voltage, current = bilateral_loop(frequency)
+    expected = measure.phase_margin(frequency, exact.real, exact.imag)
+    ratio = measure.double_injection(voltage, scale * current)
+    assert abs(measure.phase_margin(frequency, ratio.real, ratio.imag) - expected) > 2
+
+
+def test_double_injection_in_ngspice(tmp_path, monkeypatch, capsys):
+    """The stability testbench's sources and ratios, run on the known network."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    deck = os.path.join(CASES, "double_injection.sp")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, env=environment,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stability", "--double", "loop", "loop_v.txt", "loop_i.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    frequency = np.logspace(2, 11, 4000)
+    exact = bilateral_loop(frequency)[0]
+    assert float(printed["loop_deg"]) == pytest.approx(measure.phase_margin(frequency, exact.real, exact.imag), abs=0.5)
+
+
+def test_double_injection_without_current_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 200)
+    exact, voltage, current = bilateral_loop(frequency)
+    write_double(tmp_path, frequency, voltage, current)
+    os.remove(tmp_path / "loop_i.txt")
+    assert measure.main(["stability", "--double", "bias", "loop_v.txt", "loop_i.txt"]) != 0
+
+
+def test_double_injection_on_other_frequencies_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 200)
+    exact, voltage, current = bilateral_loop(frequency)
+    write_double(tmp_path, frequency, voltage, current, current_frequency=frequency * 1.01)
+    assert measure.main(["stability", "--double", "bias", "loop_v.txt", "loop_i.txt"]) != 0
+
+
+def test_double_injection_garbled_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(2, 11, 200)
+    exact, voltage, current = bilateral_loop(frequency)
+    write_double(tmp_path, frequency, voltage, current)
+    with open(tmp_path / "loop_i.txt", "a") as handle:
+        handle.write("1e11 nan 0 0\n")
+    assert measure.main(["stability", "--double", "bias", "loop_v.txt", "loop_i.txt"]) != 0
+
+
+def test_stability_without_loops_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stability"]) != 0
 
 
 # -----------------------------------------------------------------------------

@@ -36,14 +36,14 @@ All figures are from schematic runs, the unit cell and the drivers on their own,
 | code_sweep, vsum_ref | 0.33 V to 0.42 V | 0.386 V | 0.439 V (missed) | 0.326 V (missed) | 0.434 V (missed) |
 | code_sweep, source_headroom | at least 50 mV | 112.9 mV | 161.0 mV | 148.7 mV | 168.9 mV |
 | code_sweep, reference_regulation | at most 5 mV | 1.67 mV | 1.40 mV | 1.15 mV | 1.54 mV |
-| stability, boost_stability | at least 45 deg | | 63.6 deg | 65.6 deg | |
-| stability, bias_loop_stability | at least 45 deg | | 55.5 deg | 55.7 deg | |
+| stability, boost_stability | at least 45 deg | 47.5 deg | 55.7 deg | 54.6 deg | 56.7 deg |
+| stability, bias_loop_stability | at least 45 deg | 79.7 deg | 79.4 deg | 81.0 deg | 77.5 deg |
 
-The stability bench was run again only where it had given no figure before. At ff_low_hot and ff_passives_wcs the earlier revision gave 55.2 deg and 68.4 deg (boost loops) and 58.9 deg and 55.5 deg (vbn loop).
+The stability rows come from `signoff sim benches/crossings.toml stability --corner CORNER`, one crossing a run, from 18:02 to 18:10 UTC on 2026-12-27 on the cells of this revision, with the vbn loop measured by a voltage and a current injection at one point (failure note 73).
 
 ## What the crossings found
 
 - `vsum_ref` spans 0.326 V (ss transistors at -40 C with bcs resistors) to 0.439 V (ss transistors at 125 C with wcs resistors), wider than its window of 0.33 V to 0.42 V. The margin is a fixed current across an rppd resistor, and the resistor corner alone moves it by about 45 mV. A smaller margin moved the whole span without narrowing it (failure note 67). This is not mended and is listed in signoff/pending (crossing_vsum_ref_hot).
 - The regulation offsets that missed at the fast corner also missed at ff_low_hot and ff_passives_wcs on these cells. The amplifier of failure note 65 meets sum_regulation and dmp_regulation at the fast corner of CI (2.17 mV and 3.77 mV). It has not been run at the crossings.
-- The static testbench now finds every operating point at ss_passives_bcs, and the stability bench gives figures at ss_high_hot and ss_passives_bcs, where it had not finished in 30 minutes before the start values of failure note 49. Because the amplifier and the output cascode have changed since, the item stays listed (crossing_stability_ss).
+- The stability bench gives figures at every crossing on the present cells, and both loops meet 45 degrees at each.
 - The unit cell, the drivers and the boost amplifier on its own bench kept their figures at every crossing on the earlier revision.

@@ -428,9 +428,9 @@ With design 4 the settling testbench gives the figures below (signoff runs from 
 | 80 ns after a step down, 2 mA | 15.38 ns | 16.25 ns | 17.97 ns |
 | 50 ns after a step down, 2 mA | 15.44 ns | 16.25 ns | 17.71 ns |
 
-The 2 mA steps are now set by their own overshoot of 22 % to 27 % and the undershoot after it, which the vbn tail used to fill in. The switch's few hundred ohm in series with the array's gates adds a zero to the vbn loop, whose margin went from 56.5, 53.6 and 57.5 degrees to 83.5, 98.8 and 74.6 degrees. While the switch is open the leg's loop alone crosses at 10 MHz to 16 MHz with 12 to 60 degrees, and it has no margin (-21 degrees) on the 8 mA range at the slow corner, in AC runs of the static testbench with the track line held low, outside the project. The switch is open for at most one window, 5 ns at 100 MHz and 13 ns with the clock stopped at the slow corner, about a fifth of a period at that frequency, and in runs of the settling testbench that saved it the leg's side stayed within 1.6 mV of its final value. function_corners improved from 0.466, 0.515 and 0.421 LSB to 0.284, 0.429 and 0.288 LSB. The start-up run with `vddo` first, which stopped at 7.03 us at the slow corner (note 68), now runs to the end there and gives 3.03 us. Why the changed gates move that stop was not traced. The full scale at the slow corner fell from 7.909 mA to 7.888 mA, mostly from the testbenches' 1 Gohm shunt on the array's internal gate nodes (design 1), whose 130 nA now passes the switch.
+The 2 mA steps are now set by their own overshoot of 22 % to 27 % and the undershoot after it, which the vbn tail used to fill in. The switch's few hundred ohm in series with the array's gates adds a zero to the vbn loop, whose margin went from 56.5, 53.6 and 57.5 degrees to 83.5, 98.8 and 74.6 degrees in the stability testbench's voltage injection, which reads the slow corner far too high (note 73). While the switch is open the leg's loop alone crosses at 10 MHz to 16 MHz with 12 to 60 degrees, and it has no margin (-21 degrees) on the 8 mA range at the slow corner, in AC runs of the static testbench with the track line held low, outside the project (a voltage injection; note 73 gives -1.4 to 8.7 degrees by double injection). The switch is open for at most one window, 5 ns at 100 MHz and 13 ns with the clock stopped at the slow corner, about a fifth of a period at that frequency, and in runs of the settling testbench that saved it the leg's side stayed within 1.6 mV of its final value. function_corners improved from 0.466, 0.515 and 0.421 LSB to 0.284, 0.429 and 0.288 LSB. The start-up run with `vddo` first, which stopped at 7.03 us at the slow corner (note 68), now runs to the end there and gives 3.03 us. Why the changed gates move that stop was not traced. The full scale at the slow corner fell from 7.909 mA to 7.888 mA, mostly from the testbenches' 1 Gohm shunt on the array's internal gate nodes (design 1), whose 130 nA now passes the switch.
 
-The settling testbench now holds one run a range, each with 71 clock periods, at about 40 time points a period. At the typical corner it took 1,081 s beside six other runs, where the earlier testbench took 676 s beside as many. With KLU instead of the default solver it took 930 s instead of 1,200 s beside one other run, with the same figures to the last digit, so the deck sets KLU, which leaves it at about 1.25 times its earlier time. The stability testbench at the crossings gave 47.5, 55.7 and 56.7 degrees for the boost loops and 79.1, 75.8 and 73.5 degrees for the vbn loop at ff_low_hot, ss_high_hot and ff_passives_wcs, and at ss_passives_bcs its operating point failed every fallback (signoff sim of benches/crossings.toml from 00:05 UTC on 2026-12-27).
+The settling testbench now holds one run a range, each with 71 clock periods, at about 40 time points a period. At the typical corner it took 1,081 s beside six other runs, where the earlier testbench took 676 s beside as many. With KLU instead of the default solver it took 930 s instead of 1,200 s beside one other run, with the same figures to the last digit, so the deck sets KLU, which leaves it at about 1.25 times its earlier time. The stability testbench at the crossings gave 47.5, 55.7 and 56.7 degrees for the boost loops and 79.1, 75.8 and 73.5 degrees for the vbn loop (voltage injection) at ff_low_hot, ss_high_hot and ff_passives_wcs, and at ss_passives_bcs its operating point failed every fallback (signoff sim of benches/crossings.toml from 00:05 UTC on 2026-12-27).
 
 ## 71. The CI run of the track switch: CPU time and the planted dump-cascode fault (ci_cpu_time)
 
@@ -467,8 +467,20 @@ The slow 2 mA figure came from the droop of the floating line: 0.29 mV there is 
 | 50 ns after a step down, 2 mA | 15.33 ns | 15.73 ns | 17.26 ns |
 | 50 ns after a run, 2 mA | 15.33 ns | 15.71 ns | 17.35 ns |
 
-The single 2 mA step at the typical corner, 0.3 ns slower than before, misses the 20 ns stretch aim: its undershoot of 1.36 LSB, 18 ns after the edge, is the ring of `sum` (0.3725 V to 0.3688 V), with `vbn` only 0.06 mV low. With the line cut off for up to 310 ns, the leg's loop runs alone for that time. Note 70 read no margin for it at the slow corner on 8 mA from an AC run; in the transient of the shorter testbench with the rhigh one-shot the leg's side stayed within 0.12 mV over the run there, with no growing ring. The stability testbench gives 94.4 degrees for the vbn loop at the typical corner with the two switches in series (rhigh one-shot), against 83.5 with the track switch alone. The long pattern, whose one-LSB steps leave the rest switch closed, gives 2.33 LSB (8 mA) and 5.84 LSB (2 mA) at the typical corner (signoff sim of benches/long.toml from 11:47 UTC on 2026-12-27, rhigh one-shot), against 2.32 LSB and 5.84 LSB on the cells of note 70 before the benches set KLU.
+The single 2 mA step at the typical corner, 0.3 ns slower than before, misses the 20 ns stretch aim: its undershoot of 1.36 LSB, 18 ns after the edge, is the ring of `sum` (0.3725 V to 0.3688 V), with `vbn` only 0.06 mV low. With the line cut off for up to 310 ns, the leg's loop runs alone for that time. Note 70 read no margin for it at the slow corner on 8 mA from an AC run; in the transient of the shorter testbench with the rhigh one-shot the leg's side stayed within 0.12 mV over the run there, with no growing ring. The stability testbench's voltage injection gives 94.4 degrees for the vbn loop at the typical corner with the two switches in series (rhigh one-shot), against 83.5 with the track switch alone; note 73 gives the margins by double injection. The long pattern, whose one-LSB steps leave the rest switch closed, gives 2.33 LSB (8 mA) and 5.84 LSB (2 mA) at the typical corner (signoff sim of benches/long.toml from 11:47 UTC on 2026-12-27, rhigh one-shot), against 2.32 LSB and 5.84 LSB on the cells of note 70 before the benches set KLU.
 
 The settling testbench's run per range grew from 71 to 114 clock periods and from 1.5 us to 1.835 us. At the typical corner both ranges took more than the 30 minutes that signoff allows a run by default, beside six other runs, so the bench now allows 60.
 
-The `.ci/run` of 12:56 UTC on 2026-12-27 on these cells gave every settling figure of the table above to the last digit, but failed: at the slow corner the start-up run with `vdd` first stopped with a too small timestep at 1.485 us, in the middle of the `vdd` ramp (node `iref`), and the 2 mA to 8 mA range change at 3.122 us, 12 ns after the launch (node `laser_pin`). Both runs had gone through on the cells of note 70. In copies of the two decks the range change went through with the time step held to 2 ns (a copy with reltol at 1e-4 was stopped before it got there); the start-up run went through with the step held to 2 ns and with gmin at 1e-10, stopped at 7.01 us with reltol at 1e-4 and at 4.48 us with a tighter abstol and vntol, and stopped where it had with the step held to 10 ns. Both testbenches now hold those runs to 2 ns, which gives startup 2.53 us, 3.12 us and 2.52 us, range_recovery 3.02 us, 3.23 us and 3.42 us and range_overshoot 21.3 %, 21.1 % and 24.2 % at the typical, slow and fast corners. The last is 0.5 points above the 23.7 % of the cells of note 70 at the fast corner (21.6 % and 21.2 % at the others), and the long pattern's 2.33 LSB is 0.01 LSB above its earlier 2.32 LSB, so two listed misses grew slightly; their cause was not traced. The same run gave function_corners 0.304 LSB, 0.487 LSB and 0.298 LSB (0.284, 0.429 and 0.288 before) and the vbn loop 94.4, 89.7 and 82.4 degrees in the stability testbench's voltage injection. The mismatch samples give other figures (2 mA INL 0.234 LSB against 0.181 LSB), since the new devices shift the draws of the fixed seeds. The check took 14,690 CPU-seconds, the settling testbench 5,835 s of it.
+The `.ci/run` of 12:56 UTC on 2026-12-27 on these cells gave every settling figure of the table above to the last digit, but failed: at the slow corner the start-up run with `vdd` first stopped with a too small timestep at 1.485 us, in the middle of the `vdd` ramp (node `iref`), and the 2 mA to 8 mA range change at 3.122 us, 12 ns after the launch (node `laser_pin`). Both runs had gone through on the cells of note 70. In copies of the two decks the range change went through with the time step held to 2 ns (a copy with reltol at 1e-4 was stopped before it got there); the start-up run went through with the step held to 2 ns and with gmin at 1e-10, stopped at 7.01 us with reltol at 1e-4 and at 4.48 us with a tighter abstol and vntol, and stopped where it had with the step held to 10 ns. Both testbenches now hold those runs to 2 ns, which gives startup 2.53 us, 3.12 us and 2.52 us, range_recovery 3.02 us, 3.23 us and 3.42 us and range_overshoot 21.3 %, 21.1 % and 24.2 % at the typical, slow and fast corners. The last is 0.5 points above the 23.7 % of the cells of note 70 at the fast corner (21.6 % and 21.2 % at the others), and the long pattern's 2.33 LSB is 0.01 LSB above its earlier 2.32 LSB, so two listed misses grew slightly; their cause was not traced. The same run gave function_corners 0.304 LSB, 0.487 LSB and 0.298 LSB (0.284, 0.429 and 0.288 before) and the vbn loop 94.4, 89.7 and 82.4 degrees in the stability testbench's voltage injection, which reads the slow corner far too high (note 73). The mismatch samples give other figures (2 mA INL 0.234 LSB against 0.181 LSB), since the new devices shift the draws of the fixed seeds. The check took 14,690 CPU-seconds, the settling testbench 5,835 s of it.
+
+## 73. The vbn loop's margin read by a voltage injection alone (bias_loop_stability)
+
+The stability testbench read the vbn loop from a voltage source in series between the amplifier's output `vbn_out` and the leg's gates `vbn_leg`, as v(vbn_out) / v(vbn_leg). That ratio is the loop gain only where the side behind the source is of much lower impedance than the side it drives. The testbench took `vbn_out` for the low side, since the array's 100 pF holds it through the closed switches. At the slow corner on the 8 mA range the loop crosses near 10 MHz, where the switches' resistance, about 2.3 kohm there, stands between `vbn_out` and the 100 pF, so neither side is low. The voltage injection read 89.7 degrees there; a voltage and a current injection at the same point, combined as Middlebrook gives (1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti)), gave 30.8 degrees at 11.2 MHz on the cells of note 72, and 68.6 degrees on the 2 mA range. At the typical and fast corners the two methods differed by 6 to 10 degrees (86.4 and 99.9 degrees typical, 76.8 and 83.9 degrees fast, 2 mA and 8 mA; signoff sim of the stability testbench from 15:40 UTC on 2026-12-27). The stability testbench now makes both injections on each range, and measure.py combines them, with known-answer tests on a network of known return ratio, in Python and in ngspice.
+
+The loop had no compensation of its own: the array's 100 pF through the switches set its dominant pole, and the switches' resistance a zero. In copies of the slow stability deck, outside signoff, the 8 mA margin at the slow corner was 52.6 degrees with the switches replaced by 1 ohm, 71.7 degrees with 1 kohm, 41.2 and 42.8 degrees with the rest switch four and eight times as wide, 58.3 degrees with the track switch 1.5 times as wide, and 33.7 degrees with four times the MIM on `vbn_out`. With both switches open, as during a window and through a run of large steps, the leg's loop alone had 3.1, -1.4 and 7.8 degrees (8 mA) and 5.3, 2.5 and 8.7 degrees (2 mA) at the typical, slow and fast corners. Three designs were run through signoff sim.
+
+1. Both switches twice as wide (rest switch 16 um, track switch 8 um, dummies to match). The vbn loop read 70.5, 75.4 and 65.9 degrees at the typical, slow and fast corners, and 64.8 to 75.0 degrees at the four crossings. But settling on the 2 mA range grew, for a cause not traced: 26.25 ns at the fast corner for the step 50 ns after a step down (17.26 ns before) and 23.80 ns for settle_repeat_2ma (17.47 ns), 20.99 ns at the slow corner for the single step (19.50 ns). function_corners went from 0.304, 0.487 and 0.298 LSB to 0.458, 0.429 and 0.419 LSB, and the start-up run with both supplies together stopped at the slow corner at 0.956 us, where the boost amplifiers wake near the top of the ramps, unless its step was held to 2 ns. range_overshoot fell to 20.9, 20.7 and 23.4 %, and the long pattern kept 2.33 LSB and 5.83 LSB.
+2. 20 pF behind 1 kohm from `vbn_out` to `vss`, the switches as before. The vbn loop read 83.5, 67.7 and 75.2 degrees, and 43.3 to 48.2 degrees with the switches open. At the fast corner the settling figures were those of note 72 (17.69 ns and 9.75 ns) and function_corners 0.296 LSB, and the start-up run at the slow corner went through without a step limit (3.06 us). But at the typical corner the settling testbench's 2 mA run stopped with a too small timestep at 690 ns, inside the run of steps at every clock (node `range`), with `vbn` between 249.5 mV and 254.4 mV through the run (253.2 mV before it). The stop was not traced, and the design was not kept.
+3. 40 pF behind 1 kohm (rppd 1 um x 3.6 um, MIM 163 um x 163 um), the switches as before. This is the circuit as built. The vbn loop reads 85.3, 82.3 and 76.3 degrees at the typical, slow and fast corners (93.0, 82.3 and 80.7 degrees on 8 mA; signoff sim from 17:11 UTC on 2026-12-27), 77.5 to 81.0 degrees at the four crossings, and 58.1 to 67.4 degrees with the switches open (copies of the stability deck with both switch gates at `vss`, outside signoff). The settling figures stay within 0.4 ns of note 72's (settling_2ma 20.36, 19.84 and 17.69 ns, settling_8ma 9.36, 11.01 and 9.65 ns), function_corners reads 0.281, 0.543 and 0.296 LSB (0.304, 0.487 and 0.298 before), range_overshoot 21.6, 21.1 and 23.3 % (21.3, 21.1 and 24.2 %), and the long pattern 2.33 LSB and 5.83 LSB (2.33 and 5.84 before; benches/long.toml from 18:00 UTC). The amplifier now charges 40 pF more at power-up and at a range change: startup reads 3.03, 3.56 and 3.02 us (2.53, 3.12 and 2.52 us before) and range_recovery 3.42, 3.83 and 3.83 us (3.02, 3.23 and 3.42 us). The start-up testbench stopped with a too small timestep in two more runs: at the slow corner with both supplies together at 0.958 us, as in design 1, and at the fast corner with `vddo` first at the clock edge of 8.01 us (node `rst_n`). Every start-up run now holds its time step to 2 ns.
+
+The stability testbench makes two more AC runs, a few seconds each. The known-answer tests run the testbench's sources and ratios in ngspice on a network whose return ratio is known, and check in Python that a current ratio doubled, halved or of the wrong sign moves the margin by more than their half-degree tolerance.
