@@ -477,7 +477,7 @@ The `.ci/run` of 12:56 UTC on 2026-12-27 on these cells gave every settling figu
 
 The stability testbench read the vbn loop from a voltage source in series between the amplifier's output `vbn_out` and the leg's gates `vbn_leg`, as v(vbn_out) / v(vbn_leg). That ratio is the loop gain only where the side behind the source is of much lower impedance than the side it drives. The testbench took `vbn_out` for the low side, since the array's 100 pF holds it through the closed switches. At the slow corner on the 8 mA range the loop crosses near 10 MHz, where the switches' resistance, about 2.3 kohm there, stands between `vbn_out` and the 100 pF, so neither side is low. The voltage injection read 89.7 degrees there; a voltage and a current injection at the same point, combined as Middlebrook gives (1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti)), gave 30.8 degrees at 11.2 MHz on the cells of note 72, and 68.6 degrees on the 2 mA range. At the typical and fast corners the two methods differed by 6 to 10 degrees (86.4 and 99.9 degrees typical, 76.8 and 83.9 degrees fast, 2 mA and 8 mA; signoff sim of the stability testbench from 15:40 UTC on 2026-12-27). The stability testbench now makes both injections on each range, and measure.py combines them, with known-answer tests on a network of known return ratio, in Python and in ngspice.
 
-The loop had no compensation of its own: the array's 100 pF through the switches set its dominant pole, and the switches' resistance a zero. In copies of the slow stability deck, outside signoff, the 8 mA margin at the slow corner was 52.6 degrees with the switches replaced by 1 ohm, 71.7 degrees with 1 kohm, 41.2 and 42.8 degrees with the rest switch four and eight times as wide, 58.3 degrees with the track switch 1.5 times as wide, and 33.7 degrees with four times the MIM on `vbn_out`. With both switches open, as during a window and through a run of large steps, the leg's loop alone had 3.1, -1.4 and 7.8 degrees (8 mA) and 5.3, 2.5 and 8.7 degrees (2 mA) at the typical, slow and fast corners. Three designs were run through signoff sim.
+The loop had no compensation of its own: the array's 100 pF through the switches set its dominant pole, and the switches' resistance a zero. In copies of the slow stability deck, outside signoff, the 8 mA margin at the slow corner was 52.6 degrees with the switches replaced by 1 ohm, 71.7 degrees with 1 kohm, 41.2 and 42.8 degrees with the rest switch four and eight times as wide, 58.3 degrees with the track switch 1.5 times and the rest switch twice as wide, and 33.7 degrees with four times the MIM on `vbn_out`. With both switches open, as during a window and through a run of large steps, the leg's loop alone had 3.1, -1.4 and 7.8 degrees (8 mA) and 5.3, 2.5 and 8.7 degrees (2 mA) at the typical, slow and fast corners. Three designs were run through signoff sim.
 
 1. Both switches twice as wide (rest switch 16 um, track switch 8 um, dummies to match). The vbn loop read 70.5, 75.4 and 65.9 degrees at the typical, slow and fast corners, and 64.8 to 75.0 degrees at the four crossings. But settling on the 2 mA range grew, for a cause not traced: 26.25 ns at the fast corner for the step 50 ns after a step down (17.26 ns before) and 23.80 ns for settle_repeat_2ma (17.47 ns), 20.99 ns at the slow corner for the single step (19.50 ns). function_corners went from 0.304, 0.487 and 0.298 LSB to 0.458, 0.429 and 0.419 LSB, and the start-up run with both supplies together stopped at the slow corner at 0.956 us, where the boost amplifiers wake near the top of the ramps, unless its step was held to 2 ns. range_overshoot fell to 20.9, 20.7 and 23.4 %, and the long pattern kept 2.33 LSB and 5.83 LSB.
 2. 20 pF behind 1 kohm from `vbn_out` to `vss`, the switches as before. The vbn loop read 83.5, 67.7 and 75.2 degrees, and 43.3 to 48.2 degrees with the switches open. At the fast corner the settling figures were those of note 72 (17.69 ns and 9.75 ns) and function_corners 0.296 LSB, and the start-up run at the slow corner went through without a step limit (3.06 us). But at the typical corner the settling testbench's 2 mA run stopped with a too small timestep at 690 ns, inside the run of steps at every clock (node `range`), with `vbn` between 249.5 mV and 254.4 mV through the run (253.2 mV before it). The stop was not traced, and the design was not kept.
