@@ -158,7 +158,7 @@ The revised plan was read against the specification before it was built. The tab
    * - R23
      - The start-up aid has its own latch, reset while the bias is absent. The hold has its own window detector on the reference amplifier's input pair, armed by a pulse from each edge of ``range``.
      - ``startup``, ``range_change`` and ``reference_regulation`` rows.
-     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 2.53 us, 3.03 us and 2.52 us (runs from 22:36 UTC on 2026-12-26). The run with ``vddo`` first, which stopped at the slow corner where the preview window ends on its own delay (failure note 68), runs to the end on the present cells. Fixed.
+     - Built, and ``good_n`` also sets the hold at power-up (failure note 42). ``startup`` is 2.53 us, 3.03 us and 2.52 us (runs from 22:36 UTC on 2026-12-26). The run with ``vddo`` first, which stopped at the slow corner where the preview window ends on its own delay (failure note 68), runs to the end on the present cells. Fixed with ``rst_n`` held low through power-up; with ``rst_n`` high, ngspice stops at the slow corner in some power-up sequences (failure note 74).
    * - R24
      - The preview only raises the gaining side's gate, to a level just below its full-scale value. Nothing acts on the losing side before the switching edge. After it, the losing side's gate is pulled down only while its release sink is on and its node is lifted (failure note 61).
      - ``settling`` prints the lowest ``sum`` and ``dmp`` and ``switch_drain_peak_v``, held by the row ``switch_drain_peak`` (at most 1.32 V) at every corner.

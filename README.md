@@ -56,7 +56,7 @@ The figures below come from `signoff sim signoff/bias_dac.toml` of every testben
 | function_typical | at most 1 LSB | 2.33 LSB, outside CI | | | missed |
 | function_corners | at most 1 LSB | 0.281 LSB | 0.543 LSB | 0.296 LSB | met |
 | boost_stability | at least 45 deg | 56.2 deg | 58.3 deg | 50.4 deg | met |
-| startup | at most 10 us | 3.03 us | 3.56 us | 3.02 us | met |
+| startup | at most 10 us | 3.03 us | 3.56 us | 3.02 us | met with `rst_n` held low through power-up; at the slow corner with `rst_n` high, ngspice stops in some power-up sequences |
 | dnl, inl, model_agreement, logic rows | | | | | not built |
 
 Each settling figure is the worst of three steps from code 0 to 255 in one run with the 100 MHz clock running: a single step from a code 0 held since the operating point, a step taken after a step down and five clock periods at code 0, and the same step after a run of 29 clock periods in which the code alternates between 0 and 255 at every clock edge. The stretch row settling_8ma_stretch (at most 20 ns) is met at every corner, and settling_2ma_stretch at the slow and fast corners; at the typical corner the single 2 mA step takes 20.4 ns, set by its own undershoot. bias_loop_stability combines a voltage and a current injection at one point of the vbn loop, which holds whatever the impedances on either side. The long pattern (function_typical and function_typical_2ma) runs outside CI, and at the typical corner it misses the 1 LSB code error on both ranges.
@@ -89,7 +89,7 @@ The mismatch rows are the worst of 20 samples (seeds 1 to 20) at the typical cor
 
 The unit array alone is signed off by `signoff run signoff/unit_array.toml` (SIGNOFF PASS in the `.ci/run` of 14:10 UTC on 2026-12-27): DRC and LVS clean, the array's copy error against 255 copies of its reference leg, the kit-rule measurement of tools/kit_rules.py (LU.b and the wide-line spacing, no violations) and the ground difference along the fullest row of sources at 8 mA, against 0.2 mV.
 
-The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
+The code error of a run is the largest distance, in LSB, of any settled code's current from the straight line through the currents of code 0 and code 255 of the same run. A code's current is its mean over the last 1 ns (long pattern) or 2 ns (short pattern) before the next code switches. The load of every whole-circuit testbench is a laser model: a smooth forward law with an exponential tail below a 1.4 V knee and 5 ohm above it, 1 pF and a 1 Mohm leakage across it, from a bench supply set for 1.5 V at the pin at nominal full scale, and 2 pF from the pin to ground. The current is read at the DAC's pin, without the capacitances. The start-up testbench powers the DAC up from zero with 1 us supply ramps, together and each supply first, and `rst_n` held low until both supplies are up. The other whole-circuit testbenches start from the operating point with both supplies present and reset asserted, from start values of every node (benches/nodeset_dac.inc, written by `make nodesets` from full_scale at the three corners).
 
 The last whole check, the `.ci/run` of 14:10 UTC on 2026-12-27 on the cells before the vbn amplifier's compensation (failure note 73), took, in seconds from each deck's start to its last write, with eight single-threaded runs on eight cores (typical, slow, fast): settling 1,744, 1,840, 2,104; function_short 687, 701, 795; startup 766, 786, 747; range_change 513, 512, 528; full_scale 155, 162, 168; reset_hold 101, 104, 104; stability 47, 46, 150; code_sweep 38, 42, 42; compliance 74 (slow only); power 141 (typical only); the 20 samples of each mismatch testbench 695 (8 mA) and 609 (2 mA) in all. The whole `.ci/run` took 15,295 CPU-seconds and 46 minutes on eight cores, against an aim of 9,000 CPU-seconds and a ceiling of 12,000. The settling testbench, which runs 114 clock periods and 35 full-scale steps a range, is the largest part, and signoff allows it 60 minutes a run. Since then every start-up run holds its time step to 2 ns, where one of the three did, and the stability testbench makes two more AC runs. The transients of the whole circuit and the code sweep use the KLU solver, which gives the same figures in less time; the mismatch samples took more than twice as long with it. Each range of the long pattern takes about 30 minutes, which is why the long pattern runs outside CI.
 

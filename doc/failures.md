@@ -484,3 +484,7 @@ The loop had no compensation of its own: the array's 100 pF through the switches
 3. 40 pF behind 1 kohm (rppd 1 um x 3.6 um, MIM 163 um x 163 um), the switches as before. This is the circuit as built. The vbn loop reads 85.3, 82.3 and 76.3 degrees at the typical, slow and fast corners (93.0, 82.3 and 80.7 degrees on 8 mA; signoff sim from 17:11 UTC on 2026-12-27), 77.5 to 81.0 degrees at the four crossings, and 58.1 to 67.4 degrees with the switches open (copies of the stability deck with both switch gates at `vss`, outside signoff). The settling figures stay within 0.4 ns of note 72's (settling_2ma 20.36, 19.84 and 17.69 ns, settling_8ma 9.36, 11.01 and 9.65 ns), function_corners reads 0.281, 0.543 and 0.296 LSB (0.304, 0.487 and 0.298 before), range_overshoot 21.6, 21.1 and 23.3 % (21.3, 21.1 and 24.2 %), and the long pattern 2.33 LSB and 5.83 LSB (2.33 and 5.84 before; benches/long.toml from 18:00 UTC). The amplifier now charges 40 pF more at power-up and at a range change: startup reads 3.03, 3.56 and 3.02 us (2.53, 3.12 and 2.52 us before) and range_recovery 3.42, 3.83 and 3.83 us (3.02, 3.23 and 3.42 us). The start-up testbench stopped with a too small timestep in two more runs: at the slow corner with both supplies together at 0.958 us, as in design 1, and at the fast corner with `vddo` first at the clock edge of 8.01 us (node `rst_n`). Every start-up run now holds its time step to 2 ns.
 
 The stability testbench makes two more AC runs, a few seconds each. The known-answer tests run the testbench's sources and ratios in ngspice on a network whose return ratio is known, and check in Python that a current ratio doubled, halved or of the wrong sign moves the margin by more than their half-degree tolerance.
+
+## 74. Power-up with `rst_n` high (startup)
+
+The start-up testbench ramps the supplies over 1 us, together and each supply first, and holds `rst_n` low until both supplies are up. With `rst_n` high through the power-up, ngspice stops with a too small timestep at the slow corner in two ordinary sequences: both supplies ramped together over 100 ns with the inputs driven from sg13g2 standard cells, where it stops at the release of the range hold after the ramp, and `vdd` returned over 100 ns after 2 us off with `vddo` on, where it stops inside the ramp. At the slow corner the same circuit starts with `rst_n` held low, and with `vddo` first and `vdd` 5 us later over 100 ns. These sequences are not among the project's testbenches, and the cause of the stops, in the circuit or in the solver, has not been traced. No circuit was changed: the start-up row is stated as met with `rst_n` held low through power-up, and the README says that with `rst_n` high ngspice stops at the slow corner in some power-up sequences.
